@@ -54,6 +54,9 @@ TIME_MATCH = 1e-6
 MAX_RUNS = 3
 MAX_PROCESSES = 5
 MAX_WAVE_ROWS = 1000
+KNEES = 1
+CORNER_POINTS = 30
+CORNER_NAME = re.compile(r"[a-z]+")
 R_LOAD_DEFAULT = 50.0
 RAMP_LOW = 0.2
 RAMP_HIGH = 0.8
@@ -133,7 +136,8 @@ def read_ibis(path, waveforms=True):
                     raise BenchError(f"{path}:{number}: second {TITLES[table]} in model {models[-1]['name']}")
                 models[-1]["tables"][table] = []
             elif models and name in ("voltage range", "temperature range"):
-                models[-1][name] = read_typ(path, number, argument)
+                typ, low, high = read_range(path, number, name, argument)
+                models[-1].update({name: typ, f"{name} min": low, f"{name} max": high})
             elif models and name == "ramp":
                 if "ramp" in models[-1]:
                     raise BenchError(f"{path}:{number}: second [Ramp] in model {models[-1]['name']}")
@@ -308,12 +312,16 @@ def half_window(path, model):
     return half
 
 
-def read_typ(path, number, argument):
+def read_range(path, number, name, argument):
     fields = argument.split()
     try:
-        return parse_number(fields[0])
-    except (IndexError, ValueError):
-        raise BenchError(f"{path}:{number}: cannot read a typ value from {argument!r}")
+        if len(fields) not in (1, 3):
+            raise ValueError("expected typ, min and max")
+        typ = parse_number(fields[0])
+        extremes = [None if field.upper() == "NA" else parse_number(field) for field in fields[1:]] or [None, None]
+    except ValueError as error:
+        raise BenchError(f"{path}:{number}: [{name.title()}]: {error} in {argument!r}")
+    return typ, *extremes
 
 
 def read_row(path, number, line, axis="voltage"):
@@ -338,17 +346,25 @@ def check_corner(path, model, vddio, temp):
         raise BenchError(f"{path}: [Temperature Range] typ {model['temperature range']:g} C is not {temp:g} C")
 
 
-def spans(vddio):
+def top_supply(path, model):
+    supplies = [model[f"voltage range{column}"] for column in ("", " min", " max")]
+    top = max(supply for supply in supplies if supply is not None)
+    if not top > 0:
+        raise BenchError(f"{path}: [Voltage Range] has no positive supply")
+    return top
+
+
+def spans(top, typ):
     return {
-        "pulldown": (-vddio, 2 * vddio),
-        "pullup": (-vddio, 2 * vddio),
-        "gnd_clamp": (-vddio, vddio),
-        "power_clamp": (-vddio, 0.0),
+        "pulldown": (-top, 2 * top),
+        "pullup": (-top, 2 * top),
+        "gnd_clamp": (-top, top),
+        "power_clamp": (-top, 0.0),
     }
 
 
-def check_spans(path, tables, vddio):
-    for table, (low, high) in spans(vddio).items():
+def check_spans(path, tables, top, typ):
+    for table, (low, high) in spans(top, typ).items():
         for voltage, _ in tables[table]:
             if voltage < low - EDGE or voltage > high + EDGE:
                 raise BenchError(
@@ -433,38 +449,58 @@ def grid(vddio):
     return pads
 
 
-def full_scale_pads(table, rows, vddio):
-    # Rows of the working range, or a 0.1 V grid where the table is sparser there
+def full_scale_pads(table, rows, vddio, whole=None):
     pads = {pad_of(table, voltage, vddio) for voltage, _ in rows}
     inside = sorted(pad for pad in pads if -EDGE <= pad <= vddio + EDGE)
-    fine = grid(vddio)
-    return inside if len(inside) >= len(fine) else fine
+
+    # Rows of the working range, or a 0.1 V grid where the table is sparser there
+    if whole is None:
+        fine = grid(vddio)
+        return inside if len(inside) >= len(fine) else fine
+
+    # Beyond tt, rows is a subset of the whole table, and only those pads of the full scale that are the
+    # subset's own or 0, VDDIO / 2 and VDDIO are kept. This full scale can only be smaller than the full one,
+    # so the bound is never looser.
+    full = full_scale_pads(table, whole, vddio)
+    kept = sorted(set(full) & (set(inside) | {key(0.0), key(vddio / 2), key(vddio)}))
+    if not kept:
+        raise BenchError(f"{TITLES[table]}: no full-scale pad of the whole table is among the compared rows")
+    return kept
 
 
-def points_needed(tables, vddio):
+def clamp_pad(pad, vddio):
+    # Above VDDIO the power clamp table carries the off current less its value at VDDIO, so the ground
+    # clamp holds its value at VDDIO there
+    return min(pad, key(vddio))
+
+
+def points_needed(tables, vddio, whole=None):
     points = set()
     for table, rows in tables.items():
         for voltage, _ in rows:
             pad = pad_of(table, voltage, vddio)
+            if table == "gnd_clamp":
+                pad = clamp_pad(pad, vddio)
             points.add(("off", pad))
             if table == "pulldown":
                 points.add(("low", pad))
             if table == "pullup":
                 points.add(("high", pad))
         if table == "pulldown":
-            for pad in full_scale_pads(table, rows, vddio):
+            for pad in full_scale_pads(table, rows, vddio, whole and whole[table]):
                 points.update({("off", pad), ("low", pad)})
         if table == "pullup":
-            for pad in full_scale_pads(table, rows, vddio):
+            for pad in full_scale_pads(table, rows, vddio, whole and whole[table]):
                 points.update({("off", pad), ("high", pad)})
     points.update({("off", key(-1.0)), ("off", key(vddio)), ("off", key(vddio + 1.0))})
     return points
 
 
 class Reference:
-    def __init__(self, currents, vddio):
+    def __init__(self, currents, vddio, whole=None):
         self.currents = currents
         self.vddio = vddio
+        self.whole = whole
 
     def pin(self, state, pad):
         point = (state, key(pad))
@@ -479,7 +515,7 @@ class Reference:
         if table == "pullup":
             return self.pin("high", pad) - self.pin("off", pad)
         if table == "gnd_clamp":
-            return self.pin("off", pad)
+            return self.pin("off", clamp_pad(pad, self.vddio))
         return self.pin("off", pad) - self.pin("off", self.vddio)
 
     def full_scale(self, table, rows):
@@ -490,8 +526,69 @@ class Reference:
         if table == "power_clamp":
             return abs(self.pin("off", self.vddio + 1.0) - self.pin("off", self.vddio))
         drive = "low" if table == "pulldown" else "high"
-        pads = full_scale_pads(table, rows, self.vddio)
+        pads = full_scale_pads(table, rows, self.vddio, self.whole and self.whole[table])
         return max(abs(self.pin(drive, pad) - self.pin("off", pad)) for pad in pads)
+
+
+# Rows compared beyond tt
+
+def reduced_corner(corner):
+    return bool(corner) and corner != "tt"
+
+
+def bends(table, rows):
+    bent = []
+    for index in range(1, len(rows) - 1):
+        (v0, i0), (v1, i1), (v2, i2) = rows[index - 1:index + 2]
+        if not v0 < v1 < v2:
+            raise BenchError(f"{TITLES[table]}: rows at {v0:g}, {v1:g} and {v2:g} V do not rise in voltage")
+        bent.append((abs((i2 - i1) / (v2 - v1) - (i1 - i0) / (v1 - v0)), index))
+    return bent
+
+
+def knees(table, rows, count):
+    ranked = sorted(bends(table, rows), key=lambda bend: (-bend[0], bend[1]))
+    return sorted(index for _, index in ranked[:count])
+
+
+def spread(rows, indices, count):
+    # Rows crowd around the bends, so the picks are spread evenly in voltage rather than by row
+    low, high = rows[0][0], rows[-1][0]
+    chosen = []
+    for step in range(count):
+        target = low + (step + 1) * (high - low) / (count + 1)
+        free = [index for index in indices if index not in chosen]
+        chosen.append(min(free, key=lambda index: (abs(rows[index][0] - target), index)))
+    return chosen
+
+
+def subset(tables, vddio, limit=CORNER_POINTS):
+    ordered = {table: sorted(rows) for table, rows in tables.items()}
+    kept, rest = {}, {}
+    for table, rows in ordered.items():
+        kept[table] = {0, len(rows) - 1} | set(knees(table, rows, KNEES))
+        rest[table] = [index for index in range(len(rows)) if index not in kept[table]]
+
+    def choose(counts):
+        return {table: [rows[index] for index in sorted(kept[table] | set(spread(rows, rest[table], counts[table])))]
+                for table, rows in ordered.items()}
+
+    # Evenly spaced rows are added one table at a time while the whole run stays within the limit
+    counts = dict.fromkeys(ordered, 0)
+    needed = len(points_needed(choose(counts), vddio, tables))
+    if needed > limit:
+        raise BenchError(f"end and knee rows alone need {needed} operating points, over the {limit} allowed")
+    growing = [table for table in ordered if rest[table]]
+    while growing:
+        for table in list(growing):
+            trial = dict(counts, **{table: counts[table] + 1})
+            if len(points_needed(choose(trial), vddio, tables)) > limit:
+                growing.remove(table)
+                continue
+            counts = trial
+            if counts[table] == len(rest[table]):
+                growing.remove(table)
+    return choose(counts)
 
 
 # Comparison
@@ -1031,30 +1128,62 @@ PARTS = ("iv", "waveforms")
 
 def arguments(argv):
     # signoff runs the two parts as two benches, so a planted fault simulates only the part it touches
-    args = argv[1:]
-    parts = PARTS
-    if len(args) == 3 and args[0] == "--part" and args[1] in PARTS:
-        parts = (args[1],)
-        args = args[2:]
-    if len(args) != 1 or args[0].startswith("-"):
-        raise BenchError("usage: tables.py [--part iv|waveforms] MODEL.ibs")
-    return args[0], parts
+    usage = BenchError("usage: tables.py [--part iv|waveforms] MODEL.ibs\n"
+                       "       tables.py [--part iv|waveforms] --corner-model ENVELOPE.ibs")
+    args = list(argv[1:])
+    parts, model, envelope = PARTS, None, None
+    while args:
+        word = args.pop(0)
+        if word == "--part" and parts == PARTS and args and args[0] in PARTS:
+            parts = (args.pop(0),)
+        elif word == "--corner-model" and envelope is None and args and not args[0].startswith("-"):
+            envelope = args.pop(0)
+        elif model is None and not word.startswith("-"):
+            model = word
+        else:
+            raise usage
+    if (model is None) == (envelope is None):
+        raise usage
+    return model or envelope, parts, envelope is not None
+
+
+def corner_model(envelope, corner):
+    if not corner:
+        raise BenchError(f"--corner-model {envelope}: SIGNOFF_CORNER is not set")
+    if not CORNER_NAME.fullmatch(corner):
+        raise BenchError(f"--corner-model {envelope}: SIGNOFF_CORNER {corner!r} is not a plain lowercase name")
+    stem, extension = os.path.splitext(envelope)
+    if extension != ".ibs":
+        raise BenchError(f"--corner-model {envelope}: the envelope is not an .ibs file")
+    path = f"{stem}_{corner}{extension}"
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no model of corner {corner} beside {envelope}")
+    return path
 
 
 def main(argv):
     try:
-        path, parts = arguments(argv)
+        path, parts, by_corner = arguments(argv)
     except BenchError as error:
         print(error, file=sys.stderr)
         return 2
     start = time.monotonic()
     iv, wave = "iv" in parts, "waveforms" in parts
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     try:
         settings = environment()
+        if by_corner:
+            path = corner_model(path, corner)
         model = read_ibis(path, waveforms=wave)
         check_corner(path, model, settings["vddio"], settings["temp"])
         tables = model["tables"]
-        check_spans(path, tables, settings["vddio"])
+        check_spans(path, tables, top_supply(path, model), model["voltage range"])
+        compared, whole = tables, None
+        if iv and reduced_corner(corner):
+            try:
+                compared, whole = subset(tables, settings["vddio"]), tables
+            except BenchError as error:
+                raise BenchError(f"{path}: {error}")
         found, fixtures = {}, ()
         if wave:
             found = fixture_tables(path, model, settings["vddio"])
@@ -1063,7 +1192,7 @@ def main(argv):
         line = instance(settings["netlist"], read_ports(settings["netlist"]))
 
         # Transients first, as they run longest
-        points = points_needed(tables, settings["vddio"]) if iv else set()
+        points = points_needed(compared, settings["vddio"], whole) if iv else set()
         waves = wave_runs(settings, line, found, fixtures, model["edge"], model["half"]) if wave else []
         runs = waves + (iv_runs(settings, line, points) if iv else []) + ([ac_run(settings, line)] if wave else [])
         outcomes = run_all(runs)
@@ -1075,9 +1204,9 @@ def main(argv):
         results, waveforms, ramps = [], [], []
         try:
             if iv:
-                reference = Reference(currents, settings["vddio"])
+                reference = Reference(currents, settings["vddio"], whole)
                 for table in TABLES:
-                    results.append((table, *worst(table, tables[table], reference)))
+                    results.append((table, *worst(table, compared[table], reference)))
             if wave:
                 waveforms = wave_figures(model, found, fixtures, transients, settings["vddio"])
                 ramps = ramp_figures(model, fixtures, transients)
@@ -1097,6 +1226,9 @@ def main(argv):
     for name, value in ramps:
         print(f"{name}_ratio = {value:.4g}")
     sys.stdout.flush()
+    if iv:
+        counts = ", ".join(f"{table} {len(compared[table])} of {len(tables[table])}" for table in TABLES)
+        print(f"tables: compared rows at corner {corner or 'unset'}: {counts}", file=sys.stderr)
     print(f"tables: {len(points)} operating points and {len(waves)} transients in "
           f"{time.monotonic() - start:.0f} s", file=sys.stderr)
     return 0

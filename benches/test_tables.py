@@ -1,5 +1,6 @@
 import contextlib
 import io
+import math
 import os
 import sys
 import tempfile
@@ -42,13 +43,14 @@ WAVES = "".join(wave_text(edge, v_fixture) for edge, v_fixture in EDGE_ROWS)
 
 
 def ibis_text(extra_rows=None, skip=None, ranges="[Voltage Range] 3.3 3.0 3.6\n[Temperature Range] 25 NA NA\n",
-              notes=NOTES, c_comp=C_COMP, model_type="3-state", waves=RAMP + WAVES):
+              notes=NOTES, c_comp=C_COMP, model_type="3-state", waves=RAMP + WAVES, table_rows=None):
     rows = {
         "pulldown": ["-3.3 -1.2 NA NA", "0.0 0 NA NA", "1.0 61.4m NA NA", "6.6 1.9 NA NA"],
         "pullup": ["-3.3 1.1 NA NA", "0.0 0 NA NA", "1.0 -40m NA NA", "6.6 -1.8 NA NA"],
         "gnd_clamp": ["-3.3 -3.29 NA NA", "-1.0 -12u NA NA", "3.3 1p NA NA"],
         "power_clamp": ["-3.3 1.92 NA NA", "-1.0 7.5m NA NA", "0.0 0 NA NA"],
     }
+    rows.update(table_rows or {})
     for table, row in (extra_rows or {}).items():
         rows[table].append(row)
     text = f"[IBIS Ver] 5.0\n{notes}[Component] gpiov2\n[Model] gpiov2_strong_fast\nModel_type {model_type}\n"
@@ -113,7 +115,9 @@ class Reading(Files):
         self.assertEqual(model["tables"]["gnd_clamp"][1], (-1.0, -12e-6))
         self.assertEqual(len(model["tables"]["power_clamp"]), 3)
         self.assertEqual(model["voltage range"], 3.3)
+        self.assertEqual((model["voltage range min"], model["voltage range max"]), (3.0, 3.6))
         self.assertEqual(model["temperature range"], 25.0)
+        self.assertEqual((model["temperature range min"], model["temperature range max"]), (None, None))
 
     def test_keyword_spelling_and_comment_char(self):
         text = ibis_text().replace("[GND Clamp]", "[gnd_clamp]").replace("[POWER Clamp]", "[Power  Clamp]")
@@ -165,19 +169,68 @@ class Reading(Files):
         with self.assertRaisesRegex(BenchError, "Voltage Range"):
             tables.read_ibis(self.write(ibis_text(ranges="[Temperature Range] 25 NA NA\n")))
 
+    def test_range_columns(self):
+        cases = {"3.3 NA NA": (3.3, None, None), "3.3": (3.3, None, None), "3.3 3.0 NA": (3.3, 3.0, None),
+                 "3.3 na 3600m": (3.3, None, 3.6)}
+        for argument, expected in cases.items():
+            with self.subTest(argument=argument):
+                ranges = f"[Voltage Range] {argument}\n[Temperature Range] 25 NA NA\n"
+                model = tables.read_ibis(self.write(ibis_text(ranges=ranges)))
+                self.assertEqual((model["voltage range"], model["voltage range min"], model["voltage range max"]),
+                                 expected)
+
+    def test_garbled_ranges(self):
+        for argument in ("", "3.3 NA", "3.3 x NA", "3.3 3.0 3.6 4.0", "NA 3.0 3.6", "3.3 NA nan"):
+            for name, other in (("Voltage Range", "Temperature Range] 25 NA NA"),
+                                ("Temperature Range", "Voltage Range] 3.3 NA NA")):
+                with self.subTest(name=name, argument=argument):
+                    text = ibis_text(ranges=f"[{name}] {argument}\n[{other}\n")
+                    with self.assertRaisesRegex(BenchError, rf"model\.ibs:{line_of(text, '[' + name)}:"):
+                        tables.read_ibis(self.write(text))
+
 
 class Limits(Files):
-    def test_spans(self):
-        for table, (low, high) in tables.spans(VDDIO).items():
-            for voltage, fails in ((low, False), (high, False), (low - 1e-5, True), (high + 1e-5, True)):
+    def spans_of(self, ranges):
+        model = tables.read_ibis(self.write(ibis_text(ranges=f"[Voltage Range] {ranges}\n"
+                                                      "[Temperature Range] 25 NA NA\n")))
+        top = tables.top_supply("model.ibs", model)
+        return top, model["voltage range"]
+
+    def check_limits(self, top, typ, expected):
+        self.assertEqual(tables.spans(top, typ), expected)
+        for table, (low, high) in expected.items():
+            inside = ((low, False), (low + 1e-5, False), (high, False), (high - 1e-5, False),
+                      (low - 1e-5, True), (high + 1e-5, True))
+            for voltage, fails in inside:
                 with self.subTest(table=table, voltage=voltage):
-                    model = {name: [(0.0, 0.0)] for name in tables.TABLES}
-                    model[table] = [(voltage, 0.0)]
+                    rows = {name: [(0.0, 0.0)] for name in tables.TABLES}
+                    rows[table] = [(voltage, 0.0)]
                     if fails:
-                        with self.assertRaisesRegex(BenchError, "model.ibs"):
-                            tables.check_spans("model.ibs", model, VDDIO)
+                        with self.assertRaisesRegex(BenchError, "model.ibs.*outside"):
+                            tables.check_spans("model.ibs", rows, top, typ)
                     else:
-                        tables.check_spans("model.ibs", model, VDDIO)
+                        tables.check_spans("model.ibs", rows, top, typ)
+
+    def test_spans_at_one_supply(self):
+        for ranges in ("3.3 NA NA", "3.3 3.3 3.3", "3.3 NA 3.3"):
+            with self.subTest(ranges=ranges):
+                self.assertEqual(self.spans_of(ranges), (3.3, 3.3))
+        self.check_limits(3.3, 3.3, {"pulldown": (-3.3, 6.6), "pullup": (-3.3, 6.6), "gnd_clamp": (-3.3, 3.3),
+                                     "power_clamp": (-3.3, 0.0)})
+
+    def test_top_from_each_column(self):
+        # the drivers reach 2 top, the ground clamp top
+        for ranges, typ in (("3.6 3.0 3.3", 3.6), ("3.3 3.6 NA", 3.3), ("3.3 3.0 3.6", 3.3), ("3.0 NA 3.6", 3.0)):
+            with self.subTest(ranges=ranges):
+                self.assertEqual(self.spans_of(ranges), (3.6, typ))
+                self.check_limits(3.6, typ, {"pulldown": (-3.6, 7.2), "pullup": (-3.6, 7.2),
+                                             "gnd_clamp": (-3.6, 3.6), "power_clamp": (-3.6, 0.0)})
+
+    def test_no_positive_supply(self):
+        for ranges in ("0 NA NA", "-1 -2 NA", "-3.3 NA 0"):
+            with self.subTest(ranges=ranges):
+                with self.assertRaisesRegex(BenchError, "model.ibs.*no positive supply"):
+                    self.spans_of(ranges)
 
     def test_corner(self):
         model = {"voltage range": 3.3, "temperature range": 25.0}
@@ -251,6 +304,15 @@ class Conventions(unittest.TestCase):
 
     def test_gnd_clamp(self):
         self.assertAlmostEqual(self.reference.value("gnd_clamp", -0.5), 0.5 * 1e-3)
+
+    def test_gnd_clamp_above_vddio_holds_its_value_at_vddio(self):
+        # rows up to the largest supply: past VDDIO the power clamp carries the rest
+        self.assertAlmostEqual(self.reference.value("gnd_clamp", 3.5), 4.3e-3)
+        self.assertAlmostEqual(self.reference.value("gnd_clamp", 3.3), 4.3e-3)
+        self.assertAlmostEqual(self.reference.value("gnd_clamp", 3.1), 4.1e-3)
+        points = tables.points_needed({"gnd_clamp": [(3.5, 0.0)]}, VDDIO)
+        self.assertIn(("off", 3.3), points)
+        self.assertNotIn(("off", 3.5), points)
 
     def test_power_clamp(self):
         # V = -0.5 V is pad 3.8 V, less the off current at VDDIO
@@ -886,21 +948,269 @@ class Main(Files):
         self.assertEqual(output.getvalue(), "")
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class PartTest(unittest.TestCase):
     def test_parts_and_usage(self):
-        self.assertEqual(tables.arguments(["tables.py", "m.ibs"]), ("m.ibs", tables.PARTS))
-        self.assertEqual(tables.arguments(["tables.py", "--part", "iv", "m.ibs"]), ("m.ibs", ("iv",)))
+        self.assertEqual(tables.arguments(["tables.py", "m.ibs"]), ("m.ibs", tables.PARTS, False))
+        self.assertEqual(tables.arguments(["tables.py", "--part", "iv", "m.ibs"]), ("m.ibs", ("iv",), False))
         self.assertEqual(tables.arguments(["tables.py", "--part", "waveforms", "m.ibs"]),
-                         ("m.ibs", ("waveforms",)))
+                         ("m.ibs", ("waveforms",), False))
         for bad in (["tables.py"], ["tables.py", "--part", "vt", "m.ibs"], ["tables.py", "--part", "iv"],
-                    ["tables.py", "a.ibs", "b.ibs"]):
-            with self.assertRaises(tables.BenchError):
-                tables.arguments(bad)
-        self.assertEqual(tables.main(["tables.py", "--part"]), 2)
+                    ["tables.py", "a.ibs", "b.ibs"], ["tables.py", "--part", "iv", "--part", "iv", "m.ibs"]):
+            with self.subTest(bad=bad):
+                with self.assertRaises(tables.BenchError):
+                    tables.arguments(bad)
+        with contextlib.redirect_stderr(io.StringIO()) as messages:
+            self.assertEqual(tables.main(["tables.py", "--part"]), 2)
+        self.assertIn("usage", messages.getvalue())
+
+    def test_corner_model_option(self):
+        envelope = "build/ibis/gpiov2_strong_fast.ibs"
+        self.assertEqual(tables.arguments(["tables.py", "--part", "iv", "--corner-model", envelope]),
+                         (envelope, ("iv",), True))
+        self.assertEqual(tables.arguments(["tables.py", "--corner-model", envelope, "--part", "iv"]),
+                         (envelope, ("iv",), True))
+        for bad in (["tables.py", "--corner-model"], ["tables.py", "--corner-model", "--part", "iv"],
+                    ["tables.py", "--corner-model", envelope, "m.ibs"],
+                    ["tables.py", "--corner-model", envelope, "--corner-model", envelope]):
+            with self.subTest(bad=bad):
+                with self.assertRaises(tables.BenchError):
+                    tables.arguments(bad)
+
+
+class CornerModel(Files):
+    def test_file_of_the_corner(self):
+        envelope = os.path.join(self.folder.name, "gpiov2_strong_fast.ibs")
+        for corner in ("tt", "hl", "ss"):
+            with self.subTest(corner=corner):
+                path = self.write("", f"gpiov2_strong_fast_{corner}.ibs")
+                self.assertEqual(tables.corner_model(envelope, corner), path)
+
+    def test_unset_or_garbled_corner(self):
+        envelope = os.path.join(self.folder.name, "gpiov2_strong_fast.ibs")
+        self.write("", "gpiov2_strong_fast_tt.ibs")
+        with self.assertRaisesRegex(BenchError, "SIGNOFF_CORNER is not set"):
+            tables.corner_model(envelope, "")
+        for corner in ("TT", "t t", "../tt", "tt/", "tt ", "t1", "tt_mm", "-tt"):
+            with self.subTest(corner=corner):
+                with self.assertRaisesRegex(BenchError, "not a plain lowercase name"):
+                    tables.corner_model(envelope, corner)
+
+    def test_missing_file(self):
+        envelope = os.path.join(self.folder.name, "gpiov2_strong_fast.ibs")
+        self.write("", "gpiov2_strong_fast_tt.ibs")
+        with self.assertRaisesRegex(BenchError, "gpiov2_strong_fast_hl.ibs: no model of corner hl"):
+            tables.corner_model(envelope, "hl")
+        with self.assertRaisesRegex(BenchError, "not an .ibs file"):
+            tables.corner_model(os.path.join(self.folder.name, "gpiov2_strong_fast"), "tt")
+
+    def test_main_without_a_corner(self):
+        self.write(ibis_text(), "model_tt.ibs")
+        envelope = os.path.join(self.folder.name, "model.ibs")
+        settings = {"SIGNOFF_HEADER": self.write("* tt\n", "header.spice"),
+                    "SIGNOFF_NETLIST": self.write(".subckt other a\n.ends\n", "cells.spice"),
+                    "SIGNOFF_DIR": self.folder.name, "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25",
+                    "SIGNOFF_VDDIO": "3.3"}
+        for corner, message in ((None, "SIGNOFF_CORNER is not set"), ("", "SIGNOFF_CORNER is not set"),
+                                ("Tt", "plain lowercase"), ("ss", "model_ss.ibs: no model")):
+            with self.subTest(corner=corner):
+                with mock.patch.dict(os.environ, settings), contextlib.redirect_stderr(io.StringIO()) as messages:
+                    os.environ.pop("SIGNOFF_CORNER", None)
+                    if corner is not None:
+                        os.environ["SIGNOFF_CORNER"] = corner
+                    self.assertEqual(tables.main(["tables.py", "--part", "iv", "--corner-model", envelope]), 1)
+                self.assertIn(message, messages.getvalue())
+
+
+def bent_rows(voltages, slopes):
+    # piecewise straight current: slopes[k] holds from voltages[k] to voltages[k + 1]
+    rows, current = [(voltages[0], 0.0)], 0.0
+    for (v0, v1), slope in zip(zip(voltages, voltages[1:]), slopes):
+        current += slope * (v1 - v0)
+        rows.append((v1, current))
+    return rows
+
+
+def dense_tables(step=0.33, vddio=VDDIO):
+    def span(low, high):
+        count = int(round((high - low) / step))
+        return [tables.key(low + k * (high - low) / count) for k in range(count + 1)]
+
+    def shape(voltage):
+        return 0.07 * math.tanh(voltage) + 0.5 * max(0.0, -0.7 - voltage)
+
+    return {
+        "pulldown": [(v, shape(v)) for v in span(-vddio, 2 * vddio)],
+        "pullup": [(v, -shape(v)) for v in span(-vddio, 2 * vddio)],
+        "gnd_clamp": [(v, -0.5 * max(0.0, -0.7 - v)) for v in span(-vddio, vddio)],
+        "power_clamp": [(v, 0.5 * max(0.0, -0.7 - v)) for v in span(-vddio, 0.0)],
+    }
+
+
+class Subset(unittest.TestCase):
+    def test_tt_compares_every_row(self):
+        for corner in ("tt", "", None):
+            self.assertFalse(tables.reduced_corner(corner))
+        for corner in ("ss", "ll", "hl"):
+            self.assertTrue(tables.reduced_corner(corner))
+
+    def test_ends_and_knees_kept(self):
+        chosen = tables.subset(dense_tables(), VDDIO)
+        for table, rows in dense_tables().items():
+            with self.subTest(table=table):
+                self.assertIn(min(rows), chosen[table])
+                self.assertIn(max(rows), chosen[table])
+                self.assertLess(len(chosen[table]), len(rows))
+                ordered = sorted(rows)
+                for index in tables.knees(table, ordered, tables.KNEES):
+                    self.assertIn(ordered[index], chosen[table])
+        # both clamps bend at -0.7 V, so their knee is the row at -0.66 V
+        self.assertIn(tables.key(-0.66), [v for v, _ in chosen["gnd_clamp"]])
+        self.assertIn(tables.key(-0.66), [v for v, _ in chosen["power_clamp"]])
+
+    def test_point_limit(self):
+        model = dense_tables()
+        chosen = tables.subset(model, VDDIO)
+        self.assertLessEqual(len(tables.points_needed(chosen, VDDIO, model)), tables.CORNER_POINTS)
+        self.assertGreater(len(tables.points_needed(model, VDDIO)), 3 * tables.CORNER_POINTS)
+
+        # a limit of just the end and knee rows takes no more, one less cannot be met
+        with mock.patch.object(tables, "spread", lambda rows, indices, count: []):
+            least = len(tables.points_needed(tables.subset(model, VDDIO), VDDIO, model))
+        kept = tables.subset(model, VDDIO, limit=least)
+        self.assertEqual(len(tables.points_needed(kept, VDDIO, model)), least)
+        self.assertLess(sum(len(rows) for rows in kept.values()), sum(len(rows) for rows in chosen.values()))
+        with self.assertRaisesRegex(BenchError, f"need {least} operating points, over the {least - 1}"):
+            tables.subset(model, VDDIO, limit=least - 1)
+
+    def test_limit_takes_whole_small_tables(self):
+        model = {table: dense_tables(step=1.65)[table] for table in tables.TABLES}
+        chosen = tables.subset(model, VDDIO, limit=1000)
+        self.assertEqual(chosen, {table: sorted(rows) for table, rows in model.items()})
+
+    def test_knee_in_both_orders(self):
+        # bends of 2 at 1 V and 5 at 3 V, then the same bends swapped
+        voltages = [0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0]
+        first = bent_rows(voltages, [1, 1, 3, 3, 3, 3, 8, 8])
+        second = bent_rows(voltages, [1, 1, 6, 6, 6, 6, 8, 8])
+        for rows, knee in ((first, 3.0), (second, 1.0)):
+            for order in (rows, rows[::-1]):
+                with self.subTest(knee=knee, reversed=order is not rows):
+                    ordered = sorted(order)
+                    self.assertEqual([ordered[index][0] for index in tables.knees("pulldown", ordered, 1)], [knee])
+                    model = {"pulldown": order, "gnd_clamp": [(-1.0, 0.0), (0.0, 0.0)]}
+                    chosen = tables.subset(model, VDDIO, limit=15)
+                    self.assertIn(knee, [v for v, _ in chosen["pulldown"]])
+
+    def test_repeated_voltage(self):
+        rows = [(0.0, 0.0), (1.0, 0.1), (1.0, 0.2), (2.0, 0.3)]
+        with self.assertRaisesRegex(BenchError, r"\[Pulldown\].*do not rise"):
+            tables.subset({"pulldown": rows}, VDDIO)
+
+    def test_spread_in_voltage(self):
+        # rows crowd between 0 and 1 V, yet the picks land near 3.3 and 6.7 V
+        rows = [(v, 0.0) for v in (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 1.0, 3.0, 5.0, 7.0, 10.0)]
+        inner = list(range(1, 10))
+        self.assertEqual(tables.spread(rows, inner, 2), [7, 9])
+        self.assertEqual(tables.spread(rows, inner, 1), [8])
+        self.assertEqual(tables.spread(rows, inner, 3), [7, 8, 9])
+        self.assertEqual(tables.spread(rows, inner, 0), [])
+        self.assertEqual(sorted(tables.spread(rows, [1, 2], 2)), [1, 2])
+
+    def test_full_scale_pads_of_a_sparse_table(self):
+        # the whole table is sparse, so its full scale takes the 0.1 V grid, which lacks 1.65 V
+        whole = [(v, 0.0) for v in (-3.3, 0.5, 0.75, 1.65, 2.0, 6.6)]
+        rows = [whole[k] for k in (0, 1, 2, 4, 5)]
+        self.assertEqual(tables.full_scale_pads("pulldown", rows, VDDIO, whole), [0.0, 0.5, 2.0, 3.3])
+        self.assertEqual(tables.full_scale_pads("pullup", rows, VDDIO, whole), [0.0, 1.3, 2.8, 3.3])
+        self.assertEqual(len(tables.full_scale_pads("pulldown", whole, VDDIO)), 34)
+
+    def test_full_scale_pads_of_a_dense_table(self):
+        whole = [(tables.key(i * 0.05), 0.0) for i in range(-66, 133)]
+        rows = [(-3.3, 0.0), (0.5, 0.0), (2.0, 0.0), (6.6, 0.0)]
+        self.assertEqual(tables.full_scale_pads("pulldown", rows, VDDIO, whole), [0.0, 0.5, 1.65, 2.0, 3.3])
+
+        # rows off both rails and the middle leave the subset no pad of the full scale
+        whole = [(tables.key(0.025 + i * 0.05), 0.0) for i in range(-66, 132)]
+        rows = [whole[0], whole[-1]]
+        with self.assertRaisesRegex(BenchError, r"\[Pulldown\].*no full-scale pad"):
+            tables.full_scale_pads("pulldown", rows, VDDIO, whole)
+
+    def test_full_scale_never_larger(self):
+        # a drive current that peaks at 1.65 V, off the 0.1 V grid, must not raise the full scale beyond tt's
+        points = currents(lambda state, pad: 0.05 * pad if state == "low" else 0.0)
+        points.update({("low", 1.65): 0.2, ("off", 1.65): 0.0})
+        whole = [(v, 0.0) for v in (-3.3, 0.5, 1.0, 2.0, 6.6)]
+        rows = [whole[k] for k in (0, 2, 4)]
+        full = tables.Reference(points, VDDIO).full_scale("pulldown", whole)
+        reduced = tables.Reference(points, VDDIO, {"pulldown": whole}).full_scale("pulldown", rows)
+        self.assertAlmostEqual(full, 0.05 * VDDIO)
+        self.assertAlmostEqual(reduced, full)
+
+
+FAKE_SPICE = """import sys
+levels = {}
+for line in open(sys.argv[-1]):
+    words = line.split()
+    if words[:1] == ["alter"]:
+        levels[words[1]] = float(words[-1])
+    if words[:2] == ["echo", "tables_point"]:
+        pad = levels["vpad"]
+        source = 1e-3 * pad
+        if levels["voe_n"] == 0:
+            source += -0.02 * pad if levels["vout"] == 0 else 0.02 * (3.3 - pad)
+        print(" ".join(words[1:]))
+        print(f"source = {source!r}")
+"""
+
+
+class Corners(Files):
+    def setUp(self):
+        super().setUp()
+        folder = os.path.join(self.folder.name, "bin")
+        os.makedirs(folder)
+        fake = self.write(f"#!{sys.executable}\n" + FAKE_SPICE, os.path.join("bin", "ngspice"))
+        os.chmod(fake, 0o755)
+        ports = " ".join(tables.BIAS)
+        self.settings = {
+            "PATH": folder + os.pathsep + os.environ.get("PATH", ""),
+            "SIGNOFF_HEADER": self.write("* header\n", "header.spice"),
+            "SIGNOFF_NETLIST": self.write(f".subckt {tables.CELL} {ports}\n.ends\n", "cells.spice"),
+            "SIGNOFF_DIR": os.path.join(self.folder.name, "runs"), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25",
+            "SIGNOFF_VDDIO": "3.3",
+        }
+        model = dense_tables()
+        rows = {table: [f"{v!r} {i!r} NA NA" for v, i in model[table]] for table in tables.TABLES}
+        self.write(ibis_text(table_rows=rows, ranges="[Voltage Range] 3.3 NA NA\n[Temperature Range] 25 NA NA\n"),
+                   "model_ss.ibs")
+        self.write(ibis_text(table_rows=rows, ranges="[Voltage Range] 3.3 NA NA\n[Temperature Range] 25 NA NA\n"),
+                   "model_tt.ibs")
+        self.counts = {table: len(rows[table]) for table in tables.TABLES}
+
+    def bench(self, corner):
+        envelope = os.path.join(self.folder.name, "model.ibs")
+        with mock.patch.dict(os.environ, dict(self.settings, SIGNOFF_CORNER=corner)), \
+                contextlib.redirect_stdout(io.StringIO()) as output, \
+                contextlib.redirect_stderr(io.StringIO()) as messages:
+            code = tables.main(["tables.py", "--part", "iv", "--corner-model", envelope])
+        self.assertEqual(code, 0, messages.getvalue())
+        names = [line.split(" = ")[0] for line in output.getvalue().splitlines()]
+        self.assertEqual(names, [f"{table}_{figure}" for table in tables.TABLES for figure in ("ratio", "worst_v")])
+        return messages.getvalue()
+
+    def test_subset_beyond_tt(self):
+        messages = self.bench("ss")
+        chosen = tables.subset(dense_tables(), VDDIO)
+        counts = ", ".join(f"{table} {len(chosen[table])} of {self.counts[table]}" for table in tables.TABLES)
+        self.assertIn(f"tables: compared rows at corner ss: {counts}\n", messages)
+        points = int(messages.split("tables: ")[-1].split()[0])
+        self.assertLessEqual(points, tables.CORNER_POINTS)
+
+    def test_every_row_at_tt(self):
+        messages = self.bench("tt")
+        counts = ", ".join(f"{table} {count} of {count}" for table, count in self.counts.items())
+        self.assertIn(f"tables: compared rows at corner tt: {counts}\n", messages)
+        points = int(messages.split("tables: ")[-1].split()[0])
+        self.assertGreater(points, 3 * tables.CORNER_POINTS)
 
 
 class IvOnly(Files):
@@ -912,3 +1222,7 @@ class IvOnly(Files):
         self.assertEqual(model["tables"], full["tables"])
         with self.assertRaises(BenchError):
             tables.read_ibis(path)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -150,3 +150,44 @@ Its findings are below.
      - low
      - Each level's current is the mean over its quiet span.
      - ``waveform`` unit test with a current alternating by 100 nA after the step
+
+The corner envelope (the shared I-V span, the exact envelope, joint rows, the
+per-corner models and the check against the named runs) went to a reviewer
+who had no part in it, with the plan, the issue and the code. The reviewer
+probed the envelope with synthetic curves of their own (not kept) and used
+the crossing times of the step-study run for the ``[Ramp]`` case. The I-V
+span differs from the plan's Decks table, which still gives the ramp as
+-VDDIO to 2 VDDIO; the plan is not ours to edit, so this table and
+``doc/method.rst`` record the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1. ``[Ramp]`` min and max came from the runs of the latest and earliest 50 % crossing. At ff the rising edge into VSSIO crosses 50 % first (2584.6 ps against 2730.0 at tt) but reaches 80 % only at 12.0 ns on its slow tail (W4), so its 20 to 80 % rate is about a quarter of typ's and the max column would have been the slowest edge.
+     - medium
+     - ``[Ramp]`` min and max are the slowest and the fastest 20 to 80 % rate over their columns' runs, as IBIS takes the smallest and largest values there. The runs are named in the report and the ``[Notes]``, and the report gives the 20 and 80 % crossings of every column.
+     - ``build`` unit test on synthetic runs in both corner orders; ``pad-tables check`` compares ``[Ramp]`` min and max with the named runs and requires them to be the slowest and fastest
+   * - E2. Where a source and a sink of one size meet (run a 2v on -1 to 1 V, run b -1 A), the row at the meet took the new run's value, so the column read -1 A at 0 V where run a gives 0, an error of up to twice the current at the meet.
+     - low
+     - At such a meet the column keeps the old run's value at the meet and steps to the new run's value 20 uV later. On this pad such meets lie at the zero of a driver table or in leakage, at a few nA.
+     - ``envelope`` unit test on that case: 0 A at 0 V, +1 A at the meet and -1 A after the step
+   * - E3. The ground clamp table ended at the typ supply, so at the max column's 3.6 V the pad from 3.3 to 3.6 V lay outside both clamp tables.
+     - low
+     - The ground clamp spans -top to top, and every column of a lower supply holds its value at its own VDDIO above it, as the power clamp carries the rest. The reference bench reads the ground clamp above VDDIO at VDDIO likewise.
+     - ``table`` unit test of the hold; bench unit test of the ground clamp above VDDIO
+   * - E4. The ``[Notes]`` said the I-V columns take the least and greatest current, which below 0 V is the wrong way round (-70 mA is greater than -90 mA).
+     - low
+     - The notes say current magnitude.
+     - the written sample's ``[Notes]``
+   * - E5. On an exact tie over a span the run that already held the column kept it, where the comment said the earlier run wins. The values are the same either way; only the name in the report differs.
+     - low
+     - The comment and ``doc/method.rst`` now say that the run holding the column keeps it, and the earlier run takes it at the first row.
+     - ``envelope`` unit test of a tie
+   * - Held: the ramp span reaches -top to 2 top on both axes at 3.0 and 3.6 V exactly; the ground clamp hold plus the power clamp add back to the run's own off current; spans map back to the runs given; every column's first and last row is a number; a V-T column of a shorter window holds within its settle limit; each column's settled level is checked against its own I-V tables at its own V_fixture; one run gives both fixtures of an edge's column; C_comp takes the smallest and largest; an empty candidate set, a non-finite crossing and an edge that never crosses stop the build; the exchanged-column fault is caught with min and max at one supply.
+     - 
+     - 
+     - unit tests in ``envelope``, ``table``, ``build`` and ``columns``

@@ -67,11 +67,18 @@ of it, so a fault in ``kit`` shows against a netlist that ``kit`` never touched.
 I-V sweeps
 ----------
 
-Each I-V table comes from a quasi-static transient ramp of the pad from
--VDDIO to 2 VDDIO in 396 us, once for each driver state. The pad is driven by
-a B source that follows the VDDIO node, through a 0 V sense source whose
+Each I-V table comes from a quasi-static transient ramp of the pad in 396 us,
+once for each driver state. The pad is driven by a B source between two DC
+sources that ``alter`` sets for each point, through a 0 V sense source whose
 current is the current into the pin. The time step is held to at most 1 us,
-so a ramp gives about 400 points no more than 25 mV apart at 3.3 V.
+so a ramp gives about 400 points, 28 mV apart over the default span.
+
+Every column of a table shares its voltage rows, so every run must cover the
+rows of the widest column. With top the request's largest supply (3.6 V by
+default), a run at supply V ramps PAD from V - 2 top to 2 top. That covers
+-top to 2 top both on the PAD axis of ``[Pulldown]`` and on the VDDIO - PAD
+axis of ``[Pullup]``. At 3.0 V the ramp runs from -4.2 V to 7.2 V, where the
+clamps carry -4.5 A and 2.5 A at hl (build of the default request).
 
 We use a ramp rather than ``.dc`` because of cost. Under the kit's
 ``ngbehavior=hsa`` every point of a ``.dc`` sweep of this pad takes about 60
@@ -98,20 +105,22 @@ Tables and conventions
 Current is positive into the pin. The four tables are made from the three
 ramps as follows.
 
-=================  ======================  ==================  ===================================
-Table              Voltage column          Rows span           Current
-=================  ======================  ==================  ===================================
-``[Pulldown]``     PAD                     -VDDIO to 2 VDDIO   I(low) - I(off)
-``[Pullup]``       VDDIO - PAD             -VDDIO to 2 VDDIO   I(high) - I(off)
-``[GND Clamp]``    PAD                     -VDDIO to VDDIO     I(off)
-``[POWER Clamp]``  VDDIO - PAD             -VDDIO to 0         I(off) - I(off at PAD = VDDIO)
-=================  ======================  ==================  ===================================
+=================  ======================  =====================  ===================================
+Table              Voltage column          Rows span              Current
+=================  ======================  =====================  ===================================
+``[Pulldown]``     PAD                     -top to 2 top          I(low) - I(off)
+``[Pullup]``       VDDIO - PAD             -top to 2 top          I(high) - I(off)
+``[GND Clamp]``    PAD                     -top to top            I(off)
+``[POWER Clamp]``  VDDIO - PAD             -top to 0              I(off) - I(off at PAD = VDDIO)
+=================  ======================  =====================  ===================================
 
 The clamp split follows the usual practice of a ground clamp table up to VDDIO
 and a power clamp table above it. The power clamp has the off current at VDDIO
 taken out, so the sum of the two tables is the off current where both apply.
 Both tables end in a row at exactly VDDIO, interpolated from the off ramp,
-where the off current is a few nA.
+where the off current is a few nA. A ground clamp column ends at its own VDDIO
+and holds that value up to top, since above VDDIO the power clamp table
+carries the rest of the off current.
 
 Rows are chosen from the ramp points. A table starts with 34 rows spaced
 evenly, and the interval whose linear interpolation misses the ramp by the
@@ -216,10 +225,82 @@ IBIS file
 
 The file is IBIS 5.1 with no date, so a rebuilt file equals the last one. The
 pad is a die pad with no package, so ``R_pkg``, ``L_pkg`` and ``C_pkg`` are 0.
-``[Pin]`` lists PAD with its model and the VDDIO and VSSIO rails. Until the
-corner envelope is built the min and max columns are NA. The ``[Notes]`` give
-the OUT edge that the V-T tables start from, which the reference bench reads
-to drive its own deck alike.
+``[Pin]`` lists PAD with its model and the VDDIO and VSSIO rails. The
+``[Notes]`` name the runs behind the typ, min and max columns, and give the
+OUT edge that the V-T tables start from, which the reference bench reads to
+drive its own deck alike.
+
+Corners and the envelope
+------------------------
+
+The corners are read from ``libs.tech/combined/sky130.lib.spice``: every
+``.lib`` section without the ``_mm`` suffix, less ``mc`` (today tt, sf, ff,
+ss, fs, ll, hh, hl and lh). The request gives VDDIO and temperature as typ,
+min and max, as ``[Voltage Range]`` and ``[Temperature Range]`` do. The min
+column of ``[Temperature Range]`` is the slow one, so for this CMOS pad it
+holds the highest temperature (125 C by default, and -40 C in the max column).
+
+Each corner gets one I-V deck, one waveform deck and one C_comp deck, and each
+deck visits seven points in its ``.control`` loop: the typ point, and the min
+and max supplies at each of the three temperatures. A point that two columns
+share runs once, so a request with typ, min and max all equal runs one point
+per corner.
+
+=================  =========================================  ==========================================
+Column             I-V tables                                 V-T tables and ``[Ramp]``
+=================  =========================================  ==========================================
+typ                tt at the typ supply and temperature       the same run
+min                least current magnitude at each voltage,   the run whose 50 % crossing is latest
+                   over every corner and temperature at the
+                   min supply
+max                greatest magnitude at the max supply       the run whose 50 % crossing is earliest
+=================  =========================================  ==========================================
+
+The I-V envelope is exact. The curves of all runs are merged onto one grid,
+on which each is a straight line between neighbours, and wherever another run
+meets the winner's magnitude inside an interval the envelope gains a row at
+the meeting point, so two corners that cross inside a table give the crossing
+itself. On a tie the run that holds the column keeps it, and at the first
+row the earlier run in the kit's section order takes it. Magnitude decides,
+so where a source and a sink current of the same size meet, the column keeps
+the old run's value at the meet and steps to the new run's value 20 uV later.
+This only happens where the currents are a few nA, at the zero of a driver
+table.
+
+A board simulator solves its switching coefficients from the two fixtures'
+waveforms of an edge as if they came from one buffer, so one run gives every
+fixture's table of a column and edge. A run's crossing for the pick is the
+later of its two fixtures' 50 % crossings. ``[Ramp]`` min and max are the
+slowest and the fastest 20 to 80 % rate over their columns' runs, which need
+not be the runs of the V-T columns. The rising edge into 50 ohm to VSSIO has a
+slow tail: in the step-study run its 80 % point came at 12.0 ns at ff against
+4.2 ns at tt, while ff crossed 50 % first (finding E1 of
+``doc/design_review.rst``). C_comp is not tied to the slow or
+fast corner in IBIS either: its min and max hold the smallest and largest
+value over every run of the model's columns.
+
+Rows are chosen once for all three columns. The typ, min and max curves are
+merged onto one grid, and an interval gains its midpoint while any column
+misses by more than its own tolerance, from its own full scale at its own
+supply. V-T columns work the same way on a merged time grid. A run whose
+window was shorter than another's holds its last value to the end of the
+table, as a reader extends a V-T table, and its settle residual (listed in
+the report) bounds the error.
+
+Next to the envelope file the build writes one model per corner,
+``gpiov2_strong_fast_<corner>.ibs``, with that corner as typ and its own
+temperatures at the min and max supplies as min and max. The reference benches
+judge the typ column of each.
+
+``build/report/tables.md`` and ``build/report/sources.csv`` give, for each
+table and column, the corner, supply and temperature behind it over each
+voltage span, and ``build/report/gpiov2_strong_fast.<table>.svg`` plots every
+run's curve with the written columns. ``pad-tables check`` reads the cached
+runs again and requires each written min and max value to equal the run the
+report names at that voltage, that run to be at its column's supply, and no
+run at that supply to lie beyond it. For the edges it requires the named run
+to hold the latest or earliest crossing, for ``[Ramp]`` the slowest or fastest
+rate, and for C_comp the smallest or largest value.
 
 Reading other files
 -------------------

@@ -1,8 +1,8 @@
 // Round trip of the written IBIS files against the tables they came from
 
-use crate::build::{SOURCE_MARK, ibis_path, tables_path, waveforms_path};
-use crate::config::{Request, mode};
-use crate::ibis::model::{IbisFile, IvTable, Model};
+use crate::build::{SOURCE_MARK, ibis_path, model_name, runs_path, tables_path, waveforms_path};
+use crate::config::{Mode, Request, mode};
+use crate::ibis::model::{IbisFile, IvTable, Model, Rate};
 use crate::ibis::{parser, writer};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
@@ -83,37 +83,48 @@ pub fn parse_report(path: &Path) -> Result<String> {
     ))
 }
 
+/// A CSV value: a number, or NA for a column the table lacks.
+fn csv_value(field: &str, line: usize) -> Result<Option<f64>> {
+    if field == "NA" {
+        return Ok(None);
+    }
+    field
+        .parse()
+        .map(Some)
+        .map_err(|_| anyhow::anyhow!("line {line}: cannot read \"{field}\""))
+}
+
+/// Table rows: voltage, then typ, min and max.
+pub type CsvRows = Vec<(f64, [Option<f64>; 3])>;
+
 /// Rows of a tables CSV by table keyword.
-pub fn read_tables_csv(text: &str) -> Result<BTreeMap<String, Vec<(f64, f64)>>> {
-    let mut tables: BTreeMap<String, Vec<(f64, f64)>> = BTreeMap::new();
+pub fn read_tables_csv(text: &str) -> Result<BTreeMap<String, CsvRows>> {
+    let mut tables: BTreeMap<String, CsvRows> = BTreeMap::new();
     let mut lines = text.lines().enumerate();
     match lines.next() {
-        Some((_, "table,voltage,current")) => {}
+        Some((_, "table,voltage,typ,min,max")) => {}
         _ => bail!("tables CSV has no header"),
     }
     for (index, line) in lines {
         let fields: Vec<&str> = line.split(',').collect();
-        let [name, voltage, current] = fields[..] else {
-            bail!("line {}: expected 3 fields", index + 1)
+        let [name, voltage, typ, min, max] = fields[..] else {
+            bail!("line {}: expected 5 fields", index + 1)
         };
-        let number = |field: &str| -> Result<f64> {
-            field
-                .parse()
-                .map_err(|_| anyhow::anyhow!("line {}: cannot read \"{field}\"", index + 1))
-        };
-        tables
-            .entry(name.to_string())
-            .or_default()
-            .push((number(voltage)?, number(current)?));
+        let voltage = csv_value(voltage, index + 1)?
+            .with_context(|| format!("line {}: no voltage", index + 1))?;
+        let typ = csv_value(typ, index + 1)?;
+        if typ.is_none() {
+            bail!("line {}: no typ value", index + 1);
+        }
+        tables.entry(name.to_string()).or_default().push((
+            voltage,
+            [typ, csv_value(min, index + 1)?, csv_value(max, index + 1)?],
+        ));
     }
     Ok(tables)
 }
 
-fn compare(
-    name: &str,
-    written: Option<&IvTable>,
-    expected: Option<&Vec<(f64, f64)>>,
-) -> Result<()> {
+fn compare(name: &str, written: Option<&IvTable>, expected: Option<&CsvRows>) -> Result<()> {
     match (written, expected) {
         (None, None) => Ok(()),
         (Some(_), None) => bail!("[{name}] is written but was not built"),
@@ -126,12 +137,12 @@ fn compare(
                     rows.len()
                 );
             }
-            for (row, &(voltage, current)) in table.rows.iter().zip(rows) {
-                if row.voltage != voltage || row.current.typ != current {
+            for (row, (voltage, built)) in table.rows.iter().zip(rows) {
+                let written = [Some(row.current.typ), row.current.min, row.current.max];
+                if row.voltage != *voltage || written != *built {
                     bail!(
-                        "[{name}] row at {voltage} V reads {} V, {} A; built {voltage} V, {current} A",
+                        "[{name}] row at {voltage} V reads {} V, {written:?} A; built {voltage} V, {built:?} A",
                         row.voltage,
-                        row.current.typ
                     );
                 }
             }
@@ -140,71 +151,106 @@ fn compare(
     }
 }
 
-/// Every model of the request: byte round trip, and its tables equal to the built rows.
-pub fn check(request: &Request, build: &Path) -> Result<()> {
-    for name in &request.modes {
-        let mode = mode(name)?;
-        let path = ibis_path(build, &mode);
-        let file = round_trip(&path)?;
-        let csv_path = tables_path(build, &mode);
-        let csv = fs::read_to_string(&csv_path)
-            .with_context(|| format!("cannot read {}", csv_path.display()))?;
-        let tables = read_tables_csv(&csv).with_context(|| format!("in {}", csv_path.display()))?;
-        let model = file
-            .models
-            .iter()
-            .find(|model| model.name == mode.model)
-            .with_context(|| format!("{} has no [Model] {}", path.display(), mode.model))?;
-        for (keyword, table) in [
-            ("Pulldown", model.pulldown.as_ref()),
-            ("Pullup", model.pullup.as_ref()),
-            ("GND Clamp", model.gnd_clamp.as_ref()),
-            ("POWER Clamp", model.power_clamp.as_ref()),
-        ] {
-            compare(keyword, table, tables.get(keyword))
-                .with_context(|| format!("{}", path.display()))?;
-        }
-
-        let csv_path = waveforms_path(build, &mode);
-        let csv = fs::read_to_string(&csv_path)
-            .with_context(|| format!("cannot read {}", csv_path.display()))?;
-        compare_waveforms(model, &csv)
-            .with_context(|| format!("{} against {}", path.display(), csv_path.display()))?;
+/// Names of every model file of a mode that the build wrote: the envelope,
+/// then each corner's, as the runs list gives them.
+pub fn model_names(build: &Path, mode: &Mode) -> Result<Vec<String>> {
+    let path = runs_path(build);
+    let text =
+        fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let mut names = vec![model_name(mode, None)];
+    let mut lines = text.lines();
+    if lines.next() != Some("mode,corner,vddio,temperature,doublings") {
+        bail!("{} has no header", path.display());
     }
-    Ok(())
+    for line in lines {
+        let fields: Vec<&str> = line.split(',').collect();
+        let [run_mode, corner, _, _, _] = fields[..] else {
+            bail!("{}: cannot read {line:?}", path.display())
+        };
+        let name = model_name(mode, Some(corner));
+        if run_mode == mode.name && !names.contains(&name) {
+            names.push(name);
+        }
+    }
+    if names.len() < 2 {
+        bail!("{} lists no run of {}", path.display(), mode.model);
+    }
+    Ok(names)
 }
+
+/// Every model of the request: byte round trip, and its tables equal to the built rows.
+pub fn check(request: &Request, build: &Path) -> Result<usize> {
+    let mut count = 0;
+    for mode_name in &request.modes {
+        let mode = mode(mode_name)?;
+        for name in model_names(build, &mode)? {
+            let path = ibis_path(build, &name);
+            let file = round_trip(&path)?;
+            let csv_path = tables_path(build, &name);
+            let csv = fs::read_to_string(&csv_path)
+                .with_context(|| format!("cannot read {}", csv_path.display()))?;
+            let tables =
+                read_tables_csv(&csv).with_context(|| format!("in {}", csv_path.display()))?;
+            let model = file
+                .models
+                .iter()
+                .find(|model| model.name == mode.model)
+                .with_context(|| format!("{} has no [Model] {}", path.display(), mode.model))?;
+            for (keyword, table) in [
+                ("Pulldown", model.pulldown.as_ref()),
+                ("Pullup", model.pullup.as_ref()),
+                ("GND Clamp", model.gnd_clamp.as_ref()),
+                ("POWER Clamp", model.power_clamp.as_ref()),
+            ] {
+                compare(keyword, table, tables.get(keyword))
+                    .with_context(|| format!("{}", path.display()))?;
+            }
+
+            let csv_path = waveforms_path(build, &name);
+            let csv = fs::read_to_string(&csv_path)
+                .with_context(|| format!("cannot read {}", csv_path.display()))?;
+            compare_waveforms(model, &csv)
+                .with_context(|| format!("{} against {}", path.display(), csv_path.display()))?;
+            count += 1;
+        }
+    }
+    Ok(count)
+}
+
+type CsvValue = (String, String, String, [Option<f64>; 3]);
 
 /// The written V-T tables, [Ramp] and C_comp against the built values, in
 /// the order the build wrote them.
 pub fn compare_waveforms(model: &Model, csv: &str) -> Result<()> {
     let mut lines = csv.lines().enumerate();
     match lines.next() {
-        Some((_, "table,v_fixture,time,voltage")) => {}
+        Some((_, "table,v_fixture,time,typ,min,max")) => {}
         _ => bail!("waveforms CSV has no header"),
     }
-    let mut expected: Vec<(String, String, f64, f64)> = Vec::new();
+    let mut expected: Vec<CsvValue> = Vec::new();
     for (index, line) in lines {
         let fields: Vec<&str> = line.split(',').collect();
-        let [name, fixture, x, y] = fields[..] else {
-            bail!("line {}: expected 4 fields", index + 1)
+        let [name, fixture, x, typ, min, max] = fields[..] else {
+            bail!("line {}: expected 6 fields", index + 1)
         };
-        let number = |field: &str| -> Result<f64> {
-            if field == "NA" {
-                return Ok(f64::NAN);
-            }
-            field
-                .parse()
-                .map_err(|_| anyhow::anyhow!("line {}: cannot read \"{field}\"", index + 1))
+        // a number field is compared as the value it reads as
+        let x = match csv_value(x, index + 1) {
+            Ok(Some(value)) => format!("{value:e}"),
+            _ => x.to_string(),
         };
         expected.push((
             name.to_string(),
             fixture.to_string(),
-            number(x)?,
-            number(y)?,
+            x,
+            [
+                csv_value(typ, index + 1)?,
+                csv_value(min, index + 1)?,
+                csv_value(max, index + 1)?,
+            ],
         ));
     }
 
-    let mut written: Vec<(String, String, f64, f64)> = Vec::new();
+    let mut written: Vec<CsvValue> = Vec::new();
     for (keyword, waves) in [
         ("Rising Waveform", &model.rising),
         ("Falling Waveform", &model.falling),
@@ -214,27 +260,35 @@ pub fn compare_waveforms(model: &Model, csv: &str) -> Result<()> {
                 written.push((
                     keyword.to_string(),
                     format!("{:e}", wave.v_fixture),
-                    row.time,
-                    row.voltage.typ,
+                    format!("{:e}", row.time),
+                    [Some(row.voltage.typ), row.voltage.min, row.voltage.max],
                 ));
             }
         }
     }
     let ramp = model.ramp.as_ref().context("[Ramp] is not written")?;
-    written.push((
-        "dV/dt_r".into(),
-        "NA".into(),
-        ramp.rising.typ.dt,
-        ramp.rising.typ.dv,
-    ));
-    written.push((
-        "dV/dt_f".into(),
-        "NA".into(),
-        ramp.falling.typ.dt,
-        ramp.falling.typ.dv,
-    ));
+    for (name, rates) in [("dV/dt_r", &ramp.rising), ("dV/dt_f", &ramp.falling)] {
+        let parts: [(&str, fn(&Rate) -> f64); 2] = [("dv", |rate| rate.dv), ("dt", |rate| rate.dt)];
+        for (part, value) in parts {
+            written.push((
+                name.into(),
+                "NA".into(),
+                part.into(),
+                [
+                    Some(value(&rates.typ)),
+                    rates.min.as_ref().map(value),
+                    rates.max.as_ref().map(value),
+                ],
+            ));
+        }
+    }
     let c_comp = model.c_comp.context("C_comp is not written")?;
-    written.push(("C_comp".into(), "NA".into(), f64::NAN, c_comp.typ));
+    written.push((
+        "C_comp".into(),
+        "NA".into(),
+        "NA".into(),
+        [Some(c_comp.typ), c_comp.min, c_comp.max],
+    ));
 
     // rows in the file's order: rising tables first, then falling
     let mut built = expected.clone();
@@ -246,13 +300,8 @@ pub fn compare_waveforms(model: &Model, csv: &str) -> Result<()> {
     if built.len() != written.len() {
         bail!("{} values written, {} built", written.len(), built.len());
     }
-    let same = |a: f64, b: f64| a == b || (a.is_nan() && b.is_nan());
     for (built, written) in built.iter().zip(&written) {
-        if built.0 != written.0
-            || built.1 != written.1
-            || !same(built.2, written.2)
-            || !same(built.3, written.3)
-        {
+        if built != written {
             bail!("written {written:?}, built {built:?}");
         }
     }
@@ -290,8 +339,10 @@ mod tests {
         let text = fs::read_to_string(&sample).unwrap();
         let row = text
             .lines()
-            .position(|line| line.starts_with("-3.3 "))
-            .unwrap();
+            .position(|line| line.starts_with("[Pulldown]"))
+            .unwrap()
+            + 2;
+        assert!(text.lines().nth(row).unwrap().starts_with('-'));
         let changed: Vec<String> = text
             .lines()
             .enumerate()
@@ -396,18 +447,20 @@ mod tests {
         }
     }
 
-    const WAVEFORMS_CSV: &str = "table,v_fixture,time,voltage
-Rising Waveform,0e0,0e0,0e0
-Rising Waveform,0e0,1e-9,1.5e0
-Falling Waveform,0e0,0e0,1.5e0
-Falling Waveform,0e0,1e-9,0e0
-Rising Waveform,3.3e0,0e0,7e-1
-Rising Waveform,3.3e0,1e-9,3.3e0
-Falling Waveform,3.3e0,0e0,3.3e0
-Falling Waveform,3.3e0,1e-9,7e-1
-dV/dt_r,NA,1e-9,9e-1
-dV/dt_f,NA,5e-10,1.2e0
-C_comp,NA,NA,2e-12
+    const WAVEFORMS_CSV: &str = "table,v_fixture,time,typ,min,max
+Rising Waveform,0e0,0e0,0e0,NA,NA
+Rising Waveform,0e0,1e-9,1.5e0,NA,NA
+Falling Waveform,0e0,0e0,1.5e0,NA,NA
+Falling Waveform,0e0,1e-9,0e0,NA,NA
+Rising Waveform,3.3e0,0e0,7e-1,NA,NA
+Rising Waveform,3.3e0,1e-9,3.3e0,NA,NA
+Falling Waveform,3.3e0,0e0,3.3e0,NA,NA
+Falling Waveform,3.3e0,1e-9,7e-1,NA,NA
+dV/dt_r,NA,dv,9e-1,NA,NA
+dV/dt_r,NA,dt,1e-9,NA,NA
+dV/dt_f,NA,dv,1.2e0,NA,NA
+dV/dt_f,NA,dt,5e-10,NA,NA
+C_comp,NA,NA,2e-12,NA,NA
 ";
 
     #[test]
@@ -421,6 +474,17 @@ C_comp,NA,NA,2e-12
         assert!(compare_waveforms(&swapped, WAVEFORMS_CSV).is_err());
         let changed = WAVEFORMS_CSV.replace("3.3e0,1e-9,3.3e0", "3.3e0,1e-9,3.2e0");
         assert!(compare_waveforms(&model, &changed).is_err());
+        // a min column built but not written
+        let with_min =
+            WAVEFORMS_CSV.replace("C_comp,NA,NA,2e-12,NA,NA", "C_comp,NA,NA,2e-12,1e-12,NA");
+        assert!(compare_waveforms(&model, &with_min).is_err());
+        let mut written_min = model.clone();
+        written_min.c_comp = Some(Tmm {
+            typ: 2e-12,
+            min: Some(1e-12),
+            max: None,
+        });
+        compare_waveforms(&written_min, &with_min).unwrap();
         let mut no_c_comp = model.clone();
         no_c_comp.c_comp = None;
         assert!(compare_waveforms(&no_c_comp, WAVEFORMS_CSV).is_err());
@@ -430,23 +494,31 @@ C_comp,NA,NA,2e-12
 
         // garbled or short CSV
         assert!(compare_waveforms(&model, &WAVEFORMS_CSV.replace("2e-12", "2x")).is_err());
-        assert!(compare_waveforms(&model, &WAVEFORMS_CSV[..WAVEFORMS_CSV.len() - 18]).is_err());
+        assert!(compare_waveforms(&model, &WAVEFORMS_CSV[..WAVEFORMS_CSV.len() - 24]).is_err());
         assert!(compare_waveforms(&model, "").is_err());
     }
 
     #[test]
     fn csv_reads_and_rejects() {
-        let tables = read_tables_csv("table,voltage,current\nPulldown,1e0,2.5e-2\n").unwrap();
-        assert_eq!(tables["Pulldown"], [(1.0, 0.025)]);
-        assert!(read_tables_csv("Pulldown,1,2\n").is_err());
-        assert!(read_tables_csv("table,voltage,current\nPulldown,1\n").is_err());
-        assert!(read_tables_csv("table,voltage,current\nPulldown,1,2x\n").is_err());
+        let header = "table,voltage,typ,min,max\n";
+        let tables = read_tables_csv(&format!("{header}Pulldown,1e0,2.5e-2,NA,3e-2\n")).unwrap();
+        assert_eq!(tables["Pulldown"], [(1.0, [Some(0.025), None, Some(0.03)])]);
+        assert!(read_tables_csv("Pulldown,1,2,NA,NA\n").is_err());
+        assert!(read_tables_csv(&format!("{header}Pulldown,1,2\n")).is_err());
+        assert!(read_tables_csv(&format!("{header}Pulldown,1,2x,NA,NA\n")).is_err());
+        assert!(read_tables_csv(&format!("{header}Pulldown,1,NA,1,1\n")).is_err());
     }
 
     #[test]
     fn scaled_current_fails_the_comparison() {
-        let built = vec![(0.0, 0.0), (1.0, 0.025)];
-        assert!(compare("Pulldown", Some(&table(&built)), Some(&built)).is_ok());
+        let typ = |rows: &[(f64, f64)]| -> CsvRows {
+            rows.iter()
+                .map(|&(v, i)| (v, [Some(i), None, None]))
+                .collect()
+        };
+        let built = typ(&[(0.0, 0.0), (1.0, 0.025)]);
+        let rows = [(0.0, 0.0), (1.0, 0.025)];
+        assert!(compare("Pulldown", Some(&table(&rows)), Some(&built)).is_ok());
         assert!(
             compare(
                 "Pulldown",
@@ -457,6 +529,10 @@ C_comp,NA,NA,2e-12
         );
         assert!(compare("Pulldown", Some(&table(&[(0.0, 0.0)])), Some(&built)).is_err());
         assert!(compare("Pulldown", None, Some(&built)).is_err());
-        assert!(compare("Pulldown", Some(&table(&built)), None).is_err());
+        assert!(compare("Pulldown", Some(&table(&rows)), None).is_err());
+        // a min column that differs
+        let mut with_min = built.clone();
+        with_min[1].1[1] = Some(0.02);
+        assert!(compare("Pulldown", Some(&table(&rows)), Some(&with_min)).is_err());
     }
 }

@@ -1,5 +1,6 @@
 // Build request: supplies, temperatures, corners, modes and budgets
 
+use crate::deck::Point;
 use crate::ibis::{MAX_IV_ROWS, MAX_WAVEFORM_ROWS};
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
@@ -12,17 +13,38 @@ pub const DEFAULT_REQUEST: &str = include_str!("../configs/default.toml");
 pub struct Request {
     pub name: String,
     pub kit: String,
-    pub corners: Vec<String>,
     pub modes: Vec<String>,
-    pub vddio: f64,
+    pub vddio: Condition,
     pub vccd: f64,
-    pub temperature: f64,
+    pub temperature: Condition,
     #[serde(default)]
     pub workers: usize,
     pub sweep: Sweep,
     pub waveform: WaveformSettings,
     pub capacitance: CapacitanceSettings,
     pub ibis: IbisHeader,
+}
+
+/// A supply or temperature as [Voltage Range] and [Temperature Range] give
+/// it. The min column of [Temperature Range] is the slow one, so for CMOS it
+/// holds the highest temperature.
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Condition {
+    pub typ: f64,
+    pub min: f64,
+    pub max: f64,
+}
+
+impl Condition {
+    pub fn values(&self) -> [f64; 3] {
+        [self.typ, self.min, self.max]
+    }
+
+    /// The largest of the three, which sets the span of every I-V table.
+    pub fn top(&self) -> f64 {
+        self.typ.max(self.min).max(self.max)
+    }
 }
 
 /// I-V sweep and table grid.
@@ -136,22 +158,57 @@ impl Request {
         }
     }
 
-    fn check(&self) -> Result<()> {
-        if self.corners.is_empty() {
-            bail!("the request names no corner");
+    /// Every (VDDIO, T) that a corner's decks visit: the typ point first, then
+    /// the min and the max supply at each of the three temperatures. A point
+    /// that two columns share is run once.
+    pub fn points(&self) -> Vec<Point> {
+        let mut points = vec![Point {
+            vddio: self.vddio.typ,
+            temp: self.temperature.typ,
+        }];
+        for vddio in [self.vddio.min, self.vddio.max] {
+            for temp in self.temperature.values() {
+                let point = Point { vddio, temp };
+                if !points.contains(&point) {
+                    points.push(point);
+                }
+            }
         }
+        points
+    }
+
+    fn check(&self) -> Result<()> {
         if self.modes.is_empty() {
             bail!("the request names no mode");
         }
         for name in &self.modes {
             mode(name)?;
         }
-        if !(self.vddio > 0.0 && self.vccd > 0.0) {
+        let vddio = self.vddio;
+        if !(vddio.values().iter().all(|&v| v > 0.0) && self.vccd > 0.0) {
             bail!(
-                "supplies must be positive (vddio {}, vccd {})",
-                self.vddio,
+                "supplies must be positive (vddio {} / {} / {}, vccd {})",
+                vddio.typ,
+                vddio.min,
+                vddio.max,
                 self.vccd
             );
+        }
+        if !(vddio.min <= vddio.typ && vddio.typ <= vddio.max) {
+            bail!(
+                "vddio needs min <= typ <= max, not {} / {} / {}",
+                vddio.min,
+                vddio.typ,
+                vddio.max
+            );
+        }
+        if let Some(value) = self
+            .temperature
+            .values()
+            .into_iter()
+            .find(|t| !(t.is_finite() && *t > -273.15))
+        {
+            bail!("temperature {value} C is not a temperature");
         }
         let sweep = &self.sweep;
         if sweep.max_rows > MAX_IV_ROWS || sweep.start_rows < 2 || sweep.start_rows > sweep.max_rows
@@ -212,6 +269,51 @@ mod tests {
     fn default_request_parses() {
         let request = Request::parse(DEFAULT_REQUEST).unwrap();
         assert_eq!(request.modes, ["strong_fast"]);
+    }
+
+    #[test]
+    fn points_of_the_default_and_a_single_point_request() {
+        let request = Request::parse(DEFAULT_REQUEST).unwrap();
+        let points = request.points();
+        assert_eq!(points.len(), 7);
+        assert_eq!(
+            points[0],
+            Point {
+                vddio: 3.3,
+                temp: 25.0
+            }
+        );
+        for vddio in [3.0, 3.6] {
+            for temp in [125.0, 25.0, -40.0] {
+                assert!(points.contains(&Point { vddio, temp }), "{vddio} {temp}");
+            }
+        }
+
+        let single = DEFAULT_REQUEST
+            .replace("min = 3.0, max = 3.6", "min = 3.3, max = 3.3")
+            .replace("min = 125, max = -40", "min = 25, max = 25");
+        assert_eq!(Request::parse(&single).unwrap().points().len(), 1);
+    }
+
+    #[test]
+    fn supply_order_and_garbled_conditions_fail() {
+        for (from, to) in [
+            ("min = 3.0, max = 3.6", "min = 3.4, max = 3.6"),
+            ("min = 3.0, max = 3.6", "min = 3.0, max = 3.2"),
+            ("min = 3.0, max = 3.6", "min = 0, max = 3.6"),
+            ("min = 125, max = -40", "min = 125, max = -300"),
+            ("min = 125, max = -40", "min = 125"),
+            ("min = 125, max = -40", "min = 125, max = \"cold\""),
+        ] {
+            assert!(DEFAULT_REQUEST.contains(from), "{from}");
+            assert!(
+                Request::parse(&DEFAULT_REQUEST.replace(from, to)).is_err(),
+                "{to}"
+            );
+        }
+        // equal columns are a single point, not an error
+        let equal = DEFAULT_REQUEST.replace("min = 3.0, max = 3.6", "min = 3.3, max = 3.3");
+        assert!(Request::parse(&equal).is_ok());
     }
 
     #[test]

@@ -35,6 +35,14 @@ pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String>
     Ok(out)
 }
 
+/// PAD ramp of an I-V point. Every column of a table shares the rows of the
+/// span -top to 2 top, where top is the request's largest supply, so a point
+/// at a lower supply ramps from VDDIO - 2 top to give its pull-up and power
+/// clamp (VDDIO - PAD) there too.
+pub fn pad_span(vddio: f64, top: f64) -> (f64, f64) {
+    (vddio - 2.0 * top, 2.0 * top)
+}
+
 /// Output files of point `index` of an I-V deck.
 pub fn iv_outputs(index: usize) -> [String; 3] {
     [
@@ -95,10 +103,14 @@ pub fn iv_deck(
     let mut values = header_values(kit, request, corner, mode, points)?;
     let sweep = &request.sweep;
     let step = sweep.ramp_time / (sweep.dense_points - 1) as f64;
+    let top = request.vddio.top();
 
     let mut blocks = String::new();
     for (index, point) in points.iter().enumerate() {
+        let (start, stop) = pad_span(point.vddio, top);
         let values = BTreeMap::from([
+            ("ramp_start", number(start)),
+            ("ramp_stop", number(stop)),
             ("index", index.to_string()),
             ("vddio", number(point.vddio)),
             ("temp", number(point.temp)),
@@ -110,7 +122,13 @@ pub fn iv_deck(
         blocks.push('\n');
     }
 
-    values.extend([("ramp_time", number(sweep.ramp_time)), ("points", blocks)]);
+    let (start, stop) = pad_span(points[0].vddio, top);
+    values.extend([
+        ("ramp_time", number(sweep.ramp_time)),
+        ("ramp_start", number(start)),
+        ("ramp_stop", number(stop)),
+        ("points", blocks),
+    ]);
     render(IV_TEMPLATE, &values)
 }
 

@@ -1,9 +1,12 @@
 pub mod build;
 pub mod check;
+pub mod columns;
 pub mod config;
 pub mod deck;
+pub mod envelope;
 pub mod ibis;
 pub mod kit;
+pub mod plot;
 pub mod pool;
 pub mod study;
 pub mod table;

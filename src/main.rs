@@ -1,6 +1,6 @@
 use anyhow::Result;
 use clap::{Parser, Subcommand};
-use pad_tables::{build, check, config::Request, kit::Kit, study};
+use pad_tables::{build, check, columns, config::Request, kit::Kit, study};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -24,6 +24,9 @@ enum Command {
         /// ngspice runs at once; 0 takes the request's, then one per core
         #[arg(long, default_value_t = 0)]
         workers: usize,
+        /// Characterise only these corners and write their own models, without the envelope
+        #[arg(long, value_delimiter = ',')]
+        corners: Vec<String>,
     },
     /// Parse every written model, write it again and compare with the built tables
     Check {
@@ -52,6 +55,7 @@ fn run(cli: Cli) -> Result<()> {
             request: path,
             build: folder,
             workers,
+            corners,
         } => {
             let request = Request::load(path.as_deref())?;
             let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
@@ -61,7 +65,7 @@ fn run(cli: Cli) -> Result<()> {
                 .map(Path::display)
                 .map(|p| p.to_string())
                 .unwrap_or_default();
-            let outputs = build::build(&request, &label, &kit, &folder, workers)?;
+            let outputs = build::build(&request, &label, &kit, &folder, workers, &corners)?;
             for file in &outputs.files {
                 println!("wrote {}", file.display());
             }
@@ -75,11 +79,12 @@ fn run(cli: Cli) -> Result<()> {
             build: folder,
         } => {
             let request = Request::load(path.as_deref())?;
-            check::check(&request, &folder)?;
-            println!(
-                "round trip and tables agree for {} model(s)",
-                request.modes.len()
-            );
+            let count = check::check(&request, &folder)?;
+            println!("round trip and tables agree for {count} model file(s)");
+            let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
+            let kit = Kit::open(pdk_root.as_deref(), &request.kit)?;
+            let columns = columns::envelope_check(&request, &kit, &folder)?;
+            println!("{columns} envelope columns equal the runs that the report names for them");
             Ok(())
         }
         Command::StepStudy {

@@ -2,13 +2,14 @@
 
 use anyhow::{Context, Result, bail};
 use indicatif::{ProgressBar, ProgressStyle};
-use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::fs;
 use std::io::{IsTerminal, Write};
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
 const FAILURE_WORDS: [&str; 3] = ["error", "singular", "timestep too small"];
@@ -86,15 +87,33 @@ impl Pool {
         let threads = rayon::ThreadPoolBuilder::new()
             .num_threads(self.workers)
             .build()?;
-        let outcomes: Vec<Result<RunResult>> = threads.install(|| {
-            jobs.par_iter()
-                .map(|job| {
-                    let outcome = self.run_one(job);
-                    report_done(&progress, job, &outcome);
-                    outcome
-                })
-                .collect()
+        // Jobs start in the order given, so a caller can put the longest first
+        let next = AtomicUsize::new(0);
+        let slots: Vec<Mutex<Option<Result<RunResult>>>> =
+            jobs.iter().map(|_| Mutex::new(None)).collect();
+        threads.scope(|scope| {
+            for _ in 0..self.workers.min(jobs.len()) {
+                scope.spawn(|_| {
+                    loop {
+                        let index = next.fetch_add(1, Ordering::SeqCst);
+                        let Some(job) = jobs.get(index) else { break };
+                        let outcome = self.run_one(job);
+                        report_done(&progress, job, &outcome);
+                        *slots[index]
+                            .lock()
+                            .expect("no worker panics holding a slot") = Some(outcome);
+                    }
+                });
+            }
         });
+        let outcomes: Vec<Result<RunResult>> = slots
+            .into_iter()
+            .map(|slot| {
+                slot.into_inner()
+                    .expect("no worker panics holding a slot")
+                    .unwrap_or_else(|| Err(anyhow::anyhow!("a job was never started")))
+            })
+            .collect();
         progress.finish_and_clear();
 
         let mut results = Vec::new();
@@ -114,6 +133,29 @@ impl Pool {
             );
         }
         Ok(results)
+    }
+
+    /// Every job's cached result, or an error naming the first job that has
+    /// none; nothing is run.
+    pub fn cached(&self, jobs: &[Job]) -> Result<Vec<RunResult>> {
+        jobs.iter()
+            .map(|job| {
+                let hash = self.key(job)?;
+                let cache = self.build.join("cache").join(&hash);
+                if !cache.is_dir() {
+                    bail!("no cached run of {} ({hash}); build first", job.name);
+                }
+                let files = read_outputs(&cache, &job.outputs).with_context(|| {
+                    format!("cache entry {} of {} is corrupt", cache.display(), job.name)
+                })?;
+                Ok(RunResult {
+                    name: job.name.clone(),
+                    hash,
+                    cached: true,
+                    files,
+                })
+            })
+            .collect()
     }
 
     fn run_one(&self, job: &Job) -> Result<RunResult> {

@@ -139,8 +139,8 @@ pub fn study(
     let netlist = kit.write_prepared(build)?;
     let pool = Pool::new(build, workers, "ngspice")?;
     let point = Point {
-        vddio: request.vddio,
-        temp: request.temperature,
+        vddio: request.vddio.typ,
+        temp: request.temperature.typ,
     };
     let window = Window {
         lead: request.waveform.lead,
@@ -171,7 +171,7 @@ pub fn study(
         let results: Vec<RunResult> = pool.run(&jobs)?;
         let mut trials = Vec::new();
         for ((corner, reltol, tmax, _), result) in settings.iter().zip(&results) {
-            let runs = fixture_runs(result, &mode, point.vddio, &window)?;
+            let runs = fixture_runs(result, &mode, 0, point.vddio, &window)?;
             let log_path = build.join("runs").join(&result.hash).join("ngspice.log");
             let log = fs::read_to_string(&log_path).with_context(|| {
                 format!(

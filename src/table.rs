@@ -55,10 +55,15 @@ pub struct Curve {
     pub current: Vec<f64>,
 }
 
+/// Table rows: voltage and typ current, with the min and max columns on the
+/// same rows, or empty where the table has typ alone.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Reduced {
     pub kind: Kind,
     pub rows: Vec<(f64, f64)>,
+    pub min: Vec<f64>,
+    pub max: Vec<f64>,
+    /// Full scale of the typ column
     pub full_scale: f64,
     /// Worst interpolation miss over the dense ramp, as a ratio to the tolerance.
     pub worst_ratio: f64,
@@ -68,13 +73,82 @@ impl Reduced {
     pub fn misses(&self) -> bool {
         self.worst_ratio > 1.0
     }
+
+    /// Rows of one column: 0 typ, 1 min, 2 max.
+    pub fn column(&self, column: usize) -> Vec<(f64, f64)> {
+        match column {
+            1 if !self.min.is_empty() => self
+                .rows
+                .iter()
+                .zip(&self.min)
+                .map(|(r, &i)| (r.0, i))
+                .collect(),
+            2 if !self.max.is_empty() => self
+                .rows
+                .iter()
+                .zip(&self.max)
+                .map(|(r, &i)| (r.0, i))
+                .collect(),
+            _ => self.rows.clone(),
+        }
+    }
+}
+
+/// Voltage span of every column of a table: the drivers from -top to 2 top,
+/// the ground clamp from -top to top and the power clamp from -top to 0,
+/// where top is the largest supply of the request.
+pub fn table_span(kind: Kind, top: f64) -> (f64, f64) {
+    match kind {
+        Kind::Pulldown | Kind::Pullup => (-top, 2.0 * top),
+        Kind::GndClamp => (-top, top),
+        Kind::PowerClamp => (-top, 0.0),
+    }
+}
+
+/// Cuts a curve to `from..to`, with rows interpolated at both ends. A ground
+/// clamp of a lower supply ends at its own VDDIO, and it holds its last value
+/// from there, as a simulator reads the end of the table.
+pub fn clip(curve: &Curve, kind: Kind, from: f64, to: f64) -> Result<Curve> {
+    let v = &curve.voltage;
+    let (first, last) = (v[0], v[v.len() - 1]);
+    let margin = 1e-9 * (to - from).abs().max(1.0);
+    let holds = kind == Kind::GndClamp && last < to;
+    if first > from + margin || (last < to - margin && !holds) {
+        bail!(
+            "{} curve runs from {first} to {last} V and does not cover {from} to {to} V",
+            kind.keyword()
+        );
+    }
+    let end = to.min(last);
+    let mut clipped = Curve {
+        voltage: vec![from],
+        current: vec![interpolate(curve, from.max(first)).context("empty curve")?],
+    };
+    for (&voltage, &current) in v.iter().zip(&curve.current) {
+        if voltage > from + margin && voltage < end - margin {
+            clipped.voltage.push(voltage);
+            clipped.current.push(current);
+        }
+    }
+    let at_end = if end >= last {
+        curve.current[v.len() - 1]
+    } else {
+        interpolate(curve, end).context("empty curve")?
+    };
+    clipped.voltage.push(end);
+    clipped.current.push(at_end);
+    if end < to - margin {
+        clipped.voltage.push(to);
+        clipped.current.push(at_end);
+    }
+    Ok(clipped)
 }
 
 /// Reads one state's ramp at ngspice's own time points. The sense source runs
 /// from the ramp into PAD, so its current is already the current into the pin.
 /// The points are used as they are because interpolating them onto a grid
 /// misses a diode knee by several percent of the point.
-pub fn ramp_from_columns(columns: &Columns, vddio: f64, points: usize) -> Result<Ramp> {
+pub fn ramp_from_columns(columns: &Columns, span: (f64, f64), points: usize) -> Result<Ramp> {
     let pad = columns
         .get(PAD_VECTOR)
         .with_context(|| format!("no {PAD_VECTOR} vector"))?;
@@ -85,14 +159,12 @@ pub fn ramp_from_columns(columns: &Columns, vddio: f64, points: usize) -> Result
         bail!("ramp has {} points, expected at least {points}", pad.len());
     }
     let (first, last) = (pad[0], pad[pad.len() - 1]);
-    if (first + vddio).abs() > 1e-6 * vddio || (last - 2.0 * vddio).abs() > 1e-6 * vddio {
-        bail!(
-            "ramp runs from {first} V to {last} V, expected {} V to {} V",
-            -vddio,
-            2.0 * vddio
-        );
+    let (start, stop) = span;
+    let width = stop - start;
+    if (first - start).abs() > 1e-6 * width || (last - stop).abs() > 1e-6 * width {
+        bail!("ramp runs from {first} V to {last} V, expected {start} V to {stop} V");
     }
-    let largest_step = 3.0 * vddio / (points - 1) as f64 * (1.0 + 1e-6);
+    let largest_step = width / (points - 1) as f64 * (1.0 + 1e-6);
     for (index, pair) in pad.windows(2).enumerate() {
         let step = pair[1] - pair[0];
         if !(step > 0.0 && step <= largest_step) {
@@ -211,6 +283,80 @@ pub fn full_scale(curve: &Curve, kind: Kind, vddio: f64) -> Result<f64> {
     Ok(scale)
 }
 
+/// Chooses rows that hold the typ, min and max curves at once. The curves are
+/// merged onto one grid first, on which each stays exact, and each keeps its
+/// own tolerance from its own full scale at its own supply.
+pub fn reduce_columns(
+    columns: [&Curve; 3],
+    kind: Kind,
+    vddio: [f64; 3],
+    settings: &SweepSettings,
+) -> Result<Reduced> {
+    for curve in columns {
+        if curve.voltage.len() < 2 || curve.current.len() != curve.voltage.len() {
+            bail!(
+                "{} curve has {} points",
+                kind.keyword(),
+                curve.voltage.len()
+            );
+        }
+    }
+    let (low, high) = (
+        columns[0].voltage[0],
+        columns[0].voltage[columns[0].voltage.len() - 1],
+    );
+    let mut grid: Vec<f64> = columns
+        .iter()
+        .flat_map(|curve| curve.voltage.iter().copied())
+        .filter(|&v| v >= low && v <= high)
+        .collect();
+    grid.sort_by(f64::total_cmp);
+    grid.dedup();
+    let mut values = Vec::new();
+    let mut scales = Vec::new();
+    for (curve, &supply) in columns.iter().zip(&vddio) {
+        let column = grid
+            .iter()
+            .map(|&v| interpolate(curve, v))
+            .collect::<Option<Vec<f64>>>()
+            .with_context(|| format!("{} columns do not share a span", kind.keyword()))?;
+        values.push(column);
+        scales.push(full_scale(curve, kind, supply)?);
+    }
+    let tolerance = |scale: f64| {
+        move |i: f64| {
+            (settings.tolerance_point * i.abs()).max(settings.tolerance_full_scale * scale)
+        }
+    };
+    let tolerances = [
+        tolerance(scales[0]),
+        tolerance(scales[1]),
+        tolerance(scales[2]),
+    ];
+    let (rows, worst_ratio) = select_rows_joint(
+        &grid,
+        &[
+            (&values[0], &tolerances[0]),
+            (&values[1], &tolerances[1]),
+            (&values[2], &tolerances[2]),
+        ],
+        settings.start_rows,
+        settings.max_rows,
+    );
+    let voltage = |k: usize| round_digits((grid[k] * 1e9).round() / 1e9);
+    Ok(Reduced {
+        kind,
+        rows: rows
+            .iter()
+            .map(|&k| (voltage(k), round_digits(values[0][k])))
+            .collect(),
+        min: rows.iter().map(|&k| round_digits(values[1][k])).collect(),
+        max: rows.iter().map(|&k| round_digits(values[2][k])).collect(),
+        full_scale: scales[0],
+        worst_ratio,
+    })
+}
+
 /// Six significant digits: the precision we write.
 pub fn round_digits(value: f64) -> f64 {
     format!("{value:.5e}").parse().unwrap_or(value)
@@ -247,6 +393,8 @@ pub fn reduce(curve: &Curve, kind: Kind, vddio: f64, settings: &SweepSettings) -
     Ok(Reduced {
         kind,
         rows,
+        min: Vec::new(),
+        max: Vec::new(),
         full_scale,
         worst_ratio,
     })
@@ -263,6 +411,17 @@ pub fn select_rows(
     start_rows: usize,
     max_rows: usize,
 ) -> (Vec<usize>, f64) {
+    select_rows_joint(x, &[(y, &tolerance)], start_rows, max_rows)
+}
+
+/// Rows that hold several columns on one grid: an interval's miss is the
+/// worst of its columns'.
+pub fn select_rows_joint(
+    x: &[f64],
+    columns: &[(&[f64], &dyn Fn(f64) -> f64)],
+    start_rows: usize,
+    max_rows: usize,
+) -> (Vec<usize>, f64) {
     let points = x.len();
     let intervals = (start_rows.max(2) - 1).min(points - 1);
     let mut rows: Vec<usize> = (0..=intervals)
@@ -272,11 +431,16 @@ pub fn select_rows(
 
     let interval_miss = |a: usize, b: usize| -> f64 {
         let (xa, xb) = (x[a], x[b]);
-        let (ya, yb) = (y[a], y[b]);
-        (a + 1..b)
-            .map(|k| {
-                let line = ya + (yb - ya) * (x[k] - xa) / (xb - xa);
-                (line - y[k]).abs() / tolerance(y[k])
+        columns
+            .iter()
+            .map(|(y, tolerance)| {
+                let (ya, yb) = (y[a], y[b]);
+                (a + 1..b)
+                    .map(|k| {
+                        let line = ya + (yb - ya) * (x[k] - xa) / (xb - xa);
+                        (line - y[k]).abs() / tolerance(y[k])
+                    })
+                    .fold(0.0, f64::max)
             })
             .fold(0.0, f64::max)
     };
@@ -484,18 +648,18 @@ mod tests {
         let mut columns = Columns::new();
         columns.insert("v(pad)".into(), vec![-3.3, 0.0, 3.3, 6.6]);
         columns.insert("i(vsense)".into(), vec![0.0, 0.0, 0.0, 0.0]);
-        assert!(ramp_from_columns(&columns, 3.3, 4).is_ok());
-        assert!(ramp_from_columns(&columns, 3.3, 5).is_err());
+        assert!(ramp_from_columns(&columns, (-3.3, 6.6), 4).is_ok());
+        assert!(ramp_from_columns(&columns, (-3.3, 6.6), 5).is_err());
         // A step just past the largest allowed one
         columns.insert("v(pad)".into(), vec![-3.3, 0.0, 3.3 + 1e-3, 6.6]);
-        assert!(ramp_from_columns(&columns, 3.3, 4).is_err());
+        assert!(ramp_from_columns(&columns, (-3.3, 6.6), 4).is_err());
         columns.insert("v(pad)".into(), vec![-3.3, 0.0, 0.0, 6.6]);
-        assert!(ramp_from_columns(&columns, 3.3, 3).is_err());
+        assert!(ramp_from_columns(&columns, (-3.3, 6.6), 3).is_err());
         columns.insert("v(pad)".into(), vec![-3.3, -0.1, 3.2, 6.5]);
-        assert!(ramp_from_columns(&columns, 3.3, 3).is_err());
+        assert!(ramp_from_columns(&columns, (-3.3, 6.6), 3).is_err());
         columns.insert("v(pad)".into(), vec![-3.3, 0.0, 3.3, 6.6]);
         columns.remove("i(vsense)");
-        assert!(ramp_from_columns(&columns, 3.3, 3).is_err());
+        assert!(ramp_from_columns(&columns, (-3.3, 6.6), 3).is_err());
     }
 
     #[test]
@@ -526,5 +690,95 @@ mod tests {
         assert_eq!(power.voltage.len(), 2);
         assert!((power.voltage[0] + 3.3).abs() < 1e-12 && power.voltage[1] == 0.0);
         assert!((power.current[0] - 3.3e-3).abs() < 1e-12 && power.current[1] == 0.0);
+    }
+
+    fn line(points: &[(f64, f64)]) -> Curve {
+        Curve {
+            voltage: points.iter().map(|p| p.0).collect(),
+            current: points.iter().map(|p| p.1).collect(),
+        }
+    }
+
+    #[test]
+    fn clip_interpolates_ends_and_holds_a_short_ground_clamp() {
+        let curve = line(&[(-3.9, -3.9), (0.0, 0.0), (7.2, 7.2)]);
+        let clipped = clip(&curve, Kind::Pulldown, -3.6, 7.2).unwrap();
+        assert_eq!(clipped.voltage, [-3.6, 0.0, 7.2]);
+        assert!((clipped.current[0] - -3.6).abs() < 1e-12);
+
+        // a ground clamp of a 3.0 V run on the rows of a 3.3 V typ column
+        let clamp = line(&[(-4.2, -2.0), (-1.0, -0.1), (3.0, 1e-9)]);
+        let held = clip(&clamp, Kind::GndClamp, -3.6, 3.3).unwrap();
+        assert_eq!(held.voltage[held.voltage.len() - 2..], [3.0, 3.3]);
+        assert_eq!(held.current[held.current.len() - 2..], [1e-9, 1e-9]);
+
+        // only the ground clamp may hold, and no curve may start late
+        assert!(clip(&clamp, Kind::Pulldown, -3.6, 3.3).is_err());
+        assert!(clip(&curve, Kind::Pulldown, -4.0, 7.2).is_err());
+        assert!(clip(&curve, Kind::Pullup, -3.6, 7.3).is_err());
+    }
+
+    #[test]
+    fn joint_rows_hold_a_knee_of_the_min_column_alone() {
+        let grid: Vec<f64> = (0..=400).map(|k| -1.0 + 3.0 * k as f64 / 400.0).collect();
+        let straight = Curve {
+            voltage: grid.clone(),
+            current: grid.iter().map(|v| 0.01 * v).collect(),
+        };
+        // the min column has a knee at 0.7 V on a grid of its own
+        let own: Vec<f64> = (0..=333).map(|k| -1.0 + 3.0 * k as f64 / 333.0).collect();
+        let knee = Curve {
+            voltage: own.clone(),
+            current: own
+                .iter()
+                .map(|v| 0.01 * v + 0.05 * (v - 0.7).max(0.0).powi(2))
+                .collect(),
+        };
+        let settings = settings(100);
+        let typ_only = reduce_columns(
+            [&straight, &straight, &straight],
+            Kind::Pulldown,
+            [1.0; 3],
+            &settings,
+        )
+        .unwrap();
+        let joint = reduce_columns(
+            [&straight, &knee, &straight],
+            Kind::Pulldown,
+            [1.0; 3],
+            &settings,
+        )
+        .unwrap();
+        assert!(joint.rows.len() > typ_only.rows.len());
+        assert!(joint.worst_ratio <= 1.0);
+        assert_eq!(joint.min.len(), joint.rows.len());
+        assert_eq!(joint.max.len(), joint.rows.len());
+
+        // each column read back between its rows stays within its own tolerance
+        let min = Curve {
+            voltage: joint.rows.iter().map(|r| r.0).collect(),
+            current: joint.min.clone(),
+        };
+        for (&v, &i) in own.iter().zip(&knee.current) {
+            let written = interpolate(&min, v).unwrap();
+            let scale = full_scale(&knee, Kind::Pulldown, 1.0).unwrap();
+            let tolerance = (0.01 * i.abs()).max(0.002 * scale);
+            assert!(
+                (written - i).abs() <= tolerance * 1.001 + 1e-9,
+                "{v}: {written} against {i}"
+            );
+        }
+
+        // columns on different spans are refused
+        let short = line(&[(-1.0, 0.0), (1.5, 0.015)]);
+        assert!(
+            reduce_columns(
+                [&straight, &short, &straight],
+                Kind::Pulldown,
+                [1.0; 3],
+                &settings
+            )
+            .is_err()
+        );
     }
 }

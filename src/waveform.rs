@@ -5,7 +5,7 @@ use crate::deck::{Point, header_values, number, render};
 use crate::ibis::model::{Rate, WaveRow, Waveform};
 use crate::kit::Kit;
 use crate::pool::Columns;
-use crate::table::{Kind, Reduced, round_digits, select_rows};
+use crate::table::{Kind, Reduced, round_digits, select_rows, select_rows_joint};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 
@@ -366,9 +366,13 @@ pub fn ramp_rate(edge: &Edge, from: f64, to: f64) -> Result<Rate> {
 }
 
 /// A V-T table in IBIS form: rows chosen from the edge, as the I-V tables are.
+/// Rows are time and typ voltage; min and max sit on the same rows, or are
+/// empty where the table has typ alone.
 #[derive(Debug, Clone, PartialEq)]
 pub struct WaveTable {
     pub rows: Vec<(f64, f64)>,
+    pub min: Vec<f64>,
+    pub max: Vec<f64>,
     pub swing: f64,
     pub worst_ratio: f64,
 }
@@ -378,16 +382,47 @@ impl WaveTable {
         self.worst_ratio > 1.0
     }
 
-    pub fn waveform(&self, r_fixture: f64, v_fixture: f64) -> Waveform {
+    /// Rows of one column: 0 typ, 1 min, 2 max.
+    pub fn column(&self, column: usize) -> Vec<(f64, f64)> {
+        match column {
+            1 if !self.min.is_empty() => self
+                .rows
+                .iter()
+                .zip(&self.min)
+                .map(|(r, &v)| (r.0, v))
+                .collect(),
+            2 if !self.max.is_empty() => self
+                .rows
+                .iter()
+                .zip(&self.max)
+                .map(|(r, &v)| (r.0, v))
+                .collect(),
+            _ => self.rows.clone(),
+        }
+    }
+
+    /// The IBIS table; `v_fixture` holds typ, min and max.
+    pub fn waveform(&self, r_fixture: f64, v_fixture: [f64; 3]) -> Waveform {
+        let columns = !self.min.is_empty();
         let rows = self
             .rows
             .iter()
-            .map(|&(time, voltage)| WaveRow {
+            .enumerate()
+            .map(|(index, &(time, voltage))| WaveRow {
                 time,
-                voltage: crate::ibis::model::Tmm::typ_only(voltage),
+                voltage: crate::ibis::model::Tmm {
+                    typ: voltage,
+                    min: columns.then(|| self.min[index]),
+                    max: columns.then(|| self.max[index]),
+                },
             })
             .collect();
-        Waveform::new(r_fixture, v_fixture, rows)
+        let mut waveform = Waveform::new(r_fixture, v_fixture[0], rows);
+        if columns {
+            waveform.v_fixture_min = Some(v_fixture[1]);
+            waveform.v_fixture_max = Some(v_fixture[2]);
+        }
+        waveform
     }
 }
 
@@ -417,7 +452,68 @@ pub fn reduce_edge(
         .collect();
     WaveTable {
         rows,
+        min: Vec::new(),
+        max: Vec::new(),
         swing,
+        worst_ratio,
+    }
+}
+
+/// Voltage of an edge at `at`; past its last row the edge holds its value,
+/// which is how an IBIS reader extends a V-T table.
+pub fn edge_at(edge: &Edge, at: f64) -> f64 {
+    let last = edge.time.len() - 1;
+    if at >= edge.time[last] {
+        return edge.voltage[last];
+    }
+    value_at(&edge.time, &edge.voltage, at.max(0.0))
+}
+
+/// Rows of one edge's typ, min and max columns, each from its own run. The
+/// columns are merged onto one time grid, and a run whose window was shorter
+/// holds its settled end to the end of the longest.
+pub fn reduce_edges(
+    columns: [&Edge; 3],
+    swings: [f64; 3],
+    v_fixture: [f64; 3],
+    settings: &WaveformSettings,
+) -> WaveTable {
+    let mut grid: Vec<f64> = columns
+        .iter()
+        .flat_map(|edge| edge.time.iter().copied())
+        .collect();
+    grid.sort_by(f64::total_cmp);
+    grid.dedup();
+    let values: Vec<Vec<f64>> = columns
+        .iter()
+        .map(|edge| grid.iter().map(|&t| edge_at(edge, t)).collect())
+        .collect();
+    let tolerance = |column: usize| {
+        let (swing, fixture) = (swings[column].abs(), v_fixture[column]);
+        move |v: f64| {
+            (settings.tolerance_point * (v - fixture).abs())
+                .max(settings.tolerance_full_scale * swing)
+        }
+    };
+    let tolerances = [tolerance(0), tolerance(1), tolerance(2)];
+    let (rows, worst_ratio) = select_rows_joint(
+        &grid,
+        &[
+            (&values[0], &tolerances[0]),
+            (&values[1], &tolerances[1]),
+            (&values[2], &tolerances[2]),
+        ],
+        settings.start_rows,
+        settings.max_rows,
+    );
+    WaveTable {
+        rows: rows
+            .iter()
+            .map(|&k| (round_digits(grid[k]), round_digits(values[0][k])))
+            .collect(),
+        min: rows.iter().map(|&k| round_digits(values[1][k])).collect(),
+        max: rows.iter().map(|&k| round_digits(values[2][k])).collect(),
+        swing: swings[0].abs(),
         worst_ratio,
     }
 }
@@ -769,6 +865,8 @@ mod tests {
         Reduced {
             kind,
             rows,
+            min: Vec::new(),
+            max: Vec::new(),
             full_scale: 1.0,
             worst_ratio: 0.0,
         }
@@ -888,5 +986,52 @@ mod tests {
         let mut missing = step_columns(2e-12, 1e-6, 0.1);
         missing.remove(CURRENT);
         assert!(capacitance(&missing, 1e-9).is_err());
+    }
+
+    #[test]
+    fn edge_columns_share_rows_and_a_short_run_holds_its_end() {
+        let ramp = |end: f64, settle: f64| Edge {
+            time: (0..=200).map(|k| end * k as f64 / 200.0).collect(),
+            voltage: (0..=200)
+                .map(|k| settle * (1.0 - (-(end * k as f64 / 200.0) / 1e-9).exp()))
+                .collect(),
+        };
+        let typ = ramp(10e-9, 2.0);
+        let slow = ramp(20e-9, 1.8);
+        let fast = ramp(10e-9, 2.2);
+        let settings = WaveformSettings {
+            r_fixture: 50.0,
+            half_window: 10e-9,
+            doublings: 0,
+            settle: 0.005,
+            lead: 0.2e-9,
+            edge: 0.1e-9,
+            tmax: 1e-10,
+            reltol: 1e-5,
+            trtol: 7.0,
+            start_rows: 10,
+            max_rows: 1000,
+            tolerance_point: 0.01,
+            tolerance_full_scale: 0.002,
+        };
+        let table = reduce_edges([&typ, &slow, &fast], [2.0, 1.8, 2.2], [0.0; 3], &settings);
+        assert!(table.worst_ratio <= 1.0);
+        assert_eq!(table.rows[table.rows.len() - 1].0, 20e-9);
+
+        // past its own end the typ column holds its last value
+        assert_eq!(
+            table.rows[table.rows.len() - 1].1,
+            round_digits(typ.voltage[200])
+        );
+        for (index, &(time, _)) in table.rows.iter().enumerate() {
+            assert!((table.min[index] - edge_at(&slow, time)).abs() <= 1e-5);
+            assert!((table.max[index] - edge_at(&fast, time)).abs() <= 1e-5);
+        }
+        let waveform = table.waveform(50.0, [3.3, 3.0, 3.6]);
+        assert_eq!(
+            (waveform.v_fixture_min, waveform.v_fixture_max),
+            (Some(3.0), Some(3.6))
+        );
+        assert!(waveform.rows.iter().all(|row| row.voltage.min.is_some()));
     }
 }

@@ -7,9 +7,11 @@ vvddio vddio 0 {{vddio}}
 vvccd vccd 0 {{vccd}}
 vvss vss 0 0
 
-* quasi-static pad ramp from -VDDIO to 2 VDDIO
+* quasi-static pad ramp from ramp_start to ramp_stop
 vramp ramp 0 pwl(0 0 {{ramp_time}} 1)
-bpad padx 0 v = v(vddio) * (3 * v(ramp) - 1)
+vramp_start ramp_start 0 {{ramp_start}}
+vramp_stop ramp_stop 0 {{ramp_stop}}
+bpad padx 0 v = v(ramp_start) + (v(ramp_stop) - v(ramp_start)) * v(ramp)
 vsense padx pad 0
 
 * mode and data

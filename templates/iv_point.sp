@@ -1,5 +1,7 @@
-* point {{index}}: VDDIO {{vddio}} V, {{temp}} C
+* point {{index}}: VDDIO {{vddio}} V, {{temp}} C, PAD {{ramp_start}} to {{ramp_stop}} V
 alter vvddio dc = {{vddio}}
+alter vramp_start dc = {{ramp_start}}
+alter vramp_stop dc = {{ramp_stop}}
 option temp = {{temp}}
 
 * driver off

@@ -5,7 +5,15 @@ use std::process::Command;
 #[test]
 fn tables_bench_unit_tests_pass() {
     let output = Command::new("/usr/bin/python3")
-        .args(["-m", "unittest", "benches/test_tables.py"])
+        .args([
+            "-m",
+            "unittest",
+            "discover",
+            "-s",
+            "benches",
+            "-p",
+            "test_*.py",
+        ])
         .current_dir(env!("CARGO_MANIFEST_DIR"))
         .output()
         .expect("cannot run /usr/bin/python3");

@@ -56,9 +56,9 @@ fn ramps() -> &'static (IvRamps, IvRamps, IvRamps) {
         ];
         let results = Pool::new(&build, 2, "ngspice").unwrap().run(&jobs).unwrap();
         (
-            ramps_of(&results[0], 0, 3.3, POINTS).unwrap(),
-            ramps_of(&results[0], 1, 3.3, POINTS).unwrap(),
-            ramps_of(&results[1], 0, 3.3, POINTS).unwrap(),
+            ramps_of(&results[0], 0, 3.3, request.vddio.top(), POINTS).unwrap(),
+            ramps_of(&results[0], 1, 3.3, request.vddio.top(), POINTS).unwrap(),
+            ramps_of(&results[1], 0, 3.3, request.vddio.top(), POINTS).unwrap(),
         )
     })
 }

@@ -7,9 +7,12 @@ the kit's own device models, turns the results into IBIS tables and writes an
 written model comes from our own ngspice runs.
 
 Today the tool builds a complete output model of `gpiov2_strong_fast` (DM 110,
-SLOW 0) at the tt corner and one point (VDDIO 3.3 V, VCCD 1.8 V, 25 C): the
-four I-V tables, two rising and two falling waveforms into 50 ohm, `[Ramp]`
-and `C_comp`. What is still to come stands in
+SLOW 0): the four I-V tables, two rising and two falling waveforms into
+50 ohm, `[Ramp]` and `C_comp`. The typ column is tt at VDDIO 3.3 V, VCCD 1.8 V
+and 25 C. The min and max columns are the envelope over every process corner
+of the kit's `libs.tech/combined/sky130.lib.spice` (today nine) at VDDIO 3.0 V
+and 3.6 V, each at 125, 25 and -40 C, and the build report names the corner
+and temperature behind each extreme. What is still to come stands in
 `signoff/pending`. The method is in `doc/method.rst` and measured figures in
 `doc/results.rst`.
 
@@ -21,9 +24,12 @@ main job on the built-in default request, the second passes the tests:
     PDK_ROOT=/path/to/pdks cargo run --release -- build
     PDK_ROOT=/path/to/pdks scripts/test
 
-The build writes `build/ibis/gpiov2_strong_fast.ibs`, the report in
-`build/report/` and keeps every ngspice result in `build/cache/`, so a second
-build reuses them. `scripts/test` makes the peer parser's virtualenv in
+The build writes `build/ibis/gpiov2_strong_fast.ibs` (the envelope) and one
+model per corner next to it (`gpiov2_strong_fast_ss.ibs` and so on), the
+report in `build/report/` and keeps every ngspice result in `build/cache/`, so
+a second build reuses them. The default request runs 27 decks of seven points
+each; `doc/results.rst` gives its time. `--corners tt,ss` characterises only
+those corners and writes only their own models, for work on one corner. `scripts/test` makes the peer parser's virtualenv in
 `build/venv` (or reuses one that imports the pinned pyibis-ami) and then runs
 `cargo test --release --locked`. When the virtualenv cannot be made, every test
 still runs and the peer parser tests fail with the cause. With an empty HOME,
@@ -31,7 +37,8 @@ point `RUSTUP_HOME` at the machine's rustup folder (`/root/.rustup` on our
 machines).
 
 `pad-tables check` parses the written files back and compares them with the
-built tables. `pad-tables parse FILE` reads any IBIS file. A file that
+built tables, and checks each min and max column of the envelope against the
+cached run that the report names for it. `pad-tables parse FILE` reads any IBIS file. A file that
 pad-tables wrote must survive our parser and writer byte for byte, and for
 any other file the command says that the file was read and where writing it
 again first differs.
@@ -41,7 +48,12 @@ a ladder of time steps and reports which setting holds the crossing times
 (`doc/results.rst` has the run behind today's setting).
 
 `bash .ci/run` installs what the project needs, runs `scripts/test`, builds
-`configs/ci.toml`, runs the peer parser and signs off.
+`configs/ci.toml` (every corner at the one point 3.3 V and 25 C, so CI's min
+and max columns span the corners alone), runs the peer parser, runs the
+reference bench at the kit corners that signoff cannot express (hl and lh,
+`benches/own_corners.py`) and signs off. `samples/gpiov2_strong_fast.ibs` is
+the default request's model and `samples/ci/gpiov2_strong_fast.ibs` the CI
+request's, which signoff compares with the one CI builds.
 
 ## Tools the project needs
 
