@@ -1,6 +1,6 @@
 // Build: decks for every corner and mode, the envelope, IBIS files and the report
 
-use crate::config::{Mode, Request, mode};
+use crate::config::{Mode, Request, WaveformSettings, mode};
 use crate::deck::{Point, iv_deck, iv_outputs, pad_span};
 use crate::envelope::{EdgePicks, Pick, Span, edge_picks, extreme, iv_columns};
 use crate::ibis::model::{Component, IbisFile, IvRow, IvTable, Model, Package, Pin, Tmm};
@@ -13,8 +13,8 @@ use crate::table::{Curve, IvRamps, Kind, Reduced, clip, dense_curve, ramp_from_c
 use crate::table::{reduce_columns, round_digits, table_span};
 use crate::waveform::{
     Edge, Fixture, FixtureRun, WaveTable, Window, capacitance, capacitance_deck,
-    capacitance_output, crossings, edges, fixture_run, fixtures, iv_level, ramp_rate, reduce_edges,
-    settle_residual, waveform_deck, waveform_outputs, worst_residual,
+    capacitance_output, crossings, edge_of, edges, fixture_run, fixtures, iv_level, ramp_rate,
+    reduce_edges, settle_residual, waveform_deck, waveform_outputs, worst_residual,
 };
 use anyhow::bail;
 use anyhow::{Context, Result};
@@ -45,6 +45,44 @@ impl PointRun {
             "{} {} V {} C",
             self.corner, self.point.vddio, self.point.temp
         )
+    }
+
+    /// Later of the 50 % crossings of an edge over the run's fixtures.
+    pub fn edge_crossing(&self, settings: &WaveformSettings, rising: bool) -> Result<f64> {
+        let mut latest = f64::NEG_INFINITY;
+        for fixture in &self.fixtures {
+            let (edge, from, to) = edge_of(fixture, settings, rising);
+            let time = crossings(&edge, from, to, &[0.5]).with_context(|| {
+                format!(
+                    "{} into the {} fixture",
+                    self.label(),
+                    fixture.fixture.name()
+                )
+            })?[0];
+            latest = latest.max(time);
+        }
+        Ok(latest)
+    }
+
+    /// The [Ramp] rate of an edge and its 20 and 80 % crossings: rising into
+    /// VSSIO and falling into VDDIO, or the only fixture a Model_type has.
+    pub fn ramp(&self, settings: &WaveformSettings, rising: bool) -> Result<(Rate, [f64; 2])> {
+        let wanted = if rising {
+            Fixture::Vssio
+        } else {
+            Fixture::Vddio
+        };
+        let fixture = self
+            .fixtures
+            .iter()
+            .find(|run| run.fixture == wanted)
+            .or(self.fixtures.first())
+            .with_context(|| format!("{} has no waveform fixture", self.label()))?;
+        let (edge, from, to) = edge_of(fixture, settings, rising);
+        let times = crossings(&edge, from, to, &[0.2, 0.8])?;
+        let rate =
+            ramp_rate(&edge, from, to).with_context(|| format!("[Ramp] of {}", self.label()))?;
+        Ok((rate, [times[0], times[1]]))
     }
 }
 
@@ -449,29 +487,6 @@ pub fn corner_model(
     )
 }
 
-/// Later of the 50 % crossings of an edge over a run's fixtures.
-fn edge_crossing(request: &Request, run: &PointRun, rising: bool) -> Result<f64> {
-    let mut latest = f64::NEG_INFINITY;
-    for fixture in &run.fixtures {
-        let window = Window::of_run(&request.waveform, fixture);
-        let (up, down) = edges(fixture, &window);
-        let (edge, from, to) = if rising {
-            (up, fixture.low, fixture.high)
-        } else {
-            (down, fixture.high, fixture.low)
-        };
-        let time = crossings(&edge, from, to, &[0.5]).with_context(|| {
-            format!(
-                "{} into the {} fixture",
-                run.label(),
-                fixture.fixture.name()
-            )
-        })?[0];
-        latest = latest.max(time);
-    }
-    Ok(latest)
-}
-
 #[allow(clippy::too_many_arguments)]
 fn assemble(
     request: &Request,
@@ -511,7 +526,7 @@ fn assemble(
     for rising in [true, false] {
         let times = runs
             .iter()
-            .map(|run| edge_crossing(request, run, rising))
+            .map(|run| run.edge_crossing(settings, rising))
             .collect::<Result<Vec<f64>>>()
             .with_context(context)?;
         picks.push(edge_picks(&times, min_runs, max_runs).with_context(context)?);
@@ -590,30 +605,6 @@ fn assemble(
 
     // [Ramp]: rising into VSSIO and falling into VDDIO; min and max are the
     // slowest and fastest rate over their columns' runs, as IBIS reads them
-    let rate = |source: usize, rising: bool| -> Result<(Rate, [f64; 2])> {
-        let run = &runs[source];
-        let wanted = if rising {
-            Fixture::Vssio
-        } else {
-            Fixture::Vddio
-        };
-        let fixture = run
-            .fixtures
-            .iter()
-            .find(|run| run.fixture == wanted)
-            .or(run.fixtures.first())
-            .context("no waveform fixture")?;
-        let (up, down) = edges(fixture, &Window::of_run(settings, fixture));
-        let (edge, from, to) = if rising {
-            (up, fixture.low, fixture.high)
-        } else {
-            (down, fixture.high, fixture.low)
-        };
-        let times = crossings(&edge, from, to, &[0.2, 0.8])?;
-        let rate =
-            ramp_rate(&edge, from, to).with_context(|| format!("[Ramp] of {}", run.label()))?;
-        Ok((rate, [times[0], times[1]]))
-    };
     let mut ramp_rates = Vec::new();
     let mut ramp_times = [[[0.0; 2]; 3]; 2];
     let mut ramp_sources = [[0; 2]; 2];
@@ -622,7 +613,7 @@ fn assemble(
         let mut slopes = vec![f64::NAN; runs.len()];
         let mut rates = vec![None; runs.len()];
         for &source in std::iter::once(&typ).chain(min_runs).chain(max_runs) {
-            let (rate, times) = rate(source, rising)?;
+            let (rate, times) = runs[source].ramp(settings, rising)?;
             slopes[source] = rate.dv / rate.dt;
             rates[source] = Some((rate, times));
         }

@@ -9,7 +9,7 @@ use crate::ibis::model::{IvTable, Model, Waveform};
 use crate::ibis::parser;
 use crate::kit::Kit;
 use crate::table::{Curve, interpolate};
-use crate::waveform::{Edge, Fixture, Window, crossings, edge_at, edges};
+use crate::waveform::{Edge, Fixture, Window, edge_at, edge_of};
 use anyhow::{Context, Result, bail};
 use std::fs;
 use std::path::Path;
@@ -277,44 +277,6 @@ fn table_of<'a>(model: &'a Model, keyword: &str) -> Result<&'a IvTable> {
     .with_context(|| format!("{keyword} is not written"))
 }
 
-/// Later 50 % crossing of an edge over a run's fixtures.
-fn latest_crossing(request: &Request, run: &PointRun, rising: bool) -> Result<f64> {
-    let mut latest = f64::NEG_INFINITY;
-    for fixture in &run.fixtures {
-        let (up, down) = edges(fixture, &Window::of_run(&request.waveform, fixture));
-        let (edge, from, to) = if rising {
-            (up, fixture.low, fixture.high)
-        } else {
-            (down, fixture.high, fixture.low)
-        };
-        latest = latest.max(crossings(&edge, from, to, &[0.5])?[0]);
-    }
-    Ok(latest)
-}
-
-/// 20 to 80 % rate of the edge that [Ramp] reads: rising into VSSIO,
-/// falling into VDDIO.
-fn ramp_slope(request: &Request, run: &PointRun, rising: bool) -> Result<f64> {
-    let wanted = if rising {
-        Fixture::Vssio
-    } else {
-        Fixture::Vddio
-    };
-    let fixture = run
-        .fixtures
-        .iter()
-        .find(|fixture| fixture.fixture == wanted)
-        .with_context(|| format!("{} has no {} fixture", run.label(), wanted.name()))?;
-    let (up, down) = edges(fixture, &Window::of_run(&request.waveform, fixture));
-    let (edge, from, to) = if rising {
-        (up, fixture.low, fixture.high)
-    } else {
-        (down, fixture.high, fixture.low)
-    };
-    let times = crossings(&edge, from, to, &[0.2, 0.8])?;
-    Ok(0.6 * (to - from).abs() / (times[1] - times[0]))
-}
-
 /// `pad-tables check`, envelope part: every min and max column of the
 /// envelope model equals the run that the report names for it, that run is
 /// at its column's supply, and no other run at that supply lies beyond it.
@@ -445,7 +407,7 @@ pub fn envelope_check(request: &Request, kit: &Kit, build: &Path) -> Result<usiz
         ] {
             let crossings_of = runs
                 .iter()
-                .map(|run| latest_crossing(request, run, rising))
+                .map(|run| run.edge_crossing(&request.waveform, rising))
                 .collect::<Result<Vec<f64>>>()?;
             for (column, greatest) in [("min", true), ("max", false)] {
                 let picks = named(keyword, column)?;
@@ -477,7 +439,10 @@ pub fn envelope_check(request: &Request, kit: &Kit, build: &Path) -> Result<usiz
         ] {
             let slopes = runs
                 .iter()
-                .map(|run| ramp_slope(request, run, rising))
+                .map(|run| {
+                    let (rate, _) = run.ramp(&request.waveform, rising)?;
+                    Ok(rate.dv / rate.dt)
+                })
                 .collect::<Result<Vec<f64>>>()?;
             for (column, greatest, written) in [("min", false, rates.min), ("max", true, rates.max)]
             {
@@ -580,7 +545,7 @@ fn check_wave(
             fixture_run.v_fixture
         );
     }
-    let (up, down) = edges(fixture_run, &Window::of_run(&request.waveform, fixture_run));
+    let (edge, _, _) = edge_of(fixture_run, &request.waveform, rising);
     let rows = wave
         .rows
         .iter()
@@ -597,7 +562,7 @@ fn check_wave(
     check_edge_column(
         &format!("envelope: {keyword} {column} into {}", fixture.name()),
         &rows,
-        if rising { &up } else { &down },
+        &edge,
     )
 }
 

@@ -76,22 +76,27 @@ impl Reduced {
 
     /// Rows of one column: 0 typ, 1 min, 2 max.
     pub fn column(&self, column: usize) -> Vec<(f64, f64)> {
-        match column {
-            1 if !self.min.is_empty() => self
-                .rows
-                .iter()
-                .zip(&self.min)
-                .map(|(r, &i)| (r.0, i))
-                .collect(),
-            2 if !self.max.is_empty() => self
-                .rows
-                .iter()
-                .zip(&self.max)
-                .map(|(r, &i)| (r.0, i))
-                .collect(),
-            _ => self.rows.clone(),
-        }
+        column_rows(&self.rows, &self.min, &self.max, column)
     }
+}
+
+/// Rows of column 0 (typ), 1 (min) or 2 (max) of a table whose min and max
+/// sit beside its rows; an empty min or max gives the typ rows.
+pub fn column_rows(
+    rows: &[(f64, f64)],
+    min: &[f64],
+    max: &[f64],
+    column: usize,
+) -> Vec<(f64, f64)> {
+    let values = match column {
+        1 if !min.is_empty() => min,
+        2 if !max.is_empty() => max,
+        _ => return rows.to_vec(),
+    };
+    rows.iter()
+        .zip(values)
+        .map(|(row, &value)| (row.0, value))
+        .collect()
 }
 
 /// Voltage span of every column of a table: the drivers from -top to 2 top,

@@ -5,7 +5,7 @@ use crate::deck::{Point, header_values, number, render};
 use crate::ibis::model::{Rate, WaveRow, Waveform};
 use crate::kit::Kit;
 use crate::pool::Columns;
-use crate::table::{Kind, Reduced, round_digits, select_rows, select_rows_joint};
+use crate::table::{Kind, Reduced, column_rows, round_digits, select_rows, select_rows_joint};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 
@@ -294,6 +294,16 @@ pub fn edges(run: &FixtureRun, window: &Window) -> (Edge, Edge) {
     )
 }
 
+/// One edge of a run on its own time axis, with the levels it runs between.
+pub fn edge_of(run: &FixtureRun, settings: &WaveformSettings, rising: bool) -> (Edge, f64, f64) {
+    let (up, down) = edges(run, &Window::of_run(settings, run));
+    if rising {
+        (up, run.low, run.high)
+    } else {
+        (down, run.high, run.low)
+    }
+}
+
 /// How far each edge ends from its settled level, as a share of the swing.
 pub fn settle_residual(run: &FixtureRun, window: &Window) -> (f64, f64) {
     let (rising, falling) = edges(run, window);
@@ -384,21 +394,7 @@ impl WaveTable {
 
     /// Rows of one column: 0 typ, 1 min, 2 max.
     pub fn column(&self, column: usize) -> Vec<(f64, f64)> {
-        match column {
-            1 if !self.min.is_empty() => self
-                .rows
-                .iter()
-                .zip(&self.min)
-                .map(|(r, &v)| (r.0, v))
-                .collect(),
-            2 if !self.max.is_empty() => self
-                .rows
-                .iter()
-                .zip(&self.max)
-                .map(|(r, &v)| (r.0, v))
-                .collect(),
-            _ => self.rows.clone(),
-        }
+        column_rows(&self.rows, &self.min, &self.max, column)
     }
 
     /// The IBIS table; `v_fixture` holds typ, min and max.
