@@ -187,6 +187,10 @@ span differs from the plan's Decks table, which still gives the ramp as
      - low
      - The comment and ``doc/method.rst`` now say that the run holding the column keeps it, and the earlier run takes it at the first row.
      - ``envelope`` unit test of a tie
+   * - E6. (found by the build of the default request, after the review) The I-V min column is pointwise over every run, but each edge's waveforms are one run. The falling min run is fs at 3 V and 125 C, the weakest pull-down, whose pull-up is stronger than the envelope's (sf there), so its table starts into 50 ohm to VSSIO at 1.198 V where the min I-V columns give 1.082 V, 10.75 % of the swing. The rising min run into VDDIO is off by 6.30 % the same way.
+     - medium
+     - None yet: the issue sets both rules, and on this kit no run is both the weakest pull-up (sf) and the weakest pull-down (fs). Both rows stand on ``signoff/pending`` with their figures. The CI request, at one point, has no such miss.
+     - the consistency rows of ``build/report/tables.md``; ``signoff/pending``
    * - Held: the ramp span reaches -top to 2 top on both axes at 3.0 and 3.6 V exactly; the ground clamp hold plus the power clamp add back to the run's own off current; spans map back to the runs given; every column's first and last row is a number; a V-T column of a shorter window holds within its settle limit; each column's settled level is checked against its own I-V tables at its own V_fixture; one run gives both fixtures of an edge's column; C_comp takes the smallest and largest; an empty candidate set, a non-finite crossing and an edge that never crosses stop the build; the exchanged-column fault is caught with min and max at one supply.
      - 
      - 

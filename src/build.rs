@@ -684,7 +684,7 @@ pub fn model_misses(model: &ModelTables) -> Vec<String> {
     let mut misses = Vec::new();
     for table in model.tables.iter().filter(|table| table.misses()) {
         misses.push(format!(
-            "gpiov2:table:{name}/{}  [{}] misses its 4x denser ramp by {:.2} tolerances at {} rows",
+            "model:table:{name}/{}  [{}] misses its 4x denser ramp by {:.2} tolerances at {} rows",
             table.kind.keyword().replace(' ', "_"),
             table.kind.keyword(),
             table.worst_ratio,
@@ -695,7 +695,7 @@ pub fn model_misses(model: &ModelTables) -> Vec<String> {
         for (edge, table) in [("Rising", &wave.rising), ("Falling", &wave.falling)] {
             if table.misses() {
                 misses.push(format!(
-                    "gpiov2:table:{name}/{edge}_Waveform_{}  [{edge} Waveform] into the {} fixture misses its transient by {:.2} tolerances at {} rows",
+                    "model:table:{name}/{edge}_Waveform_{}  [{edge} Waveform] into the {} fixture misses its transient by {:.2} tolerances at {} rows",
                     wave.fixture.name(),
                     wave.fixture.name(),
                     table.worst_ratio,
@@ -706,7 +706,7 @@ pub fn model_misses(model: &ModelTables) -> Vec<String> {
         for (column, edge, end, written, iv, mismatch) in wave.consistency() {
             if mismatch > CONSISTENCY_LIMIT {
                 misses.push(format!(
-                    "gpiov2:consistency:{name}/{edge}_{}_{column}_{end}  [{edge} Waveform] {column} into the {} fixture {end}s at {written} V, its I-V tables give {iv} V: {mismatch:.2} % of the swing",
+                    "model:consistency:{name}/{edge}_{}_{column}_{end}  [{edge} Waveform] {column} into the {} fixture {end}s at {written} V, its I-V tables give {iv} V: {mismatch:.2} % of the swing",
                     wave.fixture.name(),
                     wave.fixture.name(),
                 ));
@@ -1562,7 +1562,7 @@ mod tests {
         let misses = model_misses(&model(0.0401));
         assert_eq!(misses.len(), 1, "{misses:?}");
         assert!(
-            misses[0].starts_with("gpiov2:consistency:gpiov2_strong_fast_tt/Rising_vssio_typ_end "),
+            misses[0].starts_with("model:consistency:gpiov2_strong_fast_tt/Rising_vssio_typ_end "),
             "{}",
             misses[0]
         );

@@ -5,6 +5,7 @@ use crate::build::{
     runs_of, runs_path, waveform_job,
 };
 use crate::config::{Mode, Request, mode};
+use crate::envelope::SIGN_STEP;
 use crate::ibis::model::{IvTable, Model, Waveform};
 use crate::ibis::parser;
 use crate::kit::Kit;
@@ -105,6 +106,27 @@ pub fn check_iv_column(
             }
         }
         if !matched {
+            // Inside the 20 uV step where the column changes sign between two
+            // runs, it lies between their values and no single run gives it
+            let mut ordered = spans.to_vec();
+            ordered.sort_by(|a, b| a.0.total_cmp(&b.0));
+            let mut stepping = false;
+            for pair in ordered.windows(2) {
+                let boundary = pair[0].1;
+                if voltage < boundary - SIGN_STEP - SPAN_SLACK || voltage > boundary + SPAN_SLACK {
+                    continue;
+                }
+                let (old, new) = (at(pair[0].2, voltage)?, at(pair[1].2, voltage)?);
+                if old * new < 0.0
+                    && written >= old.min(new) - slack(written)
+                    && written <= old.max(new) + slack(written)
+                {
+                    stepping = true;
+                }
+            }
+            if stepping {
+                continue;
+            }
             bail!(
                 "{label}: {written} A at {voltage} V is not the value of the run named there ({} A)",
                 at(named[0], voltage)?
@@ -596,6 +618,19 @@ mod tests {
         );
         check_iv_column("max", &swapped, &[(0.0, 1.0, 1)], &curves, &[1, 0], false).unwrap();
         assert!(check_iv_column("max", &rows, &spans, &curves, &[0, 1], false).is_err());
+
+        // inside a sign step between two runs the column may lie between them
+        let source = curve(&[(0.0, 1.0), (1.0, 1.0)]);
+        let sink = curve(&[(0.0, -1.0), (1.0, -1.0)]);
+        let both = [&source, &sink];
+        let spans_step = [(0.0, 0.5, 0), (0.5, 1.0, 1)];
+        let inside = [(0.5 - SIGN_STEP / 2.0, 0.0)];
+        check_iv_column("step", &inside, &spans_step, &both, &[0, 1], true).unwrap();
+        let outside = [(0.5 - 2.0 * SIGN_STEP, 0.0)];
+        assert!(check_iv_column("step", &outside, &spans_step, &both, &[0, 1], true).is_err());
+        let same_sign = curve(&[(0.0, 0.5), (1.0, 0.5)]);
+        let no_step = [&source, &same_sign];
+        assert!(check_iv_column("step", &inside, &spans_step, &no_step, &[0, 1], true).is_err());
 
         // a row that no span covers, and a span naming a run that does not exist
         assert!(check_iv_column("min", &rows, &[(0.0, 0.6, 0)], &curves, &[0], true).is_err());

@@ -21,24 +21,24 @@ fn check(misses: &str, pending: &str) -> bool {
 }
 
 const MISS: &str =
-    "gpiov2:table:gpiov2_strong_fast/tt/Pullup  [Pullup] misses by 1.20 tolerances\n";
+    "model:table:gpiov2_strong_fast_tt/Pullup  [Pullup] misses by 1.20 tolerances\n";
 
 #[test]
 fn listed_miss_passes_and_unlisted_fails() {
     assert!(check("\n", "plan:ramp  not built yet: [Ramp]\n"));
     assert!(check(
         MISS,
-        "gpiov2:table:gpiov2_strong_fast/tt/Pullup  misses by 1.20 at 100 rows\n"
+        "model:table:gpiov2_strong_fast_tt/Pullup  misses by 1.20 at 100 rows\n"
     ));
     assert!(!check(
         MISS,
-        "gpiov2:table:gpiov2_strong_fast/tt/Pulldown  misses by 1.3\n"
+        "model:table:gpiov2_strong_fast_tt/Pulldown  misses by 1.3\n"
     ));
     assert!(!check(MISS, ""));
     // The key must open a row, not stand inside another row's reason
     assert!(!check(
         MISS,
-        "plan:corners  see gpiov2:table:gpiov2_strong_fast/tt/Pullup later\n"
+        "plan:corners  see model:table:gpiov2_strong_fast_tt/Pullup later\n"
     ));
 }
 
