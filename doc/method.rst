@@ -71,14 +71,16 @@ Each I-V table comes from a quasi-static transient ramp of the pad in 396 us,
 once for each driver state. The pad is driven by a B source between two DC
 sources that ``alter`` sets for each point, through a 0 V sense source whose
 current is the current into the pin. The time step is held to at most 1 us,
-so a ramp gives about 400 points, 28 mV apart over the default span.
+so a ramp gives about 400 points, no more than 29 mV apart over the widest
+span of the default request (11.4 V at 3.0 V).
 
 Every column of a table shares its voltage rows, so every run must cover the
 rows of the widest column. With top the request's largest supply (3.6 V by
 default), a run at supply V ramps PAD from V - 2 top to 2 top. That covers
 -top to 2 top both on the PAD axis of ``[Pulldown]`` and on the VDDIO - PAD
 axis of ``[Pullup]``. At 3.0 V the ramp runs from -4.2 V to 7.2 V, where the
-clamps carry -4.5 A and 2.5 A at hl (build of the default request).
+clamps carry -4.5 A and 2.5 A at hl and 25 C (the default request's build
+named in ``doc/results.rst``).
 
 We use a ramp rather than ``.dc`` because of cost. Under the kit's
 ``ngbehavior=hsa`` every point of a ``.dc`` sweep of this pad takes about 60
@@ -174,15 +176,17 @@ most 1000 rows. Measured across the fixture, a table into VDDIO is held as
 tightly as one into VSSIO, and a small edge near a rail keeps its shape. The
 reference bench takes its 5 % the same way.
 
-The edges that pull against the load have slow tails. In the committed
-sample (``pad-tables build configs/ci.toml``, tt, 3.3 V, 25 C) the rising edge
+The edges that pull against the load have slow tails. In the tt model of the
+CI build (``pad-tables build configs/ci.toml``, 3.3 V, 25 C) the rising edge
 into 50 ohm to VSSIO is still 15 % of its swing short at 10 ns, 3.7 % at 40 ns
 and 0.51 % at 80 ns, and the falling edge into 50 ohm to VDDIO 16 %, 4.3 % and
-1.0 % at the same times, down to 0.22 % at 120 ns. The half window therefore
-starts at 160 ns. A deck whose edges
-do not all end within 0.5 % of the DC swing of their settled level runs again
-with the window doubled, at most three times, and then fails the build. A
-table is never cut short.
+1.0 % at the same times, down to 0.22 % at 120 ns. The CI request's half
+window therefore starts at 160 ns. At 3.0 V and 125 C the falling edge into
+VDDIO was still up to 1.02 % short at 160 ns (``doc/results.rst``), so the
+default request starts at 320 ns. A deck whose edges do not all end within
+0.5 % of the DC swing of their settled level runs again with the window
+doubled, at most three times, and then fails the build. A table is never cut
+short.
 
 The transient runs at ``reltol = 1e-5`` with TMAX 800 ps and ngspice's
 default ``trtol`` of 7, the cheapest setting of the step study in

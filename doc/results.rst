@@ -5,8 +5,10 @@ I-V tables at tt
 ----------------
 
 ``pad-tables build configs/ci.toml`` characterises ``gpiov2_strong_fast`` at
-tt, VDDIO 3.3 V, VCCD 1.8 V and 25 C. The build report
-(``build/report/tables.md``) of that run gave these tables.
+every corner at VDDIO 3.3 V, VCCD 1.8 V and 25 C. The build report
+(``build/report/tables.md``) of that run at commit ac42125 gave these tables
+for the tt model, ``gpiov2_strong_fast_tt.ibs``. They are the same rows as
+before the corners were added, since that point's ramp did not change.
 
 =================  ====  ==============  ====================================
 Table              Rows  Full scale      Worst interpolation miss / tolerance
@@ -24,6 +26,71 @@ error to bound was 0.0037 for ``[Pulldown]`` (at -2.568 V), 0.16 for
 for ``[POWER Clamp]`` (at -1.117 V). Before the tables were taken from the
 solved time points (design review C1.2) the same comparison gave 0.032, 0.089,
 0.13 and 0.26.
+
+Corners and the envelope
+------------------------
+
+``pad-tables build`` ran the default request at commit ac42125 on this
+8-core machine: nine corners, each with an I-V, a waveform and a C_comp deck
+of seven points (typ at 3.3 V and 25 C, and 3.0 V and 3.6 V at 125, 25 and
+-40 C). The first window of all 27 decks took about 28 minutes on seven
+workers. At 160 ns every corner's falling edge into 50 ohm to VDDIO at 3.0 V
+and 125 C still ended 0.62 % (ff) to 1.02 % (ss) of the swing from its DC
+level, against the 0.5 % limit, so all nine waveform decks ran again at
+320 ns, which took 11 min 55 s on nine workers (88 minutes of processor
+time). A run at 320 ns settled at every point, so the default request now
+starts there, and a build of it runs the 27 decks once (the decks are the
+same, so that build took every result from the cache and wrote the same
+file).
+
+The report names the runs below as the ones that set each column over most of
+its span. The I-V spans are in the table's own voltage convention, and
+``build/report/sources.csv`` lists every span.
+
+======================  =================================================  =================================================
+Table                   min column (VDDIO 3.0 V)                           max column (VDDIO 3.6 V)
+======================  =================================================  =================================================
+``[Pulldown]``          fs 125 C from 0.014 to 6.68 V, ss 125 C below 0 V  sf -40 C from 0.21 to 6.68 V, ff -40 C below -0.7 V
+``[Pullup]``            sf 125 C from 0.94 to 7.2 V, ss below -0.99 V      fs -40 C from 1.27 to 7.2 V, ff below -0.67 V
+``[GND Clamp]``         hh 125 C below -1.45 V, fs 125 and 25 C to -0.23 V  ll -40 C below -0.95 V, sf -40 C to -0.78 V
+``[POWER Clamp]``       hh 125 C below -1.31 V, sf 125 and 25 C to -0.28 V  ll -40 C below -0.69 V, fs 125 C to -0.03 V
+``[Rising Waveform]``   sf 125 C                                           ff -40 C
+``[Falling Waveform]``  fs 125 C                                           ff -40 C
+``[Ramp]`` dV/dt_r      sf 125 C                                           fs -40 C
+``[Ramp]`` dV/dt_f      hh 125 C                                           ff -40 C
+C_comp                  ss 3.6 V 125 C (567.3 fF)                          ff 3.0 V -40 C (591.7 fF)
+======================  =================================================  =================================================
+
+Over the working range of the drivers the skewed FET corners set both
+extremes, not ss and ff: the weakest pull-down is fs and the strongest sf,
+and the pull-up the other way round. ss and ff set only the reverse regions.
+Where the clamps carry hundreds of milliamps the resistor corners decide
+(hh weakest, ll strongest), as a series resistance in the clamp path would. Between these regions, where the tables carry
+leakage of a few nA, the winner changes tens of times between runs (44 spans
+of fs in the ground clamp's min column alone). The typ column is tt at 3.3 V
+and 25 C with C_comp 579.6 fF.
+
+The V-T columns follow the drive tables: the latest rising edge is the
+weakest pull-up (sf) and the latest falling edge the weakest pull-down (fs).
+No run is weakest in both, so each of these edges starts from the level of a
+pull-up or pull-down that is stronger than the min I-V column's. The falling
+min table into VSSIO starts 10.75 % of the swing from the min I-V columns'
+level and the rising min table into VDDIO 6.30 %, against the 2 % limit, and
+both stand on ``signoff/pending`` (finding E6 of ``doc/design_review.rst``).
+Every other column's ends lie within 0.24 %.
+
+``[Ramp]`` shows the slow tail of the edge into 50 ohm to VSSIO: the rising
+min rate (sf, 125 C) runs from 3.15 ns to 31.9 ns, against 2.26 ns to 4.20 ns
+for typ, so dV/dt_r min is 0.650 V over 28.7 ns. The fastest rising rate is
+fs at 3.6 V and -40 C, not ff, whose 50 % crossing is the earliest.
+
+``pad-tables check`` then read the cached runs again and found all 18 min and
+max columns of the envelope file equal to the runs the report names for them.
+The CI request (every corner at 3.3 V and 25 C, ``configs/ci.toml``) gives the
+same corners for the drive tables as the default within their working range
+(fs and sf for the pull-down, sf and fs for the pull-up), hh and ll for the
+clamps' high-current ends, ss and ff for both edges, and sf and fs for the
+rising ``[Ramp]`` (build of commit ac42125).
 
 Time-step study
 ---------------
