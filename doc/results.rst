@@ -191,36 +191,36 @@ CI time
 -------
 
 ``taskset -c 0,1 bash .ci/run``, with an empty HOME on a clean clone of commit
-3ace5a6, took 30 min 1 s on two cores and ended with SIGNOFF PASS. That commit
-ran the waveform deck at reltol 1e-5 with TMAX 800 ps, as today. Its steps took
-these times.
+c71d77f, took 28 min 23 s on two cores and ended with SIGNOFF PASS (15 spec
+rows, 8 planted faults caught). The README's default build ran on the other
+six cores at the same time. The steps took these times.
 
 ===============================================================  ========
 Step                                                             Time
 ===============================================================  ========
-Debian packages                                                  5 s
-release build, peer parser's virtualenv, ``scripts/test``        238 s
-(pad tests 115 s of it)
-``pad-tables build configs/ci.toml`` and ``check``               136 s
+Debian packages                                                  7 s
+release build, peer parser's virtualenv, ``scripts/test``        163 s
+``pad-tables build configs/ci.toml`` (nine corners) and ``check``  534 s
 peer parser and pending list                                     1 s
-signoff: ``tables`` and ``waveforms`` benches at tt              287 s
-signoff: seven planted faults                                    1133 s
+``benches/own_corners.py`` at hl and lh                          53 s
+signoff: ``tables`` at seven corners, ``waveforms`` at tt        286 s
+signoff: eight planted faults                                    658 s
 ===============================================================  ========
 
-signoff ran the faults two at a time, so their spans overlap. Read from the
-fault folders' file times, the two I-V faults on the ``tables`` bench
-(``amps_as_milliamps``, ``pullup_ground_reference``) took 454 s and 457 s side
-by side, the netlist fault 665 s (its copy runs the I-V, C_comp and waveform
-decks again before the bench), the swapped-edge fault on the ``waveforms``
-bench 167 s, and each fault that runs one command 28 s to 43 s. The
-``waveforms`` bench is a separate signoff bench so that the I-V faults do not
-also run its transients.
+The CI request runs every corner at one point, 27 decks of one point each. At
+tt the I-V bench compares every row (339 operating points in 261 s), and at
+the other six signoff corners a fixed subset of 30 operating points in 32 s to
+38 s a corner. Its worst ratios there were 0.0023 for ``[Pulldown]``
+(sf), 0.016 for ``[Pullup]`` (sf), 0.0060 for ``[GND Clamp]`` (fs) and 0.019
+for ``[POWER Clamp]`` (hh), and at hl and lh, in our own step, at most 0.019.
 
-That leaves 30 minutes of the 60. The Monte Carlo needs about 25
-core-minutes (13 minutes on two cores), which leaves about 17 minutes for the
-corners. A point at tt costs about 3.7 core-minutes of decks: the I-V deck
-61 s (above), the waveform deck 137 s (``time pad-tables build
-configs/ci.toml`` with the other decks cached) and the C_comp deck 26 s (the
-built deck alone under ``time ngspice -b``). Nine corners at one point each
-would take about 33 core-minutes, so the corner issue must size its CI
-request and its bench rows from these figures.
+signoff ran the faults two at a time. Read from the fault folders' file times,
+the two I-V faults took 268 s and 273 s, the netlist fault 377 s (its copy
+runs the tt decks again, with ``--corners tt``, since the row it fails is at
+tt), the swapped-edge fault 103 s, and each fault that runs one command 24 s
+to 39 s. The new exchanged-column fault rebuilds its copy from the cache and
+is caught by ``pad-tables check`` in 25 s. The faults name the tt rows only,
+so they do not run the bench at the other corners.
+
+That leaves 31 minutes of the 60 for the Monte Carlo, which needs about 25
+core-minutes (13 minutes on two cores).
