@@ -43,6 +43,11 @@ starts there, and a build of it runs the 27 decks once (the decks are the
 same, so that build took every result from the cache and wrote the same
 file).
 
+The README's command (``cargo run --release -- build``) on a clean clone of
+commit 06f7523, with an empty HOME and six cores (``taskset -c 2-7``), ran
+the 27 decks once at the 320 ns window in 22 min 36 s (130 minutes of
+processor time) and wrote an envelope file equal to the sample.
+
 The report names the runs below as the ones that set each column over most of
 its span. The I-V spans are in the table's own voltage convention, and
 ``build/report/sources.csv`` lists every span.
