@@ -1127,21 +1127,17 @@ pub fn waveforms_csv(model: &ModelTables) -> String {
         }
     }
     let ramp = &model.ramp;
+    let parts: [(&str, fn(Rate) -> f64); 2] = [("dv", |rate| rate.dv), ("dt", |rate| rate.dt)];
     for (name, rates) in [("dV/dt_r", &ramp.rising), ("dV/dt_f", &ramp.falling)] {
-        let _ = writeln!(
-            text,
-            "{name},NA,dv,{:e},{},{}",
-            rates.typ.dv,
-            csv_number(rates.min.map(|rate| rate.dv)),
-            csv_number(rates.max.map(|rate| rate.dv))
-        );
-        let _ = writeln!(
-            text,
-            "{name},NA,dt,{:e},{},{}",
-            rates.typ.dt,
-            csv_number(rates.min.map(|rate| rate.dt)),
-            csv_number(rates.max.map(|rate| rate.dt))
-        );
+        for (part, value) in parts {
+            let _ = writeln!(
+                text,
+                "{name},NA,{part},{:e},{},{}",
+                value(rates.typ),
+                csv_number(rates.min.map(value)),
+                csv_number(rates.max.map(value))
+            );
+        }
     }
     let [typ, min, max] = model.c_comp;
     let _ = writeln!(text, "C_comp,NA,NA,{typ:e},{min:e},{max:e}");

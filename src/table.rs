@@ -338,13 +338,10 @@ pub fn reduce_columns(
         tolerance(scales[1]),
         tolerance(scales[2]),
     ];
-    let (rows, worst_ratio) = select_rows_joint(
+    let (rows, worst_ratio) = select_columns(
         &grid,
-        &[
-            (&values[0], &tolerances[0]),
-            (&values[1], &tolerances[1]),
-            (&values[2], &tolerances[2]),
-        ],
+        &values,
+        &tolerances,
         settings.start_rows,
         settings.max_rows,
     );
@@ -417,6 +414,22 @@ pub fn select_rows(
     max_rows: usize,
 ) -> (Vec<usize>, f64) {
     select_rows_joint(x, &[(y, &tolerance)], start_rows, max_rows)
+}
+
+/// Rows that hold typ, min and max on one grid, each with its own tolerance.
+pub fn select_columns(
+    x: &[f64],
+    values: &[Vec<f64>],
+    tolerances: &[impl Fn(f64) -> f64; 3],
+    start_rows: usize,
+    max_rows: usize,
+) -> (Vec<usize>, f64) {
+    let columns: Vec<(&[f64], &dyn Fn(f64) -> f64)> = values
+        .iter()
+        .zip(tolerances)
+        .map(|(column, tolerance)| (column.as_slice(), tolerance as &dyn Fn(f64) -> f64))
+        .collect();
+    select_rows_joint(x, &columns, start_rows, max_rows)
 }
 
 /// Rows that hold several columns on one grid: an interval's miss is the

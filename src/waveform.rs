@@ -5,7 +5,7 @@ use crate::deck::{Point, header_values, number, render};
 use crate::ibis::model::{Rate, WaveRow, Waveform};
 use crate::kit::Kit;
 use crate::pool::Columns;
-use crate::table::{Kind, Reduced, column_rows, round_digits, select_rows, select_rows_joint};
+use crate::table::{Kind, Reduced, column_rows, round_digits, select_columns, select_rows};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 
@@ -492,13 +492,10 @@ pub fn reduce_edges(
         }
     };
     let tolerances = [tolerance(0), tolerance(1), tolerance(2)];
-    let (rows, worst_ratio) = select_rows_joint(
+    let (rows, worst_ratio) = select_columns(
         &grid,
-        &[
-            (&values[0], &tolerances[0]),
-            (&values[1], &tolerances[1]),
-            (&values[2], &tolerances[2]),
-        ],
+        &values,
+        &tolerances,
         settings.start_rows,
         settings.max_rows,
     );

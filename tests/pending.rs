@@ -20,8 +20,7 @@ fn check(misses: &str, pending: &str) -> bool {
         .success()
 }
 
-const MISS: &str =
-    "model:table:gpiov2_strong_fast_tt/Pullup  [Pullup] misses by 1.20 tolerances\n";
+const MISS: &str = "model:table:gpiov2_strong_fast_tt/Pullup  [Pullup] misses by 1.20 tolerances\n";
 
 #[test]
 fn listed_miss_passes_and_unlisted_fails() {
