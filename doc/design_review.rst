@@ -195,3 +195,74 @@ span differs from the plan's Decks table, which still gives the ramp as
      - 
      - 
      - unit tests in ``envelope``, ``table``, ``build`` and ``columns``
+
+The I-V surrogate changed the plan's representation. Its first build went to
+a reviewer who had no part in it, with the plan, the issue and the code, and
+the changes that followed went to a second such reviewer, who also had 88
+simulated tt points over the default range (VDDIO 1.65 to 5.5 V, -40 to
+125 C) and probed the fit with a harness of its own (not kept in the
+repository). The first review's findings are U1 to U6, the second's X1 to X7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1. The clamp knees and currents move strongly with temperature, about -2 mV/K, so leave-one-out at temperatures off the training points missed by about 3.6 bench bounds.
+     - high
+     - The clamps' conduction beyond the rail is also held as voltages at fixed current levels (X1).
+     - as X1
+   * - U2. The CI request's pass rested on adaptive points 0.8 C from the unseen temperatures: the distance rule weighs VDDIO and temperature alike although the tables hardly depend on VDDIO.
+     - high
+     - None. The rule is the issue's (a tenth of the range in normalised distance). At the CI build of this change the nearest training point to the unseen point at 63.75 C lies at 66.11 C (distance 0.128); the unseen point at 21.25 C has none nearer than 0.354.
+     - ``build/report/unseen.md``, which gives each point's nearest training point
+   * - U3. The score's variance was overconfident, and the sampler never stops at 0.3 of the table tolerance.
+     - high
+     - Each process's variance is scaled by its leave-one-out calibration where that exceeds 1. The sampler still runs to the request's point count (X5).
+     - ``fit`` unit tests; the rounds in ``build/report/surrogate.md``
+   * - U4. ``predict`` refitted with whatever request it was given, so another range or ramp put the training tables on the wrong grid.
+     - high
+     - The training file's first line holds the kit, mode, corner, VCCD, range and ramp step, and ``predict`` refuses a request that differs (X4).
+     - ``surrogate`` unit test; ``tests/predict.rs``
+   * - U5. Unseen points were not checked against the first grid, so a request could put one on a training point.
+     - low
+     - The request is refused when an unseen point lies within a tenth of the range of a first-grid point.
+     - ``config`` unit test
+   * - U6. ``predict`` refused supplies at or below the axis's absolute part (1.485 V).
+     - low
+     - The axis is absolute beyond the rails and normalised between them, so any positive supply up to the extent is read.
+     - ``represent`` unit tests
+   * - X1. At a fixed voltage beyond the rail the clamp current falls by decades from -40 to 125 C (the power clamp at -0.8 V, 3.3 V: 80.6 mA at -40 C, 1.1 mA at 100 C), so the absolute axis holds the knees over VDDIO only. The power clamp missed by 4.0 bench bounds at 24 greedy points and 1.61 at 51.
+     - high
+     - Each clamp's conduction beyond its rail is held as the voltage at which it reaches each of a fixed set of current levels (100 uA to 0.5 A), which moves almost in proportion to temperature. In the same offline study the clamps then came within 0.63 bounds at 21 points.
+     - ``represent`` unit tests (a knee that moves, levels out of order, the round trip); ``tests/pad.rs`` round trip of a simulated ramp; the ``unseen`` rows
+   * - X2. The reciprocal absolute temperature as the fit's input was worse than temperature itself on 13 to 17 of 20 random 24-point sets, stretched the cold end by 1.7 and lost exactness on a table bilinear in temperature.
+     - medium
+     - Temperature is normalised to the range, as the plan has it.
+     - ``surrogate`` unit test of a table bilinear in the fit's inputs
+   * - X3. Ramp steps of 10 mV beside the rails fixed an error of the probing harness's straight-line reference, not of the training tables: a monotone cubic through every fourth 10 mV point came within 0.11 of the bound, and the finer ramps cost 72 % more.
+     - medium
+     - Training ramps take steps of at most 40 mV, read with the monotone cubic.
+     - ``tests/pad.rs`` round trip of a 40 mV training ramp within a tenth of the table tolerance
+   * - X4. The training file did not record VCCD, the mode or the kit, so ``predict`` with VCCD 1.95 V read a file trained at 1.8 V and wrote 1.95 V into ``[Notes]``.
+     - medium
+     - as U4
+     - as U4
+   * - X5. In the first adaptive round the score ranks candidates no better than chance (rank correlation -0.01 at 9 points, 0.71 at 24, 0.34 at 51), and it never falls below the stop level.
+     - low
+     - None. The issue sets the score-driven rounds. The default request budgets 51 points, and the report gives each round's scores.
+     - ``build/report/surrogate.md``
+   * - X6. ``predict`` refuses a supply above 1.1 times the range's top, and inside that the ``[Notes]`` gave no measure of an extrapolation's quality.
+     - low
+     - The refusal names the axis's extent. An extrapolated point's ``[Notes]`` give its score.
+     - ``tests/predict.rs``
+   * - X7. ``predict --temperature -55`` was refused by the argument parser.
+     - low
+     - Negative values are accepted.
+     - ``tests/predict.rs``
+   * - Held: an absolute far part for the drivers against a normalised one (no better on 12 random sets), the variance level after calibration (26 of 64 test points beyond one standard deviation, none beyond three), the axis covering -VDDIO to 2 VDDIO up to 6.05 V, and the unseen points' spacing from the first grid and the candidates.
+     - 
+     - 
+     - ``represent`` and ``surrogate`` unit tests

@@ -306,6 +306,95 @@ run at that supply to lie beyond it. For the edges it requires the named run
 to hold the latest or earliest crossing, for ``[Ramp]`` the slowest or fastest
 rate, and for C_comp the smallest or largest value.
 
+Surrogate of the I-V tables
+---------------------------
+
+``pad-tables build`` also trains a surrogate of the four I-V tables at tt
+over a range of VDDIO and temperature (1.65 to 5.5 V and -40 to 125 C by
+default), and ``pad-tables predict`` writes the tables at any point from it
+with no ngspice run. V-T tables, ``[Ramp]`` and C_comp are not predicted yet.
+
+Every table is stored on a fixed grid with the current as
+y = asinh(I / 1 uA), which keeps clamp and driver currents on one scale. The
+grid's axis is absolute volts beyond each rail and normalised to the supply
+between them. The clamp knees, the pull-down's reverse region and the
+clamps' series resistance sit at fixed voltages beyond a rail whatever the
+supply, while the drivers' curves between the rails scale with it. On the
+plan's u = V / VDDIO a knee at -0.6 V moves from u = -0.36 at 1.65 V to
+-0.11 at 5.5 V, and a blend of two tables draws two half knees.
+
+=================================  =======================  ===========
+Table voltage x at supply V        axis s                   grid step
+=================================  =======================  ===========
+-e to -1.5 V                       x                        10 mV
+-1.5 to 0 V                        x                        1 mV
+0 to V (drivers, GND clamp)        x / V                    1/500
+V to V + 1.5 V (drivers)           1 + x - V                5 mV
+V + 1.5 V to V + e (drivers)       1 + x - V                10 mV
+=================================  =======================  ===========
+
+The extent e is 1.1 times the range's highest supply (6.05 V by default), so
+every training table covers the same axis whatever its supply, and a supply
+up to e can be predicted. A training point therefore ramps PAD from -e to
+V + e in steps of at most 40 mV, and the written table (-V to 2 V, the
+clamps split at the rail) is cut from the prediction. Between ramp points
+the current is read with a monotone piecewise cubic (Fritsch and Butland),
+which follows a knee where a straight line misses it by several percent.
+
+The absolute axis holds a knee in place over supply but not over
+temperature. Beyond its rail each clamp's current at a fixed voltage falls
+by decades from -40 to 125 C (the power clamp at -0.8 V carries 80.6 mA at
+-40 C and 1.1 mA at 100 C, at 3.3 V), while the voltage at which it reaches
+a given current moves almost in proportion to temperature (at 10 mA from
+-0.65 to -1.09 V). So each clamp's conduction beyond its rail is also held
+as the voltage at which it first reaches each of a fixed set of current
+levels, from 100 uA to 0.5 A in steps of 0.05 in y. A prediction takes the
+clamp from these voltages between the two end levels and from the grid
+elsewhere. Where a blend of training tables puts two levels out of order
+(the current hardly grows with voltage there), the voltages are replaced by
+their least-squares fit that never rises outward and one level of each
+pooled run is kept. ``build/report/surrogate.md`` gives the largest such
+shift at each unseen point.
+
+For each table kind the training tables, and for a clamp its level
+voltages, are reduced by SVD to the fewest components that rebuild every one
+of them within a tenth of its tolerance (a level voltage through the
+table's own slope there). Each component's coefficient is fitted over VDDIO
+and temperature, both normalised to the range, by a Gaussian process with a
+quadratic mean and a squared-exponential kernel with one length scale per
+input, picked from a fixed grid by the restricted marginal likelihood.
+
+The variance of each process includes the uncertainty of its mean
+coefficients and is scaled by the mean squared standardised leave-one-out
+error of the fit where that exceeds 1, so a process that its own points show
+to be overconfident widens. A leave-one-out fit that cannot be made scores as
+infinite. The variances map into amps through the components and the slope
+of sinh, the levels take the grid's spread at their voltages, and a point's
+score is the largest ratio of that standard deviation to the table
+tolerance over its tables.
+
+The first round simulates a 3 x 3 grid over the range. Each later round
+scores a fixed set of Halton points (bases 2 and 3), less those within a
+tenth of the range of an unseen point, simulates the worst few (each a tenth
+of the range from the others) and refits. It stops when every candidate
+scores below 0.3, or at the request's round or point count.
+``build/report/surrogate.md`` lists every round with the points it added and
+their scores before and after, and ``build/surrogate/training.csv`` holds the
+kit, mode, corner, VCCD, trained range and ramp step with the training
+tables, from which ``predict`` fits again. ``predict`` refuses a request
+that differs from the training file in any of these.
+
+A point outside the trained range, or outside -40 to 125 C, is still
+predicted, and the report and the model's ``[Notes]`` flag it as model
+extrapolation with the point's score. A supply above e is refused.
+
+The ``unseen`` bench (``benches/unseen.py``) runs its own ramp deck of the kit
+netlist at each point of the request's fixed list, for which the build wrote
+models, and compares every written row with 5 % of the point or 1 % of the
+table's full scale. An unseen point must lie a tenth of the range from every
+point of the first grid, and the candidates keep the same distance from it,
+so a point closer than that to a training point is a failing figure.
+
 Reading other files
 -------------------
 

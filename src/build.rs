@@ -1,7 +1,7 @@
 // Build: decks for every corner and mode, the envelope, IBIS files and the report
 
 use crate::config::{Mode, Request, WaveformSettings, mode};
-use crate::deck::{Point, iv_deck, iv_outputs, pad_span};
+use crate::deck::{Point, RampSpan, iv_deck, iv_outputs, pad_span};
 use crate::envelope::{EdgePicks, Pick, Span, edge_picks, extreme, iv_columns};
 use crate::ibis::model::{Component, IbisFile, IvRow, IvTable, Model, Package, Pin, Tmm};
 use crate::ibis::model::{Ramp, Rate, Rates};
@@ -389,7 +389,8 @@ pub fn runs_of(
                     mode.model, point.vddio, point.temp
                 )
             };
-            let ramps = ramps_of(&iv[index], at, point.vddio, top, request.sweep.dense_points)
+            let span = RampSpan::of_sweep(request, pad_span(point.vddio, top));
+            let ramps = ramps_of(&iv[index], at, point.vddio, span)
                 .with_context(context)?;
             let curves = Kind::ALL
                 .iter()
@@ -829,7 +830,7 @@ pub fn fixture_runs(
 }
 
 /// Files whose contents enter a deck's cache key: the netlist and the library section.
-fn deck_inputs(kit: &Kit, corner: &str, netlist: &Path) -> Result<Vec<PathBuf>> {
+pub fn deck_inputs(kit: &Kit, corner: &str, netlist: &Path) -> Result<Vec<PathBuf>> {
     let mut inputs = vec![netlist.to_path_buf()];
     inputs.extend(kit.section_files(corner)?);
     Ok(inputs)
@@ -846,7 +847,17 @@ pub fn iv_job(
 ) -> Result<Job> {
     Ok(Job {
         name: format!("iv-{corner}-{}", mode.name),
-        deck: iv_deck(kit, request, corner, mode, points)?,
+        deck: iv_deck(
+            kit,
+            request,
+            corner,
+            mode,
+            points,
+            &points
+                .iter()
+                .map(|point| RampSpan::of_sweep(request, pad_span(point.vddio, request.vddio.top())))
+                .collect::<Vec<_>>(),
+        )?,
         inputs: deck_inputs(kit, corner, netlist)?,
         outputs: (0..points.len()).flat_map(iv_outputs).collect(),
     })
@@ -895,17 +906,15 @@ pub fn ramps_of(
     result: &RunResult,
     index: usize,
     vddio: f64,
-    top: f64,
-    points: usize,
+    span: RampSpan,
 ) -> Result<IvRamps> {
     let [off, low, high] = iv_outputs(index);
-    let span = pad_span(vddio, top);
     let read = |name: &String| {
         let columns = result
             .files
             .get(name)
             .with_context(|| format!("run {} has no {name}", result.name))?;
-        ramp_from_columns(columns, span, points)
+ramp_from_columns(columns, (span.start, span.stop), span.points)
             .with_context(|| format!("{name} of run {}", result.name))
     };
     Ok(IvRamps {
@@ -916,7 +925,7 @@ pub fn ramps_of(
     })
 }
 
-fn iv_table(table: &Reduced) -> IvTable {
+pub fn iv_table(table: &Reduced) -> IvTable {
     let columns = !table.min.is_empty();
     IvTable {
         rows: table
@@ -1017,9 +1026,74 @@ pub fn ibis_file(
         min: Some(values[1]),
         max: Some(values[2]),
     };
+    let file_model = Model {
+        c_comp: Some(three(model.c_comp)),
+        pulldown: find(&model.tables, Kind::Pulldown),
+        pullup: find(&model.tables, Kind::Pullup),
+        gnd_clamp: find(&model.tables, Kind::GndClamp),
+        power_clamp: find(&model.tables, Kind::PowerClamp),
+        ramp: Some(model.ramp.clone()),
+        rising: model
+            .waves
+            .iter()
+            .map(|wave| {
+                wave.rising
+                    .waveform(request.waveform.r_fixture, wave.v_fixture)
+            })
+            .collect(),
+        falling: model
+            .waves
+            .iter()
+            .map(|wave| {
+                wave.falling
+                    .waveform(request.waveform.r_fixture, wave.v_fixture)
+            })
+            .collect(),
+        ..bare_model(mode, three(model.vddio), three(model.temp))
+    };
+    file_shell(
+        request,
+        &command,
+        version,
+        &format!("{}.ibs", model.name),
+        notes,
+        file_model,
+    )
+}
+
+/// A [Model] of the mode with its ranges and nothing measured yet.
+pub fn bare_model(mode: &Mode, voltage_range: Tmm, temperature_range: Tmm) -> Model {
+    Model {
+        name: mode.model.to_string(),
+        model_type: mode.model_type.to_string(),
+        polarity: Some("Non-Inverting".to_string()),
+        enable: Some("Active-Low".to_string()),
+        c_comp: None,
+        voltage_range,
+        temperature_range,
+        pulldown: None,
+        pullup: None,
+        gnd_clamp: None,
+        power_clamp: None,
+        ramp: None,
+        rising: Vec::new(),
+        falling: Vec::new(),
+    }
+}
+
+/// The file around one model: header, [Source], the notes, the component
+/// and its pins.
+pub fn file_shell(
+    request: &Request,
+    command: &str,
+    version: &str,
+    file_name: &str,
+    notes: Vec<String>,
+    model: Model,
+) -> IbisFile {
     IbisFile {
         ibis_ver: "5.1".to_string(),
-        file_name: format!("{}.ibs", model.name),
+        file_name: file_name.to_string(),
         file_rev: request.ibis.file_rev.clone(),
         source: vec![
             format!(
@@ -1041,41 +1115,12 @@ pub fn ibis_file(
                 c_pkg: Tmm::typ_only(0.0),
             },
             pins: vec![
-                Pin::new("PAD", "PAD", mode.model),
+                Pin::new("PAD", "PAD", &model.name),
                 Pin::new("VDDIO", "VDDIO", "POWER"),
                 Pin::new("VSSIO", "VSSIO", "GND"),
             ],
         },
-        models: vec![Model {
-            name: mode.model.to_string(),
-            model_type: mode.model_type.to_string(),
-            polarity: Some("Non-Inverting".to_string()),
-            enable: Some("Active-Low".to_string()),
-            c_comp: Some(three(model.c_comp)),
-            voltage_range: three(model.vddio),
-            temperature_range: three(model.temp),
-            pulldown: find(&model.tables, Kind::Pulldown),
-            pullup: find(&model.tables, Kind::Pullup),
-            gnd_clamp: find(&model.tables, Kind::GndClamp),
-            power_clamp: find(&model.tables, Kind::PowerClamp),
-            ramp: Some(model.ramp.clone()),
-            rising: model
-                .waves
-                .iter()
-                .map(|wave| {
-                    wave.rising
-                        .waveform(request.waveform.r_fixture, wave.v_fixture)
-                })
-                .collect(),
-            falling: model
-                .waves
-                .iter()
-                .map(|wave| {
-                    wave.falling
-                        .waveform(request.waveform.r_fixture, wave.v_fixture)
-                })
-                .collect(),
-        }],
+        models: vec![model],
     }
 }
 

@@ -22,7 +22,59 @@ pub struct Request {
     pub sweep: Sweep,
     pub waveform: WaveformSettings,
     pub capacitance: CapacitanceSettings,
+    pub surrogate: SurrogateSettings,
     pub ibis: IbisHeader,
+}
+
+/// Candidates and unseen points keep this normalised distance from one
+/// another, and an unseen point from every training point.
+pub const NEIGHBOURHOOD: f64 = 0.1;
+
+/// The I-V surrogate at tt: its trained range, the sampler's counts and the
+/// points that no fit may see.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SurrogateSettings {
+    /// Lowest and highest VDDIO and temperature of the trained range
+    pub vddio: [f64; 2],
+    pub temperature: [f64; 2],
+    /// Size of the fixed Halton set of candidate points
+    pub candidates: usize,
+    /// Points added in each round after the first
+    pub per_round: usize,
+    pub max_rounds: usize,
+    pub max_points: usize,
+    /// A round stops the sampling when every candidate scores below this
+    pub stop_score: f64,
+    /// Largest PAD step between ramp points of a training point, in volts
+    pub ramp_step: f64,
+    /// Points the models are written at for the unseen-points bench
+    pub unseen: Vec<[f64; 2]>,
+}
+
+impl SurrogateSettings {
+    /// A point in the range's own units, each axis from 0 to 1.
+    pub fn normalise(&self, vddio: f64, temp: f64) -> [f64; 2] {
+        [
+            (vddio - self.vddio[0]) / (self.vddio[1] - self.vddio[0]),
+            (temp - self.temperature[0]) / (self.temperature[1] - self.temperature[0]),
+        ]
+    }
+
+    /// The first round's 3 x 3 grid, normalised, temperature by temperature.
+    pub fn first_grid() -> Vec<[f64; 2]> {
+        [0.0, 0.5, 1.0]
+            .iter()
+            .flat_map(|&t| [0.0, 0.5, 1.0].map(|v| [v, t]))
+            .collect()
+    }
+
+    pub fn point(&self, x: [f64; 2]) -> Point {
+        Point {
+            vddio: self.vddio[0] + x[0] * (self.vddio[1] - self.vddio[0]),
+            temp: self.temperature[0] + x[1] * (self.temperature[1] - self.temperature[0]),
+        }
+    }
 }
 
 /// A supply or temperature as [Voltage Range] and [Temperature Range] give
@@ -256,6 +308,35 @@ impl Request {
         }
         if wave.edge >= wave.half_window {
             bail!("the OUT edge must be shorter than half the window");
+        }
+
+        let surrogate = &self.surrogate;
+        let [low, high] = surrogate.vddio;
+        if !(low > 0.0 && high > low) || !(surrogate.temperature[1] > surrogate.temperature[0]) {
+            bail!("the surrogate's ranges must rise, and its VDDIO be positive");
+        }
+        if surrogate.candidates == 0 || surrogate.max_points < 9 || !(surrogate.stop_score > 0.0) {
+            bail!("the surrogate needs candidates, at least 9 points and a positive stop score");
+        }
+        if !(surrogate.ramp_step > 0.0) {
+            bail!("the surrogate's ramp step must be positive, not {}", surrogate.ramp_step);
+        }
+        for &[vddio, temp] in &surrogate.unseen {
+            let x = surrogate.normalise(vddio, temp);
+            if !x.iter().all(|value| (0.0..=1.0).contains(value)) {
+                bail!("unseen point {vddio} V, {temp} C lies outside the trained range");
+            }
+            if let Some(grid) = SurrogateSettings::first_grid()
+                .into_iter()
+                .find(|grid| (grid[0] - x[0]).hypot(grid[1] - x[1]) < NEIGHBOURHOOD)
+            {
+                let near = surrogate.point(grid);
+                bail!(
+                    "unseen point {vddio} V, {temp} C lies within {NEIGHBOURHOOD} of the range from the first round's point {} V, {} C",
+                    near.vddio,
+                    near.temp
+                );
+            }
         }
         Ok(())
     }

@@ -92,25 +92,74 @@ pub fn header_values(
     ]))
 }
 
-/// The I-V deck of one corner and mode, looping over `points`.
+/// PAD ramp of one point of an I-V deck: from `start` to `stop` volts in
+/// `points` - 1 steps of ngspice's largest time step.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct RampSpan {
+    pub start: f64,
+    pub stop: f64,
+    pub points: usize,
+}
+
+impl RampSpan {
+    /// The request's ramp: the sweep's point count over `span`.
+    pub fn of_sweep(request: &Request, (start, stop): (f64, f64)) -> RampSpan {
+        RampSpan {
+            start,
+            stop,
+            points: request.sweep.dense_points,
+        }
+    }
+
+    /// A ramp over `span` in steps of at most `step` volts.
+    pub fn stepped((start, stop): (f64, f64), step: f64) -> Result<RampSpan> {
+        let width = stop - start;
+        if !(width > 0.0 && width.is_finite() && step > 0.0 && step.is_finite()) {
+            bail!("ramp from {start} to {stop} V in steps of {step} V does not ascend");
+        }
+        // A whole number of steps gets no extra one from rounding
+        let steps = ((width / step * (1.0 - 1e-12)).ceil() as usize).max(1);
+        Ok(RampSpan {
+            start,
+            stop,
+            points: steps + 1,
+        })
+    }
+}
+
+/// The I-V deck of one corner and mode, looping over `points`, each ramping
+/// PAD over its own span.
 pub fn iv_deck(
     kit: &Kit,
     request: &Request,
     corner: &str,
     mode: &Mode,
     points: &[Point],
+    spans: &[RampSpan],
 ) -> Result<String> {
+    if spans.len() != points.len() || spans.is_empty() {
+        bail!("{} points but {} ramp spans", points.len(), spans.len());
+    }
+    if let Some(span) = spans.iter().find(|span| {
+        !(span.start.is_finite() && span.stop.is_finite() && span.start < span.stop)
+            || span.points < 2
+    }) {
+        bail!(
+            "ramp from {} to {} V in {} points does not ascend",
+            span.start,
+            span.stop,
+            span.points
+        );
+    }
     let mut values = header_values(kit, request, corner, mode, points)?;
     let sweep = &request.sweep;
-    let step = sweep.ramp_time / (sweep.dense_points - 1) as f64;
-    let top = request.vddio.top();
 
     let mut blocks = String::new();
-    for (index, point) in points.iter().enumerate() {
-        let (start, stop) = pad_span(point.vddio, top);
+    for (index, (point, span)) in points.iter().zip(spans).enumerate() {
+        let step = sweep.ramp_time / (span.points - 1) as f64;
         let values = BTreeMap::from([
-            ("ramp_start", number(start)),
-            ("ramp_stop", number(stop)),
+            ("ramp_start", number(span.start)),
+            ("ramp_stop", number(span.stop)),
             ("index", index.to_string()),
             ("vddio", number(point.vddio)),
             ("temp", number(point.temp)),
@@ -122,11 +171,10 @@ pub fn iv_deck(
         blocks.push('\n');
     }
 
-    let (start, stop) = pad_span(points[0].vddio, top);
     values.extend([
         ("ramp_time", number(sweep.ramp_time)),
-        ("ramp_start", number(start)),
-        ("ramp_stop", number(stop)),
+        ("ramp_start", number(spans[0].start)),
+        ("ramp_stop", number(spans[0].stop)),
         ("points", blocks),
     ]);
     render(IV_TEMPLATE, &values)
@@ -142,6 +190,25 @@ mod tests {
         assert_eq!(render("x {{a}} {v}", &values).unwrap(), "x 1 {v}");
         assert!(render("{{b}}", &values).is_err());
         assert!(render("{{a", &values).is_err());
+    }
+
+    #[test]
+    fn stepped_ramp_keeps_within_its_step() {
+        let ramp = RampSpan::stepped((-6.0, 3.3), 0.04).unwrap();
+        // 232.5 steps round up to 233
+        assert_eq!(ramp.points, 234);
+        assert_eq!((ramp.start, ramp.stop), (-6.0, 3.3));
+        let whole = RampSpan::stepped((0.0, 1.5), 0.01).unwrap();
+        assert_eq!(whole.points, 151);
+        for (span, step) in [
+            ((0.0, 0.0), 0.01),
+            ((1.0, 0.0), 0.01),
+            ((0.0, 1.0), 0.0),
+            ((0.0, f64::NAN), 0.01),
+            ((0.0, 1.0), f64::INFINITY),
+        ] {
+            assert!(RampSpan::stepped(span, step).is_err(), "{span:?} {step}");
+        }
     }
 
     #[test]

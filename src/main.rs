@@ -1,6 +1,7 @@
-use anyhow::Result;
+use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
-use pad_tables::{build, check, columns, config::Request, kit::Kit, study};
+use pad_tables::deck::Point;
+use pad_tables::{build, check, columns, config::Request, kit::Kit, study, surrogate};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -47,6 +48,20 @@ enum Command {
     },
     /// Parse IBIS files; a file pad-tables wrote must also write back to the same bytes
     Parse { files: Vec<PathBuf> },
+    /// Write the I-V tables that the trained surrogate predicts, with no ngspice run
+    Predict {
+        request: Option<PathBuf>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// The point to predict; without it, the request's typ, min and max columns
+        #[arg(long, requires = "temperature", allow_negative_numbers = true)]
+        vddio: Option<f64>,
+        #[arg(long, requires = "vddio", allow_negative_numbers = true)]
+        temperature: Option<f64>,
+        /// Output file, by default build/surrogate/predicted.ibs
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
 }
 
 fn run(cli: Cli) -> Result<()> {
@@ -71,6 +86,15 @@ fn run(cli: Cli) -> Result<()> {
             }
             for miss in &outputs.misses {
                 println!("miss: {miss}");
+            }
+            if corners.is_empty() {
+                let trained = surrogate::build(&request, &label, &kit, &folder, workers)?;
+                println!(
+                    "surrogate at {} from {} points, stopped at {}",
+                    surrogate::CORNER,
+                    trained.surrogate.samples.len(),
+                    trained.stop
+                );
             }
             Ok(())
         }
@@ -100,6 +124,60 @@ fn run(cli: Cli) -> Result<()> {
                 "{}",
                 study::study(&request, &kit, &folder, &corners, workers)?
             );
+            Ok(())
+        }
+        Command::Predict {
+            request: path,
+            build: folder,
+            vddio,
+            temperature,
+            out,
+        } => {
+            let request = Request::load(path.as_deref())?;
+            let training = surrogate::training_path(&folder);
+            let text = std::fs::read_to_string(&training)
+                .map_err(|error| anyhow::anyhow!("cannot read {}: {error}", training.display()))?;
+            let samples = surrogate::read_training(&request, &text)
+                .with_context(|| training.display().to_string())?;
+            let model = surrogate::Surrogate::fit(&request.surrogate, &request.sweep, samples)?;
+            let columns = match (vddio, temperature) {
+                (Some(vddio), Some(temp)) => vec![Point { vddio, temp }],
+                _ => (0..3)
+                    .map(|column| Point {
+                        vddio: request.vddio.values()[column],
+                        temp: request.temperature.values()[column],
+                    })
+                    .collect(),
+            };
+            let out =
+                out.unwrap_or_else(|| surrogate::surrogate_dir(&folder).join("predicted.ibs"));
+            let name = out
+                .file_name()
+                .and_then(|name| name.to_str())
+                .ok_or_else(|| anyhow::anyhow!("{} has no file name", out.display()))?
+                .to_string();
+            let version_path = surrogate::version_path(&folder);
+            let version = std::fs::read_to_string(&version_path).map_err(|error| {
+                anyhow::anyhow!("cannot read {}: {error}", version_path.display())
+            })?;
+            let text = surrogate::predicted_file(
+                &request,
+                &model,
+                &columns,
+                &name,
+                "pad-tables predict",
+                version.trim(),
+            )?;
+            if let Some(parent) = out.parent() {
+                std::fs::create_dir_all(parent)?;
+            }
+            pad_tables::pool::write_atomic(&out, text.as_bytes())?;
+            for point in &columns {
+                for note in surrogate::extrapolation(&request.surrogate, *point) {
+                    println!("{note}");
+                }
+            }
+            println!("wrote {}", out.display());
             Ok(())
         }
         Command::Parse { files } => {

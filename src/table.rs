@@ -169,7 +169,9 @@ pub fn ramp_from_columns(columns: &Columns, span: (f64, f64), points: usize) -> 
     if (first - start).abs() > 1e-6 * width || (last - stop).abs() > 1e-6 * width {
         bail!("ramp runs from {first} V to {last} V, expected {start} V to {stop} V");
     }
-    let largest_step = width / (points - 1) as f64 * (1.0 + 1e-6);
+    // A full step read back from wrdata near 10 V came out 1.04e-6 of itself
+    // over its nominal size (the 5.5 V surrogate point), so the bound allows 1e-5
+    let largest_step = width / (points - 1) as f64 * (1.0 + 1e-5);
     for (index, pair) in pad.windows(2).enumerate() {
         let step = pair[1] - pair[0];
         if !(step > 0.0 && step <= largest_step) {

@@ -1,11 +1,17 @@
 // Kit, netlist preparation and deck bias against the pad itself
 
-use pad_tables::build::{capacitance_job, iv_job, ramps_of};
+use pad_tables::build::{capacitance_job, deck_inputs, iv_job, ramps_of};
 use pad_tables::config::{DEFAULT_REQUEST, Request, mode};
-use pad_tables::deck::{Point, iv_deck};
+use pad_tables::deck::{Point, RampSpan, iv_deck, iv_outputs, pad_span};
+use pad_tables::surrogate::ramp_span;
 use pad_tables::kit::{Kit, prepare_netlist};
-use pad_tables::pool::{Pool, SPICEINIT};
-use pad_tables::table::{Curve, IvRamps, Kind, Ramp, dense_curve, interpolate};
+use pad_tables::pool::{Job, Pool, SPICEINIT};
+use pad_tables::represent::{
+    Axis, decode, encode, falling_levels, level_sign, level_voltages, merge_levels,
+};
+use pad_tables::table::{
+    Curve, IvRamps, Kind, Ramp, clip, dense_curve, full_scale, interpolate,
+};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -56,11 +62,18 @@ fn ramps() -> &'static (IvRamps, IvRamps, IvRamps) {
         ];
         let results = Pool::new(&build, 2, "ngspice").unwrap().run(&jobs).unwrap();
         (
-            ramps_of(&results[0], 0, 3.3, request.vddio.top(), POINTS).unwrap(),
-            ramps_of(&results[0], 1, 3.3, request.vddio.top(), POINTS).unwrap(),
-            ramps_of(&results[1], 0, 3.3, request.vddio.top(), POINTS).unwrap(),
+            ramps_of(&results[0], 0, 3.3, span(&request)).unwrap(),
+            ramps_of(&results[0], 1, 3.3, span(&request)).unwrap(),
+            ramps_of(&results[1], 0, 3.3, span(&request)).unwrap(),
         )
     })
+}
+
+fn span(request: &Request) -> RampSpan {
+    RampSpan {
+        points: POINTS,
+        ..RampSpan::of_sweep(request, pad_span(3.3, request.vddio.top()))
+    }
 }
 
 fn at(ramp: &Ramp, voltage: f64) -> f64 {
@@ -184,6 +197,7 @@ fn driver_off_pad_current_is_below_1ua_and_bias_matches_a_separate_deck() {
             vddio: 3.3,
             temp: 25.0,
         }],
+        &[RampSpan::of_sweep(&request, pad_span(3.3, request.vddio.top()))],
     )
     .unwrap();
     let head = deck.split(".control").next().unwrap();
@@ -358,4 +372,65 @@ fn c_comp_from_the_step_matches_a_small_signal_ac_run() {
         "charge over the step {step} F, small signal at 10 MHz {} F",
         ac[0]
     );
+}
+
+/// A tt training ramp at 3.3 V and 25 C, as the default request's surrogate
+/// runs it, through the surrogate's representation (with the clamps' current
+/// levels) and back, within a tenth of the table tolerance at every
+/// simulated point.
+#[test]
+fn simulated_tables_survive_the_surrogate_round_trip() {
+    let kit = kit();
+    let request = Request::parse(DEFAULT_REQUEST).unwrap();
+    let build = Path::new(env!("CARGO_TARGET_TMPDIR")).join("pad-round-trip");
+    let netlist = kit.write_prepared(&build).unwrap();
+    let strong = mode("strong_fast").unwrap();
+    let point = Point {
+        vddio: 3.3,
+        temp: 25.0,
+    };
+    let axis = Axis::for_range(request.surrogate.vddio[1]).unwrap();
+    let ramp = ramp_span(&request.surrogate, &axis, 3.3).unwrap();
+    let job = Job {
+        name: "round-trip".to_string(),
+        deck: iv_deck(&kit, &request, "tt", &strong, &[point], &[ramp.clone()]).unwrap(),
+        inputs: deck_inputs(&kit, "tt", &netlist).unwrap(),
+        outputs: iv_outputs(0).to_vec(),
+    };
+    let result = Pool::new(&build, 1, "ngspice")
+        .unwrap()
+        .run(&[job])
+        .unwrap();
+    let ramps = ramps_of(&result[0], 0, 3.3, ramp).unwrap();
+    let sweep = &request.sweep;
+    for kind in Kind::ALL {
+        let (from, to) = axis.voltage_span(kind, 3.3);
+        let curve = clip(&dense_curve(&ramps, kind), kind, from, to).unwrap();
+        let y = encode(&curve, kind, 3.3, &axis).unwrap();
+        let mut decoded = decode(&y, kind, 3.3, &axis).unwrap();
+        if level_sign(kind).is_some() {
+            let (kept, voltages, shift) = falling_levels(&level_voltages(&y, kind, &axis).unwrap());
+            assert_eq!(shift, 0.0);
+            decoded = merge_levels(&decoded, kind, &kept, &voltages).unwrap();
+        }
+        let scale = full_scale(&curve, kind, 3.3).unwrap();
+        let (worst, at) = curve
+            .voltage
+            .iter()
+            .zip(&curve.current)
+            .map(|(&v, &i)| {
+                let tolerance =
+                    (sweep.tolerance_point * i.abs()).max(sweep.tolerance_full_scale * scale);
+                ((interpolate(&decoded, v).unwrap() - i).abs() / tolerance, v)
+            })
+            .fold(
+                (0.0, f64::NAN),
+                |worst, item| if item.0 > worst.0 { item } else { worst },
+            );
+        assert!(
+            worst <= 0.1,
+            "[{}] misses by {worst:.3} tolerances at {at} V",
+            kind.keyword()
+        );
+    }
 }

@@ -1,0 +1,528 @@
+"""Check of the surrogate's models at unseen supply and temperature points against direct ngspice ramps."""
+
+import bisect
+import html
+import json
+import math
+import os
+import re
+import sys
+import time
+
+import tables
+from tables import BenchError, STATES, TABLES, TITLES
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+REPORT = os.path.join("build", "report", "unseen.md")
+CORNER = "tt"
+AXES = ("vddio", "temperature")
+UNITS = {"vddio": "V", "temperature": "C"}
+
+NEAR = 0.1
+PENALTY = 1000.0
+LIMIT = 1.0
+
+# Pad ramp at 10 V/ms in 1 us steps. A 10 mV step keeps the line between two points within 3 % of an ideal
+# diode's current down to -40 C, and the pad's 0.58 pF draws under 10 nA at this rate.
+RATE = 1e4
+STEP = 1e-6
+EDGE = 1e-6
+ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
+TEMP_MATCH = 1e-3
+
+# Histogram bins: (0, 0.1], (0.1, 0.2], ... (1.9, 2.0], then everything above
+BIN_EDGES = tuple(step / 10 for step in range(1, 21))
+
+
+# Manifest
+
+def number(path, where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{path}: {where} is {json.dumps(value)}, not a finite number")
+    return float(value)
+
+
+def pair(path, where, value):
+    if not isinstance(value, list) or len(value) != 2:
+        raise BenchError(f"{path}: {where} is {json.dumps(value)}, not a pair of numbers")
+    return tuple(number(path, f"{where}[{index}]", item) for index, item in enumerate(value))
+
+
+def inside(path, where, point, limits):
+    for axis, value in zip(AXES, point):
+        low, high = limits[axis]
+        if not low <= value <= high:
+            raise BenchError(f"{path}: {where} has {axis} {value:g} {UNITS[axis]}, outside {low:g} to {high:g}")
+
+
+def read_manifest(path, base):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            data = json.load(handle)
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read the manifest ({error.strerror})")
+    except ValueError as error:
+        raise BenchError(f"{path}: not JSON ({error})")
+    if not isinstance(data, dict):
+        raise BenchError(f"{path}: the manifest is not a JSON object")
+    for name in ("range", "training", "points"):
+        if name not in data:
+            raise BenchError(f"{path}: no {name!r}")
+
+    # Range
+    if not isinstance(data["range"], dict):
+        raise BenchError(f"{path}: 'range' is not an object")
+    limits = {}
+    for axis in AXES:
+        if axis not in data["range"]:
+            raise BenchError(f"{path}: 'range' has no {axis!r}")
+        low, high = pair(path, f"range.{axis}", data["range"][axis])
+        if not low < high:
+            raise BenchError(f"{path}: range.{axis} runs from {low:g} to {high:g}, not upwards")
+        limits[axis] = (low, high)
+    if not limits["vddio"][0] > 0:
+        raise BenchError(f"{path}: range.vddio starts at {limits['vddio'][0]:g} V, not above 0")
+
+    # Training points
+    if not isinstance(data["training"], list) or not data["training"]:
+        raise BenchError(f"{path}: 'training' is not a list of (vddio, temperature) pairs")
+    training = []
+    for index, item in enumerate(data["training"]):
+        where = f"training[{index}]"
+        training.append(pair(path, where, item))
+        inside(path, where, training[-1], limits)
+
+    # Unseen points and their models
+    if not isinstance(data["points"], list) or not data["points"]:
+        raise BenchError(f"{path}: 'points' is not a list of points, or it is empty")
+    points = []
+    for index, item in enumerate(data["points"]):
+        where = f"points[{index}]"
+        if not isinstance(item, dict):
+            raise BenchError(f"{path}: {where} is not an object")
+        for name in (*AXES, "model"):
+            if name not in item:
+                raise BenchError(f"{path}: {where} has no {name!r}")
+        vddio = number(path, f"{where}.vddio", item["vddio"])
+        temperature = number(path, f"{where}.temperature", item["temperature"])
+        inside(path, where, (vddio, temperature), limits)
+        model = item["model"]
+        if not isinstance(model, str) or not model:
+            raise BenchError(f"{path}: {where}.model is {json.dumps(model)}, not a file name")
+        model = os.path.join(base, model)
+        if not os.path.isfile(model):
+            raise BenchError(f"{path}: {where}.model {item['model']}: no such file")
+        points.append({"index": index, "vddio": vddio, "temperature": temperature, "model": model,
+                       "name": item["model"]})
+    return {"range": limits, "training": training, "points": points}
+
+
+def distance(point, other, limits):
+    (v_low, v_high), (t_low, t_high) = limits["vddio"], limits["temperature"]
+    return math.hypot((point[0] - other[0]) / (v_high - v_low), (point[1] - other[1]) / (t_high - t_low))
+
+
+def nearest(point, training, limits):
+    spacing, index = min((distance(point, other, limits), index) for index, other in enumerate(training))
+    return spacing, training[index]
+
+
+# Models
+
+def read_model(point, limits):
+    path = point["model"]
+    model = tables.read_ibis(path, waveforms=False)
+    tables.check_corner(path, model, point["vddio"], point["temperature"])
+    tables.check_spans(path, model["tables"], limits["vddio"][1], point["vddio"])
+    return model["tables"]
+
+
+def beyond_span(model_tables, vddio):
+    count = 0
+    for table, (low, high) in tables.spans(vddio, vddio).items():
+        count += sum(1 for voltage, _ in model_tables[table] if voltage < low - EDGE or voltage > high + EDGE)
+    return count
+
+
+# Deck
+
+def ramp_span(model_tables, vddio):
+    # Cover the point's own span, the full-scale pads and any row written beyond the span
+    pads = {-vddio, 2 * vddio, -1.0, vddio + 1.0}
+    for table, rows in model_tables.items():
+        for voltage, _ in rows:
+            pad = tables.pad_of(table, voltage, vddio)
+            pads.add(tables.clamp_pad(pad, vddio) if table == "gnd_clamp" else pad)
+    return min(pads), max(pads)
+
+
+def ramp_deck(header, netlist, line, vddio, vccd, temperature, start, stop):
+    spice = tables.spice_number
+    duration = (stop - start) / RATE
+    text = tables.deck_head("I-V ramps at an unseen point", header, tables.clamp_fix(), netlist, line, vddio, vccd)
+    text += [
+        "voe_n oe_n 0 0",
+        "vout out 0 0",
+        f"vpad pad 0 pwl(0 {spice(start)} {spice(duration)} {spice(stop)})",
+    ]
+    text += [f"r{node} {node} 0 1g" for node in tables.LOADED]
+
+    # The header holds .temp for the signoff corner, so the point's own temperature is set before any analysis
+    text += [".control", "set filetype=ascii", f"option temp = {spice(temperature)}"]
+    levels = {"off": (vccd, 0.0), "low": (0.0, 0.0), "high": (0.0, vccd)}
+    for state in STATES:
+        oe_n, out = levels[state]
+        text += [
+            f"alter voe_n dc = {spice(oe_n)}",
+            f"alter vout dc = {spice(out)}",
+            f"tran {spice(STEP)} {spice(duration)} 0 {spice(STEP)}",
+            f"write {state}.raw v(pad) i(vpad)",
+            "destroy all",
+        ]
+    text += [".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def ramp_steps(start, stop):
+    return len(STATES) * (stop - start) / RATE / STEP
+
+
+# Ramps
+
+def read_ramp(path, start, stop):
+    vectors = tables.read_raw(path)
+    for name in ("time", "v(pad)", "i(vpad)"):
+        if name not in vectors:
+            raise BenchError(f"{path}: no {name} vector")
+    pads = vectors["v(pad)"]
+    currents = [tables.pin_current(value) for value in vectors["i(vpad)"]]
+    if len(pads) < 2:
+        raise BenchError(f"{path}: the ramp has {len(pads)} points")
+    for earlier, later in zip(pads, pads[1:]):
+        if not later > earlier:
+            raise BenchError(f"{path}: pad voltage {later:g} V does not rise from {earlier:g} V")
+
+    # A transient that gave up part way still writes the points it reached
+    if pads[0] > start + EDGE or pads[-1] < stop - EDGE:
+        raise BenchError(f"{path}: the ramp covers {pads[0]:g} to {pads[-1]:g} V, not {start:g} to {stop:g} V")
+    return pads, currents
+
+
+def check_temperature(log, lines, temperature):
+    found = []
+    for line in lines:
+        match = ANALYSIS.search(line)
+        if match:
+            try:
+                found.append(float(match.group(1)))
+            except ValueError:
+                raise BenchError(f"{log}: cannot read {line.strip()!r}")
+    if len(found) != len(STATES):
+        raise BenchError(f"{log}: {len(found)} analyses report their temperature, not {len(STATES)}")
+    for value in found:
+        if abs(value - temperature) > TEMP_MATCH:
+            raise BenchError(f"{log}: an analysis ran at {value:g} C, not at the point's {temperature:g} C")
+
+
+def read_ramps(folder, log, start, stop, temperature):
+    check_temperature(log, tables.log_lines(log), temperature)
+    return {state: read_ramp(os.path.join(folder, f"{state}.raw"), start, stop) for state in STATES}
+
+
+def interpolate(ramp, pad):
+    pads, currents = ramp
+    if pad < pads[0] - EDGE or pad > pads[-1] + EDGE:
+        raise BenchError(f"pad {pad:g} V lies outside the ramp from {pads[0]:g} to {pads[-1]:g} V")
+    upper = bisect.bisect_left(pads, pad)
+    if upper == 0:
+        return currents[0]
+    if upper == len(pads):
+        return currents[-1]
+    p0, p1 = pads[upper - 1], pads[upper]
+    return currents[upper - 1] + (currents[upper] - currents[upper - 1]) * (pad - p0) / (p1 - p0)
+
+
+class Reference:
+    def __init__(self, ramps, vddio):
+        self.ramps = ramps
+        self.vddio = vddio
+
+    def pin(self, state, pad):
+        return interpolate(self.ramps[state], pad)
+
+    def value(self, table, voltage):
+        pad = tables.pad_of(table, voltage, self.vddio)
+        if table == "pulldown":
+            return self.pin("low", pad) - self.pin("off", pad)
+        if table == "pullup":
+            return self.pin("high", pad) - self.pin("off", pad)
+        if table == "gnd_clamp":
+            return self.pin("off", tables.clamp_pad(pad, self.vddio))
+        return self.pin("off", pad) - self.pin("off", self.vddio)
+
+    def full_scale(self, table, rows):
+        if table == "gnd_clamp":
+            return abs(self.pin("off", -1.0))
+        if table == "power_clamp":
+            return abs(self.pin("off", self.vddio + 1.0) - self.pin("off", self.vddio))
+        drive = "low" if table == "pulldown" else "high"
+        pads = tables.full_scale_pads(table, rows, self.vddio)
+        return max(abs(self.pin(drive, pad) - self.pin("off", pad)) for pad in pads)
+
+
+# Comparison
+
+def compare(point, model_tables, reference):
+    entries = []
+    for table in TABLES:
+        rows = model_tables[table]
+        scale = reference.full_scale(table, rows)
+        if not math.isfinite(scale) or scale <= 0:
+            raise BenchError(f"{TITLES[table]} full scale {scale:g} A is not a positive current")
+        for voltage, current in rows:
+            expected = reference.value(table, voltage)
+            entries.append({
+                "point": point["index"], "table": table, "voltage": voltage, "model": current,
+                "reference": expected, "error": current - expected,
+                "bound": max(tables.RELATIVE * abs(expected), tables.FLOOR * scale),
+                "ratio": tables.ratio(current, expected, scale),
+            })
+    return entries
+
+
+def penalties(point):
+    return [{"point": point["index"], "table": table, "voltage": None, "model": None, "reference": None,
+             "error": None, "bound": None, "ratio": PENALTY} for table in TABLES]
+
+
+def worst(entries):
+    chosen = None
+    for entry in entries:
+        if chosen is None or entry["ratio"] > chosen["ratio"]:
+            chosen = entry
+    if chosen is None:
+        raise BenchError("no row to compare")
+    return chosen
+
+
+def worst_by_table(entries):
+    return {table: worst([entry for entry in entries if entry["table"] == table]) for table in TABLES}
+
+
+# Histogram
+
+def bin_counts(values, edges=BIN_EDGES):
+    counts = [0] * (len(edges) + 1)
+    for value in values:
+        counts[bisect.bisect_left(edges, value)] += 1
+    return counts
+
+
+def histogram_svg(title, counts, edges=BIN_EDGES):
+    width, height = 560, 280
+    left, right, top, bottom = 50, 20, 40, 50
+    plot_width, plot_height = width - left - right, height - top - bottom
+    bar = plot_width / len(counts)
+    tallest = max(max(counts), 1)
+    escape = html.escape
+
+    lines = [
+        f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
+        f'viewBox="0 0 {width} {height}" font-family="sans-serif" font-size="11">',
+        f'<rect x="0" y="0" width="{width}" height="{height}" fill="white"/>',
+        f'<text x="{width / 2:.1f}" y="20" text-anchor="middle" font-size="13">{escape(title)}</text>',
+    ]
+
+    # Bars
+    for index, count in enumerate(counts):
+        if not count:
+            continue
+        size = plot_height * count / tallest
+        x, y = left + index * bar, top + plot_height - size
+        colour = "#4a7ab5" if index < len(edges) and edges[index] <= LIMIT else "#c8453c"
+        lines.append(f'<rect x="{x + 1:.1f}" y="{y:.1f}" width="{bar - 2:.1f}" height="{size:.1f}" '
+                     f'fill="{colour}"/>')
+        lines.append(f'<text x="{x + bar / 2:.1f}" y="{y - 3:.1f}" text-anchor="middle">{count}</text>')
+
+    # Axes and labels
+    base = top + plot_height
+    lines.append(f'<line x1="{left}" y1="{base}" x2="{left + plot_width}" y2="{base}" stroke="black"/>')
+    lines.append(f'<line x1="{left}" y1="{top}" x2="{left}" y2="{base}" stroke="black"/>')
+    labels = [(0, "0")] + [(index + 1, f"{edge:g}") for index, edge in enumerate(edges) if (index + 1) % 5 == 0]
+    for position, label in labels:
+        x = left + position * bar
+        lines.append(f'<line x1="{x:.1f}" y1="{base}" x2="{x:.1f}" y2="{base + 4}" stroke="black"/>')
+        lines.append(f'<text x="{x:.1f}" y="{base + 16}" text-anchor="middle">{escape(label)}</text>')
+    overflow = f"&gt; {edges[-1]:g}"
+    lines.append(f'<text x="{left + (len(counts) - 0.5) * bar:.1f}" y="{base + 16}" '
+                 f'text-anchor="middle">{overflow}</text>')
+    limit = left + bisect.bisect_left(edges, LIMIT) * bar + bar
+    lines.append(f'<line x1="{limit:.1f}" y1="{top}" x2="{limit:.1f}" y2="{base}" stroke="#c8453c" '
+                 f'stroke-dasharray="4 3"/>')
+    lines.append(f'<text x="{left - 6}" y="{top + 4}" text-anchor="end">{tallest}</text>')
+    lines.append(f'<text x="{left - 6}" y="{base + 4}" text-anchor="end">0</text>')
+    lines.append(f'<text x="{left + plot_width / 2:.1f}" y="{height - 12}" text-anchor="middle">'
+                 f'error / bound</text>')
+    lines.append("</svg>")
+    return "\n".join(lines) + "\n"
+
+
+# Report
+
+def cell(text):
+    return str(text).replace("|", "\\|")
+
+
+def current_text(value):
+    return f"{value:.4g} A"
+
+
+def report_text(manifest_path, manifest, entries):
+    points = manifest["points"]
+    count = f"{len(points)} point" + ("" if len(points) == 1 else "s")
+    lines = [
+        "# Surrogate models at unseen points",
+        "",
+        f"Manifest `{cell(manifest_path)}`, {count} at corner {CORNER}. A row misses when its "
+        f"error exceeds the larger of {tables.RELATIVE * 100:g} % of the reference and "
+        f"{tables.FLOOR * 100:g} % of the table's full scale (ratio over {LIMIT:g}). A point closer than "
+        f"{NEAR:g} to a training point, in distance normalised to the range, takes a ratio of {PENALTY:g} "
+        "in every table.",
+        "",
+        "## Points",
+        "",
+        "| point | VDDIO | temperature | model | nearest training point | distance | rows | beyond span |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for point in points:
+        other = point["nearest"]
+        compared = [entry for entry in entries if entry["point"] == point["index"] and entry["voltage"] is not None]
+        rows = str(len(compared)) if point["spacing"] >= NEAR else "too close, not compared"
+        lines.append(f"| {point['index']} | {point['vddio']:g} V | {point['temperature']:g} C | "
+                     f"{cell(point['name'])} | {other[0]:g} V, {other[1]:g} C | {point['spacing']:.3f} | "
+                     f"{rows} | {point['beyond']} |")
+
+    lines += ["", "## Summary", "", "| table | rows | misses | worst ratio | worst at |", "| --- | --- | --- | --- | --- |"]
+    for table, chosen in worst_by_table(entries).items():
+        own = [entry for entry in entries if entry["table"] == table]
+        misses = sum(1 for entry in own if entry["ratio"] > LIMIT)
+        place = f"point {chosen['point']}"
+        if chosen["voltage"] is not None:
+            place += f", {chosen['voltage']:.6g} V"
+        lines.append(f"| {TITLES[table]} | {len(own)} | {misses} | {chosen['ratio']:.4g} | {place} |")
+
+    lines += ["", "## Misses", ""]
+    missed = [entry for entry in entries if entry["ratio"] > LIMIT]
+    if missed:
+        lines += ["| point | VDDIO | temperature | table | voltage | model | reference | error | bound | ratio |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for entry in missed:
+            point = points[entry["point"]]
+            head = f"| {entry['point']} | {point['vddio']:g} V | {point['temperature']:g} C | {TITLES[entry['table']]} |"
+            if entry["voltage"] is None:
+                lines.append(f"{head} all | too close to training | | | | {entry['ratio']:.4g} |")
+                continue
+            lines.append(f"{head} {entry['voltage']:.6g} V | {current_text(entry['model'])} | "
+                         f"{current_text(entry['reference'])} | {current_text(entry['error'])} | "
+                         f"{current_text(entry['bound'])} | {entry['ratio']:.4g} |")
+    else:
+        lines.append("No row misses.")
+
+    lines += ["", "## Ratios", ""]
+    for table in TABLES:
+        lines.append(f"![{TITLES[table]}](unseen_{table}.svg)")
+    return "\n".join(lines) + "\n"
+
+
+def write_report(root, manifest_path, manifest, entries):
+    report = os.path.join(root, REPORT)
+    files = {report: report_text(manifest_path, manifest, entries)}
+    for table in TABLES:
+        counts = bin_counts(entry["ratio"] for entry in entries if entry["table"] == table)
+        title = f"{TITLES[table]} at {len(manifest['points'])} unseen points"
+        files[os.path.join(os.path.dirname(report), f"unseen_{table}.svg")] = histogram_svg(title, counts)
+    try:
+        os.makedirs(os.path.dirname(report), exist_ok=True)
+        for path, text in files.items():
+            with open(path, "w") as handle:
+                handle.write(text)
+    except OSError as error:
+        raise BenchError(f"{error.filename}: cannot write the report ({error.strerror})")
+    return report
+
+
+# Main
+
+def ramp_run(settings, line, point, model_tables):
+    start, stop = ramp_span(model_tables, point["vddio"])
+    folder = os.path.join(settings["dir"], f"point{point['index']}")
+    text = ramp_deck(settings["header"], settings["netlist"], line, point["vddio"], settings["vccd"],
+                     point["temperature"], start, stop)
+    timeout = tables.TIMEOUT_BASE + tables.TIMEOUT_PER_STEP * ramp_steps(start, stop)
+    return tables.Run("ramps", folder, text, timeout,
+                      lambda log: read_ramps(folder, log, start, stop, point["temperature"]))
+
+
+def run(manifest_path, root):
+    settings = tables.environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner != CORNER:
+        raise BenchError(f"the surrogate models are at {CORNER}, and SIGNOFF_CORNER is {corner or 'unset'}")
+    manifest = read_manifest(manifest_path, os.getcwd())
+    line = tables.instance(settings["netlist"], tables.read_ports(settings["netlist"]))
+
+    entries, jobs, runs = [], [], []
+    for point in manifest["points"]:
+        model_tables = read_model(point, manifest["range"])
+        place = f"point {point['index']} ({point['vddio']:g} V, {point['temperature']:g} C)"
+        point["beyond"] = beyond_span(model_tables, point["vddio"])
+        if point["beyond"]:
+            print(f"unseen: {place} has {point['beyond']} rows beyond its own span, compared all the same",
+                  file=sys.stderr)
+        spacing, other = nearest((point["vddio"], point["temperature"]), manifest["training"], manifest["range"])
+        point["spacing"], point["nearest"] = spacing, other
+        if spacing < NEAR:
+            print(f"unseen: {place} lies {spacing:.3f} from training point ({other[0]:g} V, {other[1]:g} C), "
+                  f"under {NEAR:g}, so every table takes ratio {PENALTY:g}", file=sys.stderr)
+            entries += penalties(point)
+            continue
+        jobs.append((point, model_tables))
+        runs.append(ramp_run(settings, line, point, model_tables))
+
+    outcomes = tables.run_all(runs) if runs else []
+    for (point, model_tables), ramps in zip(jobs, outcomes):
+        try:
+            entries += compare(point, model_tables, Reference(ramps, point["vddio"]))
+        except BenchError as error:
+            raise BenchError(f"{point['model']}: {error}")
+    chosen = worst_by_table(entries)
+    report = write_report(root, manifest_path, manifest, entries)
+    return manifest, chosen, report, len(runs)
+
+
+def main(argv, root=ROOT):
+    if len(argv) != 2 or argv[1].startswith("-"):
+        print("usage: unseen.py MANIFEST.json", file=sys.stderr)
+        return 2
+    start = time.monotonic()
+    try:
+        manifest, chosen, report, simulated = run(argv[1], root)
+    except BenchError as error:
+        print(f"unseen: {error}", file=sys.stderr)
+        return 1
+
+    for table in TABLES:
+        print(f"{table}_ratio = {chosen[table]['ratio']:.4g}")
+    print(f"points = {len(manifest['points'])}")
+    sys.stdout.flush()
+    for table, entry in chosen.items():
+        place = f"point {entry['point']}" + ("" if entry["voltage"] is None else f" at {entry['voltage']:.6g} V")
+        print(f"unseen: {TITLES[table]} worst ratio {entry['ratio']:.4g}, {place}", file=sys.stderr)
+    print(f"unseen: {simulated} of {len(manifest['points'])} points simulated in {time.monotonic() - start:.0f} s, "
+          f"report {report}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

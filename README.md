@@ -43,6 +43,12 @@ pad-tables wrote must survive our parser and writer byte for byte, and for
 any other file the command says that the file was read and where writing it
 again first differs.
 
+The build also trains a surrogate of the I-V tables at tt over the request's
+`[surrogate]` range. `pad-tables predict [REQUEST] --vddio V --temperature T`
+writes those tables at any point from it, with no ngspice run, and without a
+point it writes the request's typ, min and max columns at tt. A point outside
+the trained range is flagged as model extrapolation in the file's `[Notes]`.
+
 `pad-tables step-study REQUEST` runs the waveform deck at tt, ss and ff with
 a ladder of time steps and reports which setting holds the crossing times
 (`doc/results.rst` has the run behind today's setting).
