@@ -343,10 +343,22 @@ which follows a knee where a straight line misses it by several percent.
 
 The absolute axis holds a knee in place over supply but not over
 temperature. Beyond its rail each clamp's current at a fixed voltage falls
-by decades from -40 to 125 C (the power clamp at -0.8 V carries 80.6 mA at
--40 C and 1.1 mA at 100 C, at 3.3 V), while the voltage at which it reaches
-a given current moves almost in proportion to temperature (at 10 mA from
--0.65 to -1.09 V). So each clamp's conduction beyond its rail is also held
+by decades from -40 to 125 C, while the voltage at which it reaches a given
+current moves almost in proportion to temperature. The training tables of
+the default request's run in ``doc/results.rst`` give, at 3.575 V:
+
+===============  ===========  ====================  ==================
+Table            T (C)        current at -0.8 V     voltage at 10 mA
+===============  ===========  ====================  ==================
+[POWER Clamp]    -40          80.6 mA               -0.653 V
+[POWER Clamp]    42.5         2.35 mA               -0.876 V
+[POWER Clamp]    125          1.22 mA               -1.088 V
+[GND Clamp]      -40          -286 mA               -0.514 V
+[GND Clamp]      42.5         -73.1 mA              -0.689 V
+[GND Clamp]      125          -6.83 mA              -0.838 V
+===============  ===========  ====================  ==================
+
+So each clamp's conduction beyond its rail is also held
 as the voltage at which it first reaches each of a fixed set of current
 levels, from 100 uA to 0.5 A in steps of 0.05 in y. A prediction takes the
 clamp from these voltages between the two end levels and from the grid

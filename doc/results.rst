@@ -97,6 +97,69 @@ same corners for the drive tables as the default within their working range
 clamps' high-current ends, ss and ff for both edges, and sf and fs for the
 rising ``[Ramp]`` (build of commit ac42125).
 
+Surrogate of the I-V tables
+---------------------------
+
+The default request's surrogate was trained and judged at commit 7b79bac.
+``pad-tables build`` (the built-in request, seven workers) took the 27
+corner decks from the cache of an earlier default build, whose decks are the
+same, and trained the surrogate in 6 min 34 s of wall time (30 minutes of
+processor time). The
+unseen bench was then run on that build's manifest with the tt header and
+netlist of a signoff run (``benches/unseen.py build/surrogate/unseen.json``,
+112 s for its 8 points). ``build/report/surrogate.md`` and
+``build/report/unseen.md`` of that run give these figures.
+
+The sampler took 51 points: the 3 x 3 grid over 1.65 to 5.5 V and -40 to
+125 C, then seven rounds of six. No candidate scored below 0.3, so it
+stopped at the point count. The worst candidate's score was 22.3 after the
+grid, 37.0 after the first round and 1.45 after the last. Each table kind kept 31 to 44 of 51
+SVD components on the grid and 22 (ground clamp) and 27 (power clamp) for
+the current levels.
+
+================  =====  ======  ===========  ==========================
+Table             Rows   Misses  Worst ratio  Worst at
+================  =====  ======  ===========  ==========================
+``[Pulldown]``    360    0       0.257        4.5 V, 116.75 C, 6.8 V
+``[Pullup]``      346    0       0.695        5.3075 V, 0 C, -0.722 V
+``[GND Clamp]``   359    0       0.073        2.6 V, -31.75 C, -0.580 V
+``[POWER Clamp]`` 395    0       0.154        5.3075 V, 65 C, -0.919 V
+================  =====  ======  ===========  ==========================
+
+The ratios are error over the bench's bound, over every written row of the
+8 unseen points (1.8425 V at 20 and 85 C, 5.3075 V at 0 and 65 C, 2.6 V at
+-31.75 C, 4.5 V at 116.75 C, 2.95 V at 50 C and 4.0 V at 30 C). Their
+histogram, in bins of 0.1 of the bound, is below; the bench draws the same
+as SVG (``doc/figures/unseen_default_*.svg`` are that run's).
+
+=================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Table              up to 0.1   0.1 to 0.2  0.2 to 0.3  0.3 to 0.4  0.4 to 0.5  0.5 to 0.6  0.6 to 0.7
+=================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+``[Pulldown]``     303         53          4
+``[Pullup]``       284         46          7           6                       1           2
+``[GND Clamp]``    359
+``[POWER Clamp]``  392         3
+=================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+.. image:: figures/unseen_default_pullup.svg
+
+Each unseen point's nearest training point lies 0.101 to 0.143 away in
+distance normalised to the range, and for several the nearest training
+temperature is within 2 C (4.5 V, 116.75 C has one at 5.05 V, 116.85 C).
+The tables depend far more on temperature than on supply, so this
+closeness helps, as review finding U2 says.
+
+The CI request (3.0 to 3.6 V, 0 to 85 C) trains 11 points, the grid and one
+round of two, and its two unseen points came within 0.29, 0.64, 0.064 and
+0.16 of the bound in the four tables at the CI build of this change.
+
+``scripts/predict_cost.sh configs/default.toml BUILD 3.3 25`` measured, side
+by side in one run on that build, 1.36 s for ``pad-tables predict`` to fit
+the 51 points and write the model at 3.3 V and 25 C, against 145.6 s for a
+direct build of the same point at tt on one worker (its I-V, waveform and
+C_comp decks). The surrogate predicts the I-V tables only, so the direct
+build also gives what the surrogate does not yet.
+
 Time-step study
 ---------------
 

@@ -11,9 +11,10 @@ temperature=${4:?temperature}
 tool=target/release/pad-tables
 work=$(mktemp -d)
 
-# The same request at the one point, typ, min and max alike
-sed -e "s/^vddio = .*/vddio = { typ = $vddio, min = $vddio, max = $vddio }/" \
-    -e "s/^temperature = .*/temperature = { typ = $temperature, min = $temperature, max = $temperature }/" \
+# The same request at the one point, typ, min and max alike; only the lines
+# ahead of the first table, as [surrogate] has keys of the same names
+sed -e "1,/^\[/ s/^vddio = .*/vddio = { typ = $vddio, min = $vddio, max = $vddio }/" \
+    -e "1,/^\[/ s/^temperature = .*/temperature = { typ = $temperature, min = $temperature, max = $temperature }/" \
     "$request" > "$work/point.toml"
 
 start=$(date +%s.%N)
