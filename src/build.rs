@@ -390,8 +390,7 @@ pub fn runs_of(
                 )
             };
             let span = RampSpan::of_sweep(request, pad_span(point.vddio, top));
-            let ramps = ramps_of(&iv[index], at, point.vddio, span)
-                .with_context(context)?;
+            let ramps = ramps_of(&iv[index], at, point.vddio, span).with_context(context)?;
             let curves = Kind::ALL
                 .iter()
                 .map(|&kind| {
@@ -855,7 +854,9 @@ pub fn iv_job(
             points,
             &points
                 .iter()
-                .map(|point| RampSpan::of_sweep(request, pad_span(point.vddio, request.vddio.top())))
+                .map(|point| {
+                    RampSpan::of_sweep(request, pad_span(point.vddio, request.vddio.top()))
+                })
                 .collect::<Vec<_>>(),
         )?,
         inputs: deck_inputs(kit, corner, netlist)?,
@@ -902,19 +903,14 @@ pub fn capacitance_job(
 }
 
 /// The three ramps of point `index`; `top` is the request's largest supply.
-pub fn ramps_of(
-    result: &RunResult,
-    index: usize,
-    vddio: f64,
-    span: RampSpan,
-) -> Result<IvRamps> {
+pub fn ramps_of(result: &RunResult, index: usize, vddio: f64, span: RampSpan) -> Result<IvRamps> {
     let [off, low, high] = iv_outputs(index);
     let read = |name: &String| {
         let columns = result
             .files
             .get(name)
             .with_context(|| format!("run {} has no {name}", result.name))?;
-ramp_from_columns(columns, (span.start, span.stop), span.points)
+        ramp_from_columns(columns, (span.start, span.stop), span.points)
             .with_context(|| format!("{name} of run {}", result.name))
     };
     Ok(IvRamps {

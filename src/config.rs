@@ -319,7 +319,10 @@ impl Request {
             bail!("the surrogate needs candidates, at least 9 points and a positive stop score");
         }
         if !(surrogate.ramp_step > 0.0) {
-            bail!("the surrogate's ramp step must be positive, not {}", surrogate.ramp_step);
+            bail!(
+                "the surrogate's ramp step must be positive, not {}",
+                surrogate.ramp_step
+            );
         }
         for &[vddio, temp] in &surrogate.unseen {
             let x = surrogate.normalise(vddio, temp);

@@ -417,7 +417,10 @@ pub fn falling_levels(voltages: &[f64]) -> (Vec<usize>, Vec<f64>, f64) {
             shift = shift.max((voltage - mean).abs());
         }
     }
-    let kept = blocks.iter().map(|&(first, count, _)| first + count / 2).collect();
+    let kept = blocks
+        .iter()
+        .map(|&(first, count, _)| first + count / 2)
+        .collect();
     let kept_voltages = blocks.iter().map(|&(_, _, mean)| mean).collect();
     (kept, kept_voltages, shift)
 }
@@ -425,12 +428,7 @@ pub fn falling_levels(voltages: &[f64]) -> (Vec<usize>, Vec<f64>, f64) {
 /// A decoded table with its span between the levels' voltages replaced by
 /// the levels themselves, of which `kept` gives the indices. The voltages
 /// must fall as the level rises and lie within the table.
-pub fn merge_levels(
-    curve: &Curve,
-    kind: Kind,
-    kept: &[usize],
-    voltages: &[f64],
-) -> Result<Curve> {
+pub fn merge_levels(curve: &Curve, kind: Kind, kept: &[usize], voltages: &[f64]) -> Result<Curve> {
     let Some(sign) = level_sign(kind) else {
         bail!("the {} table has no current levels", kind.keyword());
     };
@@ -453,7 +451,11 @@ pub fn merge_levels(
 /// within the curve.
 pub fn merge_at_levels(curve: &Curve, voltages: &[f64], values: &[f64]) -> Result<Curve> {
     if voltages.len() != values.len() || voltages.len() < 2 {
-        bail!("{} level voltages and {} values", voltages.len(), values.len());
+        bail!(
+            "{} level voltages and {} values",
+            voltages.len(),
+            values.len()
+        );
     }
     if let Some(k) = (1..voltages.len()).find(|&k| !(voltages[k] < voltages[k - 1])) {
         bail!(
@@ -945,7 +947,10 @@ mod tests {
         assert!(level_voltages(&dip, kind, &axis).is_err());
 
         // too little current at the far end, or too much at the rail
-        let weak: Vec<f64> = good.iter().map(|y| y.clamp(-current_to_y(0.4), 0.0)).collect();
+        let weak: Vec<f64> = good
+            .iter()
+            .map(|y| y.clamp(-current_to_y(0.4), 0.0))
+            .collect();
         assert!(level_voltages(&weak, kind, &axis).is_err());
         let mut leaky = good.clone();
         leaky[at(0.0)] = -current_to_y(2e-4);
@@ -957,7 +962,10 @@ mod tests {
     fn levels_out_of_order_are_pooled() {
         // already falling
         let (kept, voltages, shift) = falling_levels(&[-0.5, -0.6, -0.7]);
-        assert_eq!((kept, voltages, shift), (vec![0, 1, 2], vec![-0.5, -0.6, -0.7], 0.0));
+        assert_eq!(
+            (kept, voltages, shift),
+            (vec![0, 1, 2], vec![-0.5, -0.6, -0.7], 0.0)
+        );
 
         // one rise, in either order of the pair
         for pair in [[-0.59, -0.61], [-0.61, -0.59]] {

@@ -23,7 +23,6 @@ use std::path::{Path, PathBuf};
 
 pub const CORNER: &str = "tt";
 
-
 /// Temperatures beyond which the kit's models are not characterised.
 pub const KIT_TEMPERATURES: [f64; 2] = [-40.0, 125.0];
 
@@ -232,9 +231,8 @@ impl Surrogate {
                     .iter()
                     .map(|&v| interpolate(&spread, v).context("level beyond the grid"))
                     .collect::<Result<Vec<f64>>>()?;
-                whole = merge_levels(&whole, kind, &kept, &voltages).with_context(|| {
-                    format!("at {} V, {} C", point.vddio, point.temp)
-                })?;
+                whole = merge_levels(&whole, kind, &kept, &voltages)
+                    .with_context(|| format!("at {} V, {} C", point.vddio, point.temp))?;
                 spread = merge_at_levels(&spread, &voltages, &level_spread)?;
             }
             curves.push(clip(&whole, kind, from, to)?);

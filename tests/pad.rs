@@ -3,15 +3,13 @@
 use pad_tables::build::{capacitance_job, deck_inputs, iv_job, ramps_of};
 use pad_tables::config::{DEFAULT_REQUEST, Request, mode};
 use pad_tables::deck::{Point, RampSpan, iv_deck, iv_outputs, pad_span};
-use pad_tables::surrogate::ramp_span;
 use pad_tables::kit::{Kit, prepare_netlist};
 use pad_tables::pool::{Job, Pool, SPICEINIT};
 use pad_tables::represent::{
     Axis, decode, encode, falling_levels, level_sign, level_voltages, merge_levels,
 };
-use pad_tables::table::{
-    Curve, IvRamps, Kind, Ramp, clip, dense_curve, full_scale, interpolate,
-};
+use pad_tables::surrogate::ramp_span;
+use pad_tables::table::{Curve, IvRamps, Kind, Ramp, clip, dense_curve, full_scale, interpolate};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -197,7 +195,10 @@ fn driver_off_pad_current_is_below_1ua_and_bias_matches_a_separate_deck() {
             vddio: 3.3,
             temp: 25.0,
         }],
-        &[RampSpan::of_sweep(&request, pad_span(3.3, request.vddio.top()))],
+        &[RampSpan::of_sweep(
+            &request,
+            pad_span(3.3, request.vddio.top()),
+        )],
     )
     .unwrap();
     let head = deck.split(".control").next().unwrap();

@@ -84,8 +84,16 @@ fn predict_writes_a_model_with_no_ngspice_and_flags_extrapolation() {
 
     // inside the range: no flag
     let inside = folder.path().join("inside.ibs");
-    let output = predict(&build, &inside, &["--vddio", "3.3", "--temperature", "21.25"]);
-    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let output = predict(
+        &build,
+        &inside,
+        &["--vddio", "3.3", "--temperature", "21.25"],
+    );
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
     let text = fs::read_to_string(&inside).unwrap();
     assert!(!text.contains("Model extrapolation"));
     let file = parse(&text).unwrap();
@@ -94,8 +102,16 @@ fn predict_writes_a_model_with_no_ngspice_and_flags_extrapolation() {
 
     // below the range and the kit's temperatures, given as the usual -55
     let outside = folder.path().join("outside.ibs");
-    let output = predict(&build, &outside, &["--vddio", "3.3", "--temperature", "-55"]);
-    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let output = predict(
+        &build,
+        &outside,
+        &["--vddio", "3.3", "--temperature", "-55"],
+    );
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
     let text = fs::read_to_string(&outside).unwrap();
     assert_eq!(text.matches("Model extrapolation").count(), 2, "{text}");
     assert!(text.contains("predicted standard deviation reaches"));
