@@ -502,21 +502,12 @@ pub fn train(request: &Request, kit: &Kit, build: &Path, workers: usize) -> Resu
             break;
         }
 
-        // Worst first, each new point clear of the others
-        let mut order: Vec<usize> = (0..candidates.len()).collect();
-        order.sort_by(|a, b| scores[*b].total_cmp(&scores[*a]).then(a.cmp(b)));
-        let mut picked: Vec<usize> = Vec::new();
-        for index in order {
-            if picked.len() == settings.per_round.min(room) || scores[index] < settings.stop_score {
-                break;
-            }
-            if picked
-                .iter()
-                .all(|&other| distance(candidates[index], candidates[other]) >= NEIGHBOURHOOD)
-            {
-                picked.push(index);
-            }
-        }
+        let picked = pick(
+            &candidates,
+            &scores,
+            settings.per_round.min(room),
+            settings.stop_score,
+        );
         let points: Vec<Point> = picked
             .iter()
             .map(|&k| settings.point(candidates[k]))
@@ -545,6 +536,26 @@ pub fn train(request: &Request, kit: &Kit, build: &Path, workers: usize) -> Resu
         rounds,
         stop,
     })
+}
+
+/// Indices of up to `count` candidates, worst score first (the earlier on a
+/// tie), each clear of those already picked and none scoring below `stop`.
+fn pick(candidates: &[[f64; 2]], scores: &[f64], count: usize, stop: f64) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..candidates.len()).collect();
+    order.sort_by(|a, b| scores[*b].total_cmp(&scores[*a]).then(a.cmp(b)));
+    let mut picked: Vec<usize> = Vec::new();
+    for index in order {
+        if picked.len() == count || scores[index] < stop {
+            break;
+        }
+        if picked
+            .iter()
+            .all(|&other| distance(candidates[index], candidates[other]) >= NEIGHBOURHOOD)
+        {
+            picked.push(index);
+        }
+    }
+    picked
 }
 
 /// What the training tables depend on beyond the points themselves.
@@ -913,6 +924,24 @@ mod tests {
             assert!((ramp.stop - ramp.start) / steps <= settings.ramp_step);
             assert!((ramp.stop - ramp.start) / (steps - 1.0) > settings.ramp_step);
         }
+    }
+
+    #[test]
+    fn rounds_pick_the_worst_clear_candidates() {
+        let candidates = [[0.1, 0.1], [0.9, 0.9], [0.15, 0.1], [0.5, 0.5]];
+        // unequal scores in both orders
+        assert_eq!(pick(&candidates, &[3.0, 2.0, 1.0, 0.5], 2, 0.3), vec![0, 1]);
+        assert_eq!(pick(&candidates, &[2.0, 3.0, 1.0, 0.5], 2, 0.3), vec![1, 0]);
+        // the second worst lies within 0.1 of the worst, so the next is taken
+        assert_eq!(pick(&candidates, &[3.0, 1.0, 2.0, 0.5], 2, 0.3), vec![0, 1]);
+        // a tie goes to the earlier candidate
+        assert_eq!(pick(&candidates, &[1.0, 2.0, 1.0, 2.0], 1, 0.3), vec![1]);
+        // none below the stop score, and no more than asked
+        assert_eq!(pick(&candidates, &[3.0, 0.31, 0.2, 0.29], 4, 0.3), vec![0, 1]);
+        assert_eq!(pick(&candidates, &[0.2, 0.1, 0.2, 0.29], 4, 0.3), Vec::<usize>::new());
+        assert_eq!(pick(&candidates, &[3.0, 2.0, 1.0, 0.5], 0, 0.3), Vec::<usize>::new());
+        // an infinite score is the worst
+        assert_eq!(pick(&candidates, &[3.0, f64::INFINITY, 1.0, 0.5], 1, 0.3), vec![1]);
     }
 
     #[test]
