@@ -312,7 +312,9 @@ Surrogate of the I-V tables
 ``pad-tables build`` also trains a surrogate of the four I-V tables at tt
 over a range of VDDIO and temperature (1.65 to 5.5 V and -40 to 125 C by
 default), and ``pad-tables predict`` writes the tables at any point from it
-with no ngspice run. V-T tables, ``[Ramp]`` and C_comp are not predicted yet.
+with no ngspice run. V-T tables, ``[Ramp]`` and C_comp are not predicted yet,
+so a predicted file is not yet a whole 3-state model (IBIS requires
+``[Ramp]`` and C_comp of one), and its ``[Notes]`` say so.
 
 Every table is stored on a fixed grid with the current as
 y = asinh(I / 1 uA), which keeps clamp and driver currents on one scale. The

@@ -700,7 +700,8 @@ pub fn predicted_file(
         format!(
             "I-V tables predicted by the surrogate at corner {CORNER} from {} simulated points \
              over VDDIO {} to {} V and {} to {} C, VCCD {} V. V-T tables, [Ramp] and C_comp \
-             are not predicted yet.",
+             are not predicted yet, so this is not yet a whole 3-state model: a simulator \
+             needs [Ramp] and C_comp from a direct build.",
             surrogate.samples.len(),
             request.surrogate.vddio[0],
             request.surrogate.vddio[1],
