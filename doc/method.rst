@@ -360,9 +360,8 @@ Table            T (C)        current at -0.8 V     voltage at 10 mA
 [GND Clamp]      125          -6.83 mA              -0.838 V
 ===============  ===========  ====================  ==================
 
-So each clamp's conduction beyond its rail is also held
-as the voltage at which it first reaches each of a fixed set of current
-levels, from 100 uA to 0.5 A in steps of 0.05 in y. A prediction takes the
+So each clamp's conduction beyond its rail is also held as the voltage at
+which it first reaches each of a fixed set of current levels, from 100 uA to 0.5 A in steps of 0.05 in y. A prediction takes the
 clamp from these voltages between the two end levels and from the grid
 elsewhere. Where a blend of training tables puts two levels out of order
 (the current hardly grows with voltage there), the voltages are replaced by
@@ -405,9 +404,10 @@ extrapolation with the point's score. A supply above e is refused.
 The ``unseen`` bench (``benches/unseen.py``) runs its own ramp deck of the kit
 netlist at each point of the request's fixed list, for which the build wrote
 models, and compares every written row with 5 % of the point or 1 % of the
-table's full scale. An unseen point must lie a tenth of the range from every
-point of the first grid, and the candidates keep the same distance from it,
-so a point closer than that to a training point is a failing figure.
+table's full scale. A point closer than a tenth of the range to a training
+point is a failing figure. The request is refused when an unseen point lies
+that close to a point of the first grid, and the candidates keep that
+distance from every unseen point.
 
 Reading other files
 -------------------
