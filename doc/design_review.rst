@@ -216,7 +216,7 @@ repository). The first review's findings are U1 to U6, the second's X1 to X7.
      - as X1
    * - U2. The CI request's pass rested on adaptive points 0.8 C from the unseen temperatures: the distance rule weighs VDDIO and temperature alike although the tables hardly depend on VDDIO.
      - high
-     - None. The rule is the issue's (a tenth of the range in normalised distance). At the CI build of this change the nearest training point to the unseen point at 63.75 C lies at 66.11 C (distance 0.128); the unseen point at 21.25 C has none nearer than 0.354.
+     - None. The rule is the issue's (a tenth of the range in normalised distance). In the CI run of ``doc/results.rst`` the nearest training point to the unseen point at 63.75 C lies at 66.11 C (distance 0.128), while the unseen point at 21.25 C has none nearer than 0.354 and gives the worst ratio of three of the four tables.
      - ``build/report/unseen.md``, which gives each point's nearest training point
    * - U3. The score's variance was overconfident, and the sampler never stops at 0.3 of the table tolerance.
      - high

@@ -150,8 +150,11 @@ The tables depend far more on temperature than on supply, so this
 closeness helps, as review finding U2 says.
 
 The CI request (3.0 to 3.6 V, 0 to 85 C) trains 11 points, the grid and one
-round of two, and its two unseen points came within 0.29, 0.64, 0.064 and
-0.16 of the bound in the four tables at the CI build of this change.
+round of two. In the CI run below its two unseen points came within 0.262
+(``[Pulldown]``), 0.602 (``[Pullup]``), 0.054 (``[GND Clamp]``) and 0.113
+(``[POWER Clamp]``) of the bound. The first three worst rows are at 3.15 V
+and 21.25 C, whose nearest training point lies 0.354 away; the round's two
+points went to 62.96 and 66.11 C, near the other unseen point.
 
 ``scripts/predict_cost.sh configs/default.toml BUILD 3.3 25`` measured, side
 by side in one run on that build, 1.36 s for ``pad-tables predict`` to fit
@@ -259,36 +262,41 @@ CI time
 -------
 
 ``taskset -c 0,1 bash .ci/run``, with an empty HOME on a clean clone of commit
-c71d77f, took 28 min 23 s on two cores and ended with SIGNOFF PASS (15 spec
-rows, 8 planted faults caught). The README's default build ran on the other
-six cores at the same time. The steps took these times.
+05b1875, took 38 min 10 s on two cores and ended with SIGNOFF PASS (19 spec
+rows, 9 planted faults caught). The steps took these times, read from the
+step marks of its log.
 
 ===============================================================  ========
 Step                                                             Time
 ===============================================================  ========
-Debian packages                                                  7 s
-release build, peer parser's virtualenv, ``scripts/test``        163 s
-``pad-tables build configs/ci.toml`` (nine corners) and ``check``  534 s
+Debian packages                                                  3 s
+release build, peer parser's virtualenv, ``scripts/test``        211 s
+``pad-tables build configs/ci.toml`` (nine corners and the
+surrogate) and ``check``                                         802 s
 peer parser and pending list                                     1 s
-``benches/own_corners.py`` at hl and lh                          53 s
-signoff: ``tables`` at seven corners, ``waveforms`` at tt        286 s
-signoff: eight planted faults                                    658 s
+``benches/own_corners.py`` at hl and lh                          59 s
+signoff: ``tables`` at seven corners, ``waveforms`` and
+``unseen`` at tt                                                 376 s
+signoff: nine planted faults                                     837 s
 ===============================================================  ========
 
-The CI request runs every corner at one point, 27 decks of one point each. At
-tt the I-V bench compares every row (339 operating points in 261 s), and at
-the other six signoff corners a fixed subset of 30 operating points in 32 s to
-38 s a corner. Its worst ratios there were 0.0023 for ``[Pulldown]``
-(sf), 0.016 for ``[Pullup]`` (sf), 0.0060 for ``[GND Clamp]`` (fs) and 0.019
-for ``[POWER Clamp]`` (hh), and at hl and lh, in our own step, at most 0.019.
+The CI request runs every corner at one point, 27 decks of one point each,
+and trains the surrogate on 11 points. At tt the I-V bench compares every row,
+and at the other six signoff corners a fixed subset of 30 operating points.
 
-signoff ran the faults two at a time. Read from the fault folders' file times,
-the two I-V faults took 268 s and 273 s, the netlist fault 377 s (its copy
-runs the tt decks again, with ``--corners tt``, since the row it fails is at
-tt), the swapped-edge fault 103 s, and each fault that runs one command 24 s
-to 39 s. The new exchanged-column fault rebuilds its copy from the cache and
-is caught by ``pad-tables check`` in 25 s. The faults name the tt rows only,
-so they do not run the bench at the other corners.
+The surrogate's share was measured on its own at commit 7b79bac, on two
+cores with the corner decks in the cache. ``time pad-tables build
+configs/ci.toml --workers 2`` took 2 min 29 s of wall time and 4.7 minutes
+of processor time, nearly all of it the 11 training points, and ``time
+signoff sim signoff/gpiov2.toml unseen --corner tt`` took 41 s and 1.3
+minutes. Training and bench together cost 6.0 core-minutes, within the 15
+that the CI request may spend on them.
 
-That leaves 31 minutes of the 60 for the Monte Carlo, which needs about 25
+The earlier run at commit c71d77f, before the surrogate, took 28 min 23 s,
+with 534 s for the build step and 658 s for eight faults. The build step now
+takes 268 s more, of which the surrogate's training accounts for about 150 s.
+Both runs had the README's default build on the other six cores at the same
+time, which we have not separated from the rest.
+
+That leaves 22 minutes of the 60 for the Monte Carlo, which needs about 25
 core-minutes (13 minutes on two cores).
