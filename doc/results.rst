@@ -129,8 +129,9 @@ Table             Rows   Misses  Worst ratio  Worst at
 The ratios are error over the bench's bound, over every written row of the
 8 unseen points (1.8425 V at 20 and 85 C, 5.3075 V at 0 and 65 C, 2.6 V at
 -31.75 C, 4.5 V at 116.75 C, 2.95 V at 50 C and 4.0 V at 30 C). Their
-histogram, in bins of 0.1 of the bound, is below; the bench draws the same
-as SVG (``doc/figures/unseen_default_*.svg`` are that run's).
+histogram, in bins of 0.1 of the bound, is below. The bench draws it as SVG
+for each table, and ``doc/figures/unseen_default_*.svg`` are that run's
+(with the generator line that the bench writes since).
 
 =================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Table              up to 0.1   0.1 to 0.2  0.2 to 0.3  0.3 to 0.4  0.4 to 0.5  0.5 to 0.6  0.6 to 0.7
