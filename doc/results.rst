@@ -46,7 +46,10 @@ file).
 The README's command (``cargo run --release -- build``) on a clean clone of
 commit 06f7523, with an empty HOME and six cores (``taskset -c 2-7``), ran
 the 27 decks once at the 320 ns window in 22 min 36 s (130 minutes of
-processor time) and wrote an envelope file equal to the sample.
+processor time) and wrote an envelope file equal to the sample. On a clean
+clone of commit 380b007, where the build also trains the surrogate, the same
+command took 32 min 23 s (180 minutes of processor time). It wrote the same
+envelope file, and a training file equal to that of the surrogate run below.
 
 The report names the runs below as the ones that set each column over most of
 its span. The I-V spans are in the table's own voltage convention, and
