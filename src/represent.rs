@@ -293,12 +293,11 @@ pub fn decode(y: &[f64], kind: Kind, vddio: f64, axis: &Axis) -> Result<Curve> {
 
 // Clamp conduction as voltage at fixed current levels
 
-/// Currents of the lowest and highest level, in amps, and the level step in
-/// y. Beyond its rail a clamp's knee moves by about 2 mV/K, so at a fixed
-/// voltage near the knee its current changes by decades over temperature,
-/// while the voltage at a fixed current moves almost in proportion to it.
+/// Current of the lowest level, in amps, and the level step in y. Beyond its
+/// rail a clamp's knee moves by about 2 mV/K, so at a fixed voltage near the
+/// knee its current changes by decades over temperature, while the voltage
+/// at a fixed current moves almost in proportion to it.
 pub const LEVEL_LOW: f64 = 1e-4;
-pub const LEVEL_HIGH: f64 = 0.5;
 const LEVEL_STEP: f64 = 0.05;
 
 /// Kinds whose conduction beyond the rail is also held as voltages at the
@@ -311,80 +310,225 @@ pub fn level_sign(kind: Kind) -> Option<f64> {
     }
 }
 
-/// Current levels as y = asinh(|I| / CURRENT_SCALE), ascending.
-pub fn levels() -> Vec<f64> {
-    let (low, high) = (current_to_y(LEVEL_LOW), current_to_y(LEVEL_HIGH));
-    let steps = ((high - low) / LEVEL_STEP).ceil() as usize;
-    (0..=steps)
-        .map(|k| low + (high - low) * k as f64 / steps as f64)
-        .collect()
+/// The current levels of one clamp kind, as y = asinh(|I| / CURRENT_SCALE),
+/// ascending from LEVEL_LOW to a top that every training table reaches
+/// within the axis.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Levels {
+    pub kind: Kind,
+    pub values: Vec<f64>,
 }
 
-/// Voltages at which a clamp's grid values beyond its rail first reach each
-/// level, going out from the rail. The current must grow outward over the
-/// levels' span.
-pub fn level_voltages(y: &[f64], kind: Kind, axis: &Axis) -> Result<Vec<f64>> {
-    let Some(sign) = level_sign(kind) else {
-        bail!("the {} table has no current levels", kind.keyword());
-    };
-    let grid = grid(kind, axis);
-    if y.len() != grid.len() {
-        bail!(
-            "{} grid has {} points, given {} values",
-            kind.keyword(),
-            grid.len(),
-            y.len()
-        );
-    }
-
-    // Outward from the rail
-    let rail = grid.partition_point(|&s| s < 0.0);
-    if rail >= grid.len() || grid[rail] != 0.0 {
-        bail!("the {} grid has no point at its rail", kind.keyword());
-    }
-    let outward: Vec<(f64, f64)> = (0..=rail).rev().map(|k| (grid[k], sign * y[k])).collect();
-    let levels = levels();
-    let (low, high) = (levels[0], levels[levels.len() - 1]);
-    let Some(start) = outward.iter().position(|&(_, m)| m >= low) else {
-        bail!(
-            "the {} table never reaches {LEVEL_LOW} A beyond its rail",
-            kind.keyword()
-        );
-    };
-    if start == 0 {
-        bail!(
-            "the {} table carries {LEVEL_LOW} A or more at its rail",
-            kind.keyword()
-        );
-    }
-    let Some(end) = outward.iter().position(|&(_, m)| m >= high) else {
-        bail!(
-            "the {} table never reaches {LEVEL_HIGH} A beyond its rail",
-            kind.keyword()
-        );
-    };
-    if let Some(k) = (start + 1..=end).find(|&k| outward[k].1 < outward[k - 1].1) {
-        bail!(
-            "the {} table's current falls outward at {} V, between its {LEVEL_LOW} A and {LEVEL_HIGH} A levels",
-            kind.keyword(),
-            outward[k].0
-        );
-    }
-
-    let mut voltages = Vec::with_capacity(levels.len());
-    let mut k = start;
-    for &level in &levels {
-        while outward[k].1 < level {
-            k += 1;
+impl Levels {
+    /// Levels from LEVEL_LOW up to `top` (in y).
+    pub fn up_to(kind: Kind, top: f64) -> Result<Levels> {
+        if level_sign(kind).is_none() {
+            bail!("the {} table has no current levels", kind.keyword());
         }
-        let ((v0, m0), (v1, m1)) = (outward[k - 1], outward[k]);
-        voltages.push(if m1 > m0 {
-            v0 + (v1 - v0) * (level - m0) / (m1 - m0)
-        } else {
-            v1
-        });
+        let low = current_to_y(LEVEL_LOW);
+        if !(top.is_finite() && top >= low + LEVEL_STEP) {
+            bail!(
+                "the [{}] levels would end at {} A, not above {LEVEL_LOW} A",
+                kind.keyword(),
+                y_to_current(top)
+            );
+        }
+        let steps = ((top - low) / LEVEL_STEP).ceil() as usize;
+        let values = (0..=steps)
+            .map(|k| low + (top - low) * k as f64 / steps as f64)
+            .collect();
+        Ok(Levels { kind, values })
     }
-    Ok(voltages)
+
+    /// Levels whose top is one step below the least current that the
+    /// tables carry at the axis's outer end, so that every table crosses
+    /// each level inside the axis and the grid holds only the last few
+    /// millivolts.
+    pub fn for_tables(kind: Kind, tables: &[Vec<f64>]) -> Result<Levels> {
+        let Some(sign) = level_sign(kind) else {
+            bail!("the {} table has no current levels", kind.keyword());
+        };
+        let least = tables
+            .iter()
+            .map(|table| table.first().map(|y| sign * y).unwrap_or(f64::NAN))
+            .fold(f64::INFINITY, f64::min);
+        Levels::up_to(kind, least - LEVEL_STEP)
+            .with_context(|| format!("[{}] least current at the axis's end", kind.keyword()))
+    }
+
+    fn sign(&self) -> f64 {
+        level_sign(self.kind).unwrap_or(f64::NAN)
+    }
+
+    /// Signed current of each level, in amps.
+    pub fn currents(&self) -> Vec<f64> {
+        let sign = self.sign();
+        self.values
+            .iter()
+            .map(|&level| sign * y_to_current(level))
+            .collect()
+    }
+
+    /// Voltages at which a clamp's grid values beyond its rail first reach
+    /// each level, going out from the rail. The current must grow outward
+    /// over the levels' span.
+    pub fn voltages(&self, y: &[f64], axis: &Axis) -> Result<Vec<f64>> {
+        let (kind, sign) = (self.kind, self.sign());
+        let grid = grid(kind, axis);
+        if y.len() != grid.len() {
+            bail!(
+                "{} grid has {} points, given {} values",
+                kind.keyword(),
+                grid.len(),
+                y.len()
+            );
+        }
+
+        // Outward from the rail
+        let rail = grid.partition_point(|&s| s < 0.0);
+        if rail >= grid.len() || grid[rail] != 0.0 {
+            bail!("the {} grid has no point at its rail", kind.keyword());
+        }
+        let outward: Vec<(f64, f64)> = (0..=rail).rev().map(|k| (grid[k], sign * y[k])).collect();
+        let (low, high) = (self.values[0], self.values[self.values.len() - 1]);
+        let Some(start) = outward.iter().position(|&(_, m)| m >= low) else {
+            bail!(
+                "the {} table never reaches {LEVEL_LOW} A beyond its rail",
+                kind.keyword()
+            );
+        };
+        if start == 0 {
+            bail!(
+                "the {} table carries {LEVEL_LOW} A or more at its rail",
+                kind.keyword()
+            );
+        }
+        let Some(end) = outward.iter().position(|&(_, m)| m >= high) else {
+            bail!(
+                "the {} table never reaches its top level of {} A beyond its rail",
+                kind.keyword(),
+                y_to_current(high)
+            );
+        };
+        if let Some(k) = (start + 1..=end).find(|&k| outward[k].1 < outward[k - 1].1) {
+            bail!(
+                "the {} table's current falls outward at {} V, between its lowest and top levels",
+                kind.keyword(),
+                outward[k].0
+            );
+        }
+
+        let mut voltages = Vec::with_capacity(self.values.len());
+        let mut k = start;
+        for &level in &self.values {
+            while outward[k].1 < level {
+                k += 1;
+            }
+            let ((v0, m0), (v1, m1)) = (outward[k - 1], outward[k]);
+            voltages.push(v0 + (v1 - v0) * (level - m0) / (m1 - m0));
+        }
+        Ok(voltages)
+    }
+
+    /// A decoded table with its span between the levels' voltages replaced
+    /// by the levels themselves, of which `kept` gives the indices, and the
+    /// same for `spread` (a value per point of `curve`, and `level_spread`
+    /// per kept level). Points of the table beyond the top level's voltage
+    /// that carry less than the top level, and points inside the lowest
+    /// level's voltage that carry more than it, are left out, so the joints
+    /// never step backward.
+    pub fn merge(
+        &self,
+        curve: &Curve,
+        spread: &[f64],
+        kept: &[usize],
+        voltages: &[f64],
+        level_spread: &[f64],
+    ) -> Result<(Curve, Vec<f64>)> {
+        let name = self.kind.keyword();
+        let currents = self.currents();
+        let values = kept
+            .iter()
+            .map(|&k| {
+                currents
+                    .get(k)
+                    .copied()
+                    .with_context(|| format!("[{name}] has no level {k}"))
+            })
+            .collect::<Result<Vec<f64>>>()?;
+        if voltages.len() != values.len() || level_spread.len() != values.len() || values.len() < 2
+        {
+            bail!(
+                "[{name}] {} level voltages, {} kept levels and {} spreads",
+                voltages.len(),
+                values.len(),
+                level_spread.len()
+            );
+        }
+        if spread.len() != curve.voltage.len() {
+            bail!(
+                "[{name}] {} spreads for {} points",
+                spread.len(),
+                curve.voltage.len()
+            );
+        }
+        if let Some(k) = (1..voltages.len()).find(|&k| !(voltages[k] < voltages[k - 1])) {
+            bail!(
+                "[{name}] level voltages do not fall outward: {} V after {} V",
+                voltages[k],
+                voltages[k - 1]
+            );
+        }
+        let (outer, inner) = (voltages[voltages.len() - 1], voltages[0]);
+        let (first, last) = (curve.voltage[0], curve.voltage[curve.voltage.len() - 1]);
+        if !(outer > first && inner < last && outer.is_finite()) {
+            bail!(
+                "[{name}] levels run from {outer} to {inner} V, outside the table's {first} to {last} V"
+            );
+        }
+
+        let sign = self.sign();
+        let (lowest, highest) = (sign * values[0], sign * values[values.len() - 1]);
+        let points = curve.voltage.iter().zip(&curve.current).zip(spread);
+        let mut merged = (Vec::new(), Vec::new(), Vec::new());
+        for ((&v, &i), &s) in points.clone() {
+            if v < outer && sign * i >= highest {
+                merged.0.push(v);
+                merged.1.push(i);
+                merged.2.push(s);
+            }
+        }
+        for ((&v, &i), &s) in voltages.iter().zip(&values).zip(level_spread).rev() {
+            merged.0.push(v);
+            merged.1.push(i);
+            merged.2.push(s);
+        }
+        for ((&v, &i), &s) in points {
+            if v > inner && sign * i <= lowest {
+                merged.0.push(v);
+                merged.1.push(i);
+                merged.2.push(s);
+            }
+        }
+        let (voltage, current, spread) = merged;
+        if voltage.first() != Some(&first) || voltage.last() != Some(&last) {
+            bail!("[{name}] merging the levels left out an end of the table");
+        }
+        Ok((Curve { voltage, current }, spread))
+    }
+
+    /// Current magnitude per volt at each level, from the voltages of its
+    /// neighbours.
+    pub fn slopes(&self, voltages: &[f64]) -> Vec<f64> {
+        let currents: Vec<f64> = self.values.iter().map(|&y| y_to_current(y)).collect();
+        let last = voltages.len().saturating_sub(1);
+        (0..voltages.len())
+            .map(|j| {
+                let (a, b) = (j.saturating_sub(1), (j + 1).min(last));
+                (currents[b] - currents[a]) / (voltages[a] - voltages[b])
+            })
+            .collect()
+    }
 }
 
 /// The nearest voltages, in least squares, that never rise from one level
@@ -423,87 +567,6 @@ pub fn falling_levels(voltages: &[f64]) -> (Vec<usize>, Vec<f64>, f64) {
         .collect();
     let kept_voltages = blocks.iter().map(|&(_, _, mean)| mean).collect();
     (kept, kept_voltages, shift)
-}
-
-/// A decoded table with its span between the levels' voltages replaced by
-/// the levels themselves, of which `kept` gives the indices. The voltages
-/// must fall as the level rises and lie within the table.
-pub fn merge_levels(curve: &Curve, kind: Kind, kept: &[usize], voltages: &[f64]) -> Result<Curve> {
-    let Some(sign) = level_sign(kind) else {
-        bail!("the {} table has no current levels", kind.keyword());
-    };
-    let levels = levels();
-    let currents = kept
-        .iter()
-        .map(|&k| {
-            levels
-                .get(k)
-                .map(|&level| sign * y_to_current(level))
-                .with_context(|| format!("no level {k}"))
-        })
-        .collect::<Result<Vec<f64>>>()?;
-    merge_at_levels(curve, voltages, &currents)
-        .with_context(|| format!("[{}] levels", kind.keyword()))
-}
-
-/// `curve` with its span between the first and last of `voltages` replaced
-/// by `values` at `voltages`, which must fall from first to last and lie
-/// within the curve.
-pub fn merge_at_levels(curve: &Curve, voltages: &[f64], values: &[f64]) -> Result<Curve> {
-    if voltages.len() != values.len() || voltages.len() < 2 {
-        bail!(
-            "{} level voltages and {} values",
-            voltages.len(),
-            values.len()
-        );
-    }
-    if let Some(k) = (1..voltages.len()).find(|&k| !(voltages[k] < voltages[k - 1])) {
-        bail!(
-            "level voltages do not fall outward: {} V after {} V",
-            voltages[k],
-            voltages[k - 1]
-        );
-    }
-    let (outer, inner) = (voltages[voltages.len() - 1], voltages[0]);
-    let (first, last) = (curve.voltage[0], curve.voltage[curve.voltage.len() - 1]);
-    if !(outer > first && inner < last && outer.is_finite()) {
-        bail!("levels run from {outer} to {inner} V, outside the table's {first} to {last} V");
-    }
-
-    let mut merged = Curve {
-        voltage: Vec::new(),
-        current: Vec::new(),
-    };
-    for (&v, &i) in curve.voltage.iter().zip(&curve.current) {
-        if v < outer {
-            merged.voltage.push(v);
-            merged.current.push(i);
-        }
-    }
-    for (&v, &value) in voltages.iter().zip(values).rev() {
-        merged.voltage.push(v);
-        merged.current.push(value);
-    }
-    for (&v, &i) in curve.voltage.iter().zip(&curve.current) {
-        if v > inner {
-            merged.voltage.push(v);
-            merged.current.push(i);
-        }
-    }
-    Ok(merged)
-}
-
-/// Current magnitude per volt at each level, from the voltages of its
-/// neighbours.
-pub fn level_slopes(voltages: &[f64]) -> Vec<f64> {
-    let currents: Vec<f64> = levels().into_iter().map(y_to_current).collect();
-    let last = voltages.len().saturating_sub(1);
-    (0..voltages.len())
-        .map(|j| {
-            let (a, b) = (j.saturating_sub(1), (j + 1).min(last));
-            (currents[b] - currents[a]) / (voltages[a] - voltages[b])
-        })
-        .collect()
 }
 
 #[cfg(test)]
@@ -859,6 +922,17 @@ mod tests {
         Curve { voltage, current }
     }
 
+    /// The decoded table with its levels merged in, and no spread.
+    fn merged(levels: &Levels, y: &[f64], vddio: f64, voltages: &[f64]) -> Curve {
+        let (kept, voltages, _) = falling_levels(voltages);
+        let decoded = decode(y, levels.kind, vddio, &axis()).unwrap();
+        let none = vec![0.0; decoded.voltage.len()];
+        levels
+            .merge(&decoded, &none, &kept, &voltages, &vec![0.0; kept.len()])
+            .unwrap()
+            .0
+    }
+
     #[test]
     fn levels_follow_a_knee_that_moves() {
         let axis = axis();
@@ -866,17 +940,17 @@ mod tests {
             // knees 0.2 V apart, as -40 and 125 C put them, blended halfway
             let cold = encode(&clamp_at(kind, MIDDLE, -0.6), kind, MIDDLE, &axis).unwrap();
             let hot = encode(&clamp_at(kind, MIDDLE, -0.8), kind, MIDDLE, &axis).unwrap();
-            let voltages: Vec<f64> = level_voltages(&cold, kind, &axis)
+            let levels = Levels::for_tables(kind, &[cold.clone(), hot.clone()]).unwrap();
+            let voltages: Vec<f64> = levels
+                .voltages(&cold, &axis)
                 .unwrap()
                 .iter()
-                .zip(level_voltages(&hot, kind, &axis).unwrap())
+                .zip(levels.voltages(&hot, &axis).unwrap())
                 .map(|(a, b)| 0.5 * (a + b))
                 .collect();
-            let (kept, voltages, shift) = falling_levels(&voltages);
-            assert_eq!(shift, 0.0);
             let grid_blend: Vec<f64> = cold.iter().zip(&hot).map(|(a, b)| 0.5 * (a + b)).collect();
+            let levelled = merged(&levels, &grid_blend, MIDDLE, &voltages);
             let plain = decode(&grid_blend, kind, MIDDLE, &axis).unwrap();
-            let merged = merge_levels(&plain, kind, &kept, &voltages).unwrap();
 
             let truth = clamp_at(kind, MIDDLE, -0.7);
             let at: Vec<f64> = truth
@@ -885,10 +959,10 @@ mod tests {
                 .copied()
                 .filter(|&x| (-1.5..=-0.5).contains(&x))
                 .collect();
-            let (levelled, levelled_at) = worst_miss(&truth, &merged, kind, MIDDLE, &at);
+            let (worst, worst_at) = worst_miss(&truth, &levelled, kind, MIDDLE, &at);
             assert!(
-                levelled <= 1.0,
-                "{}: {levelled} tolerances at {levelled_at} V",
+                worst <= 1.0,
+                "{}: {worst} tolerances at {worst_at} V",
                 kind.keyword()
             );
             let (blended, blended_at) = worst_miss(&truth, &plain, kind, MIDDLE, &at);
@@ -901,35 +975,44 @@ mod tests {
     }
 
     #[test]
-    fn level_voltages_round_trip() {
+    fn levels_reach_to_the_axis_end_and_round_trip() {
         let axis = axis();
         for kind in [Kind::GndClamp, Kind::PowerClamp] {
             let curve = clamp_at(kind, LOWEST, -0.65);
             let y = encode(&curve, kind, LOWEST, &axis).unwrap();
-            let voltages = level_voltages(&y, kind, &axis).unwrap();
-            assert_eq!(voltages.len(), levels().len());
+            let levels = Levels::for_tables(kind, &[y.clone()]).unwrap();
+            // the top level lies one step inside the current at -extent
+            let sign = level_sign(kind).unwrap();
+            let top = levels.values[levels.values.len() - 1];
+            assert!((sign * y[0] - top - LEVEL_STEP).abs() < 1e-12);
+            assert!(
+                levels
+                    .values
+                    .windows(2)
+                    .all(|pair| pair[1] - pair[0] <= LEVEL_STEP)
+            );
+
+            let voltages = levels.voltages(&y, &axis).unwrap();
+            assert_eq!(voltages.len(), levels.values.len());
             assert!(voltages.windows(2).all(|pair| pair[1] < pair[0]));
             // each level's voltage reads back its current within 1 %
-            let sign = level_sign(kind).unwrap();
-            for (&v, &level) in voltages.iter().zip(&levels()) {
-                let expected = sign * y_to_current(level);
+            for (&v, expected) in voltages.iter().zip(levels.currents()) {
                 let got = interpolate(&curve, v).unwrap();
                 assert!(
                     (got - expected).abs() <= 0.01 * expected.abs(),
                     "{v} V: {got} against {expected}"
                 );
             }
-            let (kept, kept_voltages, shift) = falling_levels(&voltages);
-            assert_eq!(kept.len(), voltages.len());
+            let (_, _, shift) = falling_levels(&voltages);
             assert_eq!(shift, 0.0);
-            let decoded = decode(&y, kind, LOWEST, &axis).unwrap();
-            let merged = merge_levels(&decoded, kind, &kept, &kept_voltages).unwrap();
-            assert!(merged.voltage.windows(2).all(|pair| pair[0] < pair[1]));
+            let table = merged(&levels, &y, LOWEST, &voltages);
+            assert!(table.voltage.windows(2).all(|pair| pair[0] < pair[1]));
             let inside = &curve.voltage[1..curve.voltage.len() - 1];
-            let (worst, at) = worst_miss(&curve, &merged, kind, LOWEST, inside);
+            let (worst, at) = worst_miss(&curve, &table, kind, LOWEST, inside);
             assert!(worst <= 0.1, "{worst} tolerances at {at} V");
         }
-        assert!(level_voltages(&[0.0; 10], Kind::Pulldown, &axis).is_err());
+        assert!(Levels::for_tables(Kind::Pulldown, &[vec![0.0; 10]]).is_err());
+        assert!(Levels::up_to(Kind::Pullup, 15.0).is_err());
     }
 
     #[test]
@@ -937,6 +1020,7 @@ mod tests {
         let axis = axis();
         let kind = Kind::GndClamp;
         let good = encode(&clamp_at(kind, MIDDLE, -0.6), kind, MIDDLE, &axis).unwrap();
+        let levels = Levels::for_tables(kind, &[good.clone()]).unwrap();
         let grid = grid(kind, &axis);
         let at = |volts: f64| grid.partition_point(|&s| s < volts);
 
@@ -944,18 +1028,35 @@ mod tests {
         let mut dip = good.clone();
         let k = at(-1.0);
         dip[k] = dip[k + 1] + 0.01;
-        assert!(level_voltages(&dip, kind, &axis).is_err());
+        assert!(levels.voltages(&dip, &axis).is_err());
 
-        // too little current at the far end, or too much at the rail
+        // less current at the far end than the top level, or too much at
+        // the rail
         let weak: Vec<f64> = good
             .iter()
-            .map(|y| y.clamp(-current_to_y(0.4), 0.0))
+            .map(|y| y.max(good[0] + 2.0 * LEVEL_STEP))
             .collect();
-        assert!(level_voltages(&weak, kind, &axis).is_err());
+        assert!(levels.voltages(&weak, &axis).is_err());
         let mut leaky = good.clone();
         leaky[at(0.0)] = -current_to_y(2e-4);
-        assert!(level_voltages(&leaky, kind, &axis).is_err());
-        assert!(level_voltages(&good[1..], kind, &axis).is_err());
+        assert!(levels.voltages(&leaky, &axis).is_err());
+        assert!(levels.voltages(&good[1..], &axis).is_err());
+
+        // a table that carries under LEVEL_LOW at the axis's end gives no levels
+        let flat: Vec<f64> = good.iter().map(|y| y.max(-current_to_y(5e-5))).collect();
+        assert!(Levels::for_tables(kind, &[good.clone(), flat]).is_err());
+        // the top follows the weaker table, in either order
+        let weaker: Vec<f64> = good.iter().map(|y| y + 0.7).collect();
+        let alone = Levels::for_tables(kind, &[weaker.clone()]).unwrap();
+        assert_ne!(alone, levels);
+        assert_eq!(
+            Levels::for_tables(kind, &[good.clone(), weaker.clone()]).unwrap(),
+            alone
+        );
+        assert_eq!(
+            Levels::for_tables(kind, &[weaker, good.clone()]).unwrap(),
+            alone
+        );
     }
 
     #[test]
@@ -993,20 +1094,89 @@ mod tests {
     fn merged_levels_must_fall_and_lie_within_the_table() {
         let kind = Kind::PowerClamp;
         let curve = clamp_at(kind, MIDDLE, -0.6);
-        let count = levels().len();
+        let levels = Levels::up_to(kind, current_to_y(0.5)).unwrap();
+        let count = levels.values.len();
         let kept: Vec<usize> = (0..count).collect();
+        let none = vec![0.0; curve.voltage.len()];
+        let spread = vec![0.0; count];
         let falling: Vec<f64> = (0..count).map(|k| -0.6 - 0.002 * k as f64).collect();
-        assert!(merge_levels(&curve, kind, &kept, &falling).is_ok());
+        assert!(
+            levels
+                .merge(&curve, &none, &kept, &falling, &spread)
+                .is_ok()
+        );
         let mut rising = falling.clone();
         rising.swap(3, 4);
-        assert!(merge_levels(&curve, kind, &kept, &rising).is_err());
+        assert!(
+            levels
+                .merge(&curve, &none, &kept, &rising, &spread)
+                .is_err()
+        );
         let beyond: Vec<f64> = falling.iter().map(|v| v - 7.0).collect();
-        assert!(merge_levels(&curve, kind, &kept, &beyond).is_err());
-        assert!(merge_levels(&curve, kind, &kept[1..], &falling).is_err());
-        assert!(merge_levels(&curve, Kind::Pullup, &kept, &falling).is_err());
+        assert!(
+            levels
+                .merge(&curve, &none, &kept, &beyond, &spread)
+                .is_err()
+        );
+        assert!(
+            levels
+                .merge(&curve, &none, &kept[1..], &falling, &spread)
+                .is_err()
+        );
+        assert!(
+            levels
+                .merge(&curve, &none[1..], &kept, &falling, &spread)
+                .is_err()
+        );
         let mut past = kept.clone();
         past[count - 1] = count;
-        assert!(merge_levels(&curve, kind, &past, &falling).is_err());
+        assert!(
+            levels
+                .merge(&curve, &none, &past, &falling, &spread)
+                .is_err()
+        );
+    }
+
+    #[test]
+    fn merged_joints_never_step_backward() {
+        // The grid's table carries a little less than the top level just
+        // beyond the top level's voltage, and a little more than the lowest
+        // level just inside the lowest level's voltage, as a blend can
+        let axis = axis();
+        let kind = Kind::GndClamp;
+        let curve = clamp_at(kind, MIDDLE, -0.6);
+        let y = encode(&curve, kind, MIDDLE, &axis).unwrap();
+        let levels = Levels::for_tables(kind, &[y.clone()]).unwrap();
+        let voltages = levels.voltages(&y, &axis).unwrap();
+        let (outer, inner) = (voltages[voltages.len() - 1], voltages[0]);
+        let mut decoded = decode(&y, kind, MIDDLE, &axis).unwrap();
+        let currents = levels.currents();
+        let (top, low) = (currents[currents.len() - 1], currents[0]);
+        for (v, i) in decoded.voltage.iter().zip(decoded.current.iter_mut()) {
+            if *v < outer && *v > outer - 0.02 {
+                *i = 0.99 * top;
+            }
+            if *v > inner && *v < inner + 0.005 {
+                *i = 1.02 * low;
+            }
+        }
+        let none = vec![0.0; decoded.voltage.len()];
+        let kept: Vec<usize> = (0..voltages.len()).collect();
+        let spread = vec![0.0; kept.len()];
+        let (table, merged_spread) = levels
+            .merge(&decoded, &none, &kept, &voltages, &spread)
+            .unwrap();
+        assert_eq!(merged_spread.len(), table.voltage.len());
+        assert_eq!(table.voltage[0], decoded.voltage[0]);
+        assert!(table.voltage.windows(2).all(|pair| pair[0] < pair[1]));
+        // the magnitude falls from the axis's end to the rail
+        let rail = table.voltage.partition_point(|&v| v < 0.0);
+        assert!(
+            table.current[..rail]
+                .windows(2)
+                .all(|pair| -pair[0] >= -pair[1]),
+            "the merged clamp steps backward"
+        );
     }
 
     #[test]

@@ -10,8 +10,8 @@ use crate::ibis::writer;
 use crate::kit::Kit;
 use crate::pool::{Job, Pool, write_atomic};
 use crate::represent::{
-    Axis, CURRENT_SCALE, decode, encode, falling_levels, level_sign, level_slopes, level_voltages,
-    levels, merge_at_levels, merge_levels, y_to_current,
+    Axis, CURRENT_SCALE, LEVEL_LOW, Levels, decode, encode, falling_levels, level_sign,
+    y_to_current,
 };
 use crate::table::{
     Curve, Kind, clip, dense_curve, full_scale, interpolate, reduce, reduce_columns, table_span,
@@ -83,7 +83,7 @@ impl Part {
 /// A kind's grid values, and for a clamp the voltages at its current levels.
 struct KindFit {
     grid: Part,
-    levels: Option<Part>,
+    levels: Option<(Levels, Part)>,
 }
 
 pub struct Surrogate {
@@ -156,21 +156,23 @@ impl Surrogate {
             // Voltages at the levels, each within a tenth of the tolerance
             // of its current through the table's own slope there
             let levels = if level_sign(kind).is_some() {
+                let levels = Levels::for_tables(kind, &tables)?;
                 let voltages = tables
                     .iter()
                     .zip(&samples)
                     .map(|(table, sample)| {
-                        level_voltages(table, kind, &axis).with_context(|| {
+                        levels.voltages(table, &axis).with_context(|| {
                             format!("at {} V, {} C", sample.point.vddio, sample.point.temp)
                         })
                     })
                     .collect::<Result<Vec<Vec<f64>>>>()?;
 
-                let level_currents: Vec<f64> = levels().into_iter().map(y_to_current).collect();
+                let level_currents = levels.currents();
                 let accept = |table: usize, rebuilt: &[f64]| {
                     let within = tolerance(sweep, scales[table]);
                     let own = &voltages[table];
-                    level_slopes(own)
+                    levels
+                        .slopes(own)
                         .iter()
                         .zip(own.iter().zip(rebuilt))
                         .zip(&level_currents)
@@ -178,10 +180,9 @@ impl Surrogate {
                             (again - own).abs() * slope <= 0.1 * within(current)
                         })
                 };
-                Some(
-                    Part::fit(&inputs, &voltages, accept)
-                        .with_context(|| format!("[{}] levels", kind.keyword()))?,
-                )
+                let part = Part::fit(&inputs, &voltages, accept)
+                    .with_context(|| format!("[{}] levels", kind.keyword()))?;
+                Some((levels, part))
             } else {
                 None
             };
@@ -218,23 +219,29 @@ impl Surrogate {
                     self.axis.extent
                 );
             }
-            let mut spread = Curve {
+            let (whole, spread) = match &fit.levels {
+                None => (whole, spread),
+                Some((levels, part)) => {
+                    // The levels take the grid's spread at their voltages
+                    let (kept, voltages, shift) = falling_levels(&part.predict(x)?.0);
+                    level_shift = level_shift.max(shift);
+                    let grid_spread = Curve {
+                        voltage: whole.voltage.clone(),
+                        current: spread.clone(),
+                    };
+                    let level_spread = voltages
+                        .iter()
+                        .map(|&v| interpolate(&grid_spread, v).context("level beyond the grid"))
+                        .collect::<Result<Vec<f64>>>()?;
+                    levels
+                        .merge(&whole, &spread, &kept, &voltages, &level_spread)
+                        .with_context(|| format!("at {} V, {} C", point.vddio, point.temp))?
+                }
+            };
+            let spread = Curve {
                 voltage: whole.voltage.clone(),
                 current: spread,
             };
-            let mut whole = whole;
-            // The levels take their spread from the grid's at their voltages
-            if let Some(part) = &fit.levels {
-                let (kept, voltages, shift) = falling_levels(&part.predict(x)?.0);
-                level_shift = level_shift.max(shift);
-                let level_spread = voltages
-                    .iter()
-                    .map(|&v| interpolate(&spread, v).context("level beyond the grid"))
-                    .collect::<Result<Vec<f64>>>()?;
-                whole = merge_levels(&whole, kind, &kept, &voltages)
-                    .with_context(|| format!("at {} V, {} C", point.vddio, point.temp))?;
-                spread = merge_at_levels(&spread, &voltages, &level_spread)?;
-            }
             curves.push(clip(&whole, kind, from, to)?);
             sigma.push(clip(&spread, kind, from, to)?.current);
         }
@@ -848,7 +855,10 @@ fn report(request: &Request, trained: &Trained) -> Result<String> {
 
     text.push_str("\n# Fit\n\n| table | part | components | length scales (v, t) of each component |\n|---|---|---|---|\n");
     for (fit, kind) in trained.surrogate.fits.iter().zip(&Kind::ALL) {
-        let parts = [("grid", Some(&fit.grid)), ("levels", fit.levels.as_ref())];
+        let parts = [
+            ("grid", Some(&fit.grid)),
+            ("levels", fit.levels.as_ref().map(|(_, part)| part)),
+        ];
         for (name, part) in parts {
             let Some(part) = part else { continue };
             let scales: Vec<String> = part
@@ -859,6 +869,15 @@ fn report(request: &Request, trained: &Trained) -> Result<String> {
                     format!("{v}, {t}")
                 })
                 .collect();
+            let name = match (&fit.levels, name) {
+                (Some((levels, _)), "levels") => format!(
+                    "levels ({} of them, {} to {:.4} A)",
+                    levels.values.len(),
+                    LEVEL_LOW,
+                    y_to_current(levels.values[levels.values.len() - 1])
+                ),
+                _ => name.to_string(),
+            };
             let _ = writeln!(
                 text,
                 "| [{}] | {name} | {} | {} |",
@@ -938,11 +957,23 @@ mod tests {
         // a tie goes to the earlier candidate
         assert_eq!(pick(&candidates, &[1.0, 2.0, 1.0, 2.0], 1, 0.3), vec![1]);
         // none below the stop score, and no more than asked
-        assert_eq!(pick(&candidates, &[3.0, 0.31, 0.2, 0.29], 4, 0.3), vec![0, 1]);
-        assert_eq!(pick(&candidates, &[0.2, 0.1, 0.2, 0.29], 4, 0.3), Vec::<usize>::new());
-        assert_eq!(pick(&candidates, &[3.0, 2.0, 1.0, 0.5], 0, 0.3), Vec::<usize>::new());
+        assert_eq!(
+            pick(&candidates, &[3.0, 0.31, 0.2, 0.29], 4, 0.3),
+            vec![0, 1]
+        );
+        assert_eq!(
+            pick(&candidates, &[0.2, 0.1, 0.2, 0.29], 4, 0.3),
+            Vec::<usize>::new()
+        );
+        assert_eq!(
+            pick(&candidates, &[3.0, 2.0, 1.0, 0.5], 0, 0.3),
+            Vec::<usize>::new()
+        );
         // an infinite score is the worst
-        assert_eq!(pick(&candidates, &[3.0, f64::INFINITY, 1.0, 0.5], 1, 0.3), vec![1]);
+        assert_eq!(
+            pick(&candidates, &[3.0, f64::INFINITY, 1.0, 0.5], 1, 0.3),
+            vec![1]
+        );
     }
 
     #[test]

@@ -5,9 +5,7 @@ use pad_tables::config::{DEFAULT_REQUEST, Request, mode};
 use pad_tables::deck::{Point, RampSpan, iv_deck, iv_outputs, pad_span};
 use pad_tables::kit::{Kit, prepare_netlist};
 use pad_tables::pool::{Job, Pool, SPICEINIT};
-use pad_tables::represent::{
-    Axis, decode, encode, falling_levels, level_sign, level_voltages, merge_levels,
-};
+use pad_tables::represent::{Axis, Levels, decode, encode, falling_levels, level_sign};
 use pad_tables::surrogate::ramp_span;
 use pad_tables::table::{Curve, IvRamps, Kind, Ramp, clip, dense_curve, full_scale, interpolate};
 use std::fs;
@@ -410,9 +408,15 @@ fn simulated_tables_survive_the_surrogate_round_trip() {
         let y = encode(&curve, kind, 3.3, &axis).unwrap();
         let mut decoded = decode(&y, kind, 3.3, &axis).unwrap();
         if level_sign(kind).is_some() {
-            let (kept, voltages, shift) = falling_levels(&level_voltages(&y, kind, &axis).unwrap());
+            let levels = Levels::for_tables(kind, &[y.clone()]).unwrap();
+            let (kept, voltages, shift) = falling_levels(&levels.voltages(&y, &axis).unwrap());
             assert_eq!(shift, 0.0);
-            decoded = merge_levels(&decoded, kind, &kept, &voltages).unwrap();
+            let none = vec![0.0; decoded.voltage.len()];
+            let spread = vec![0.0; kept.len()];
+            decoded = levels
+                .merge(&decoded, &none, &kept, &voltages, &spread)
+                .unwrap()
+                .0;
         }
         let scale = full_scale(&curve, kind, 3.3).unwrap();
         let (worst, at) = curve
