@@ -266,3 +266,39 @@ repository). The first review's findings are U1 to U6, the second's X1 to X7.
      - 
      - 
      - ``represent`` and ``surrogate`` unit tests
+
+The current levels of X1's fix went to a third reviewer who had no part in
+them, with the same 88 simulated points and the default run's files, and who
+probed with a harness of its own (not kept in the repository).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1. The levels stopped at 0.5 A, so above it the table came from the grid alone and stepped at the joint. Trained on the CI range and predicted at 3.3 V, -40 C (extrapolated, score 85), the current fell by 6.4 % just past the top level and missed by 1.33 bounds at -1.0 V. Inside the range the ground clamp's worst rows lay just past 0.5 A (0.56 and 0.71 bounds at 9 and 18 points).
+     - medium
+     - The levels reach up to one step below the least current that the training tables carry at the axis's end (6.2 A for the ground clamp and 3.5 A for the power clamp on the default request).
+     - ``represent`` unit tests (the top level, a weaker table in either order); the ``unseen`` rows
+   * - L2. Both joints stepped backward: just inside the lowest level a grid point carried 115 uA, and just past the top level the current fell outward by 0.2 to 0.4 %, each under 0.08 bounds.
+     - low
+     - The merge leaves out grid points beyond the top level's voltage that carry less than it, and inside the lowest level's voltage that carry more.
+     - ``represent`` unit test of a merged clamp that never steps backward
+   * - L3. Pooling draws a vertical step where the true table has none. At 21 points it shifted 15 of 67 test points by up to 4.3 mV; at 1.65 V, 0 C three levels fell within 0.85 mV, and the row at -0.6691 V read 1.268 mA against 0.956 mA (33 %, but 0.24 bench bounds, as 1 % of full scale there is 1.3 mA).
+     - low
+     - None. The report gives the largest shift at each unseen point, and at the default request's 51 points it is zero at all eight.
+     - ``build/report/surrogate.md``
+   * - L4. A range whose top supply is below about 1.73 V could not be fitted, as the 1.65 V, 125 C power clamp reaches 0.5 A only beyond that axis's end.
+     - low
+     - The top level follows the training tables (L1), so a range is refused only if a table carries less than 100 uA at the axis's end.
+     - ``represent`` unit test
+   * - L5. The drivers' regions beyond the rail now hold their worst rows. In the offline study they missed by 1.06 (pull-down) at 24 points, and by 1.19 and 1.01 (pull-up) at 27 and 36; the default run's worst pull-up row (0.695) also lies there. The reviewer proposed levels for the drivers too.
+     - medium
+     - None yet. Beyond the rail the pull-down's current falls outward by up to 13 % and the pull-up's by up to 32 % in the default run's training tables (the clamp's off current is taken out of both), so neither can be held as voltages at levels. The default request's 51 points hold them within 0.70 of the bound.
+     - the ``unseen`` rows; the default run in ``doc/results.rst``
+   * - Held: the slope through which a level's voltage error is judged (at most 1.36 times too small, 1.03 at the end levels), one level set for both clamps at every temperature (adjacent levels at most 34.4 mV apart across the 125 C plateau), pooling never moving a written row past the bound, and the score rising with the miss at extrapolated points.
+     - 
+     - 
+     - ``represent`` unit tests

@@ -361,13 +361,22 @@ Table            T (C)        current at -0.8 V     voltage at 10 mA
 ===============  ===========  ====================  ==================
 
 So each clamp's conduction beyond its rail is also held as the voltage at
-which it first reaches each of a fixed set of current levels, from 100 uA to 0.5 A in steps of 0.05 in y. A prediction takes the
-clamp from these voltages between the two end levels and from the grid
-elsewhere. Where a blend of training tables puts two levels out of order
-(the current hardly grows with voltage there), the voltages are replaced by
-their least-squares fit that never rises outward and one level of each
-pooled run is kept. ``build/report/surrogate.md`` gives the largest such
-shift at each unseen point.
+which it first reaches each of a set of current levels, in steps of 0.05 in
+y from 100 uA up to one step below the least current that the training
+tables carry at the axis's end (6.2 A for the ground clamp and 3.5 A for the
+power clamp on the default request). A prediction takes the clamp from these
+voltages between the two end levels and from the grid elsewhere, leaving out
+grid points that would make the current step backward at either joint.
+Where a blend of training tables puts two levels out of order (the current
+hardly grows with voltage there), the voltages are replaced by their
+least-squares fit that never rises outward, and one level of each pooled run
+is kept. ``build/report/surrogate.md`` gives the largest such shift at each
+unseen point, and each clamp's levels.
+
+The drivers' tables are not held this way. Beyond the rail their current
+falls outward in places (the clamp's off current is taken out of them), in
+the default run's training tables by up to 13 % for the pull-down and 32 %
+for the pull-up, so no voltage belongs to a given current there.
 
 For each table kind the training tables, and for a clamp its level
 voltages, are reduced by SVD to the fewest components that rebuild every one
