@@ -103,31 +103,37 @@ rising ``[Ramp]`` (build of commit ac42125).
 Surrogate of the I-V tables
 ---------------------------
 
-The default request's surrogate was trained and judged at commit 7b79bac.
-``pad-tables build`` (the built-in request, seven workers) took the 27
-corner decks from the cache of an earlier default build, whose decks are the
-same, and trained the surrogate in 6 min 34 s of wall time (30 minutes of
-processor time). The
-unseen bench was then run on that build's manifest with the tt header and
-netlist of a signoff run (``benches/unseen.py build/surrogate/unseen.json``,
-112 s for its 8 points). ``build/report/surrogate.md`` and
+The default request's surrogate was trained at commit 7b79bac and fitted
+and judged again at commit 076f83f, whose clamp levels reach higher (finding
+L1 of ``doc/design_review.rst``). At 7b79bac ``pad-tables build`` (the
+built-in request, seven workers) took the 27 corner decks from the cache of
+an earlier default build, whose decks are the same, and trained the
+surrogate in 6 min 34 s of wall time (30 minutes of processor time). At
+076f83f the same command picked the same 51 points and took them from the
+cache. The unseen bench was then run on that build's manifest with the tt
+header and netlist of a signoff run (``benches/unseen.py
+build/surrogate/unseen.json``). ``build/report/surrogate.md`` and
 ``build/report/unseen.md`` of that run give these figures.
 
 The sampler took 51 points: the 3 x 3 grid over 1.65 to 5.5 V and -40 to
 125 C, then seven rounds of six. No candidate scored below 0.3, so it
 stopped at the point count. The worst candidate's score was 22.3 after the
-grid, 37.0 after the first round and 1.45 after the last. Each table kind kept 31 to 44 of 51
-SVD components on the grid and 22 (ground clamp) and 27 (power clamp) for
-the current levels.
+grid, 37.0 after the first round and 1.45 after the last. Each table kind
+kept 31 to 44 of 51 SVD components on the grid. The ground clamp's 222
+levels (100 uA to 6.2 A) kept 22 and the power clamp's 211 (100 uA to
+3.5 A) kept 27.
 
 ================  =====  ======  ===========  ==========================
 Table             Rows   Misses  Worst ratio  Worst at
 ================  =====  ======  ===========  ==========================
 ``[Pulldown]``    360    0       0.257        4.5 V, 116.75 C, 6.8 V
 ``[Pullup]``      346    0       0.695        5.3075 V, 0 C, -0.722 V
-``[GND Clamp]``   359    0       0.073        2.6 V, -31.75 C, -0.580 V
-``[POWER Clamp]`` 395    0       0.154        5.3075 V, 65 C, -0.919 V
+``[GND Clamp]``   357    0       0.085        4.0 V, 30 C, -0.700 V
+``[POWER Clamp]`` 392    0       0.157        5.3075 V, 65 C, -0.920 V
 ================  =====  ======  ===========  ==========================
+
+At 7b79bac, with the levels ending at 0.5 A, the clamps' worst ratios were
+0.073 and 0.154, and the drivers' the same as above.
 
 The ratios are error over the bench's bound, over every written row of the
 8 unseen points (1.8425 V at 20 and 85 C, 5.3075 V at 0 and 65 C, 2.6 V at
@@ -141,8 +147,8 @@ Table              up to 0.1   0.1 to 0.2  0.2 to 0.3  0.3 to 0.4  0.4 to 0.5  0
 =================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 ``[Pulldown]``     303         53          4
 ``[Pullup]``       284         46          7           6                       1           2
-``[GND Clamp]``    359
-``[POWER Clamp]``  392         3
+``[GND Clamp]``    357
+``[POWER Clamp]``  387         5
 =================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 .. image:: figures/unseen_default_pullup.svg
