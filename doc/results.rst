@@ -167,10 +167,10 @@ and 21.25 C, whose nearest training point lies 0.354 away; the round's two
 points went to 62.96 and 66.11 C, near the other unseen point.
 
 ``scripts/predict_cost.sh configs/default.toml BUILD 3.3 25`` measured, side
-by side in one run on that build, 1.36 s for ``pad-tables predict`` to fit
-the 51 points and write the model at 3.3 V and 25 C, against 145.6 s for a
-direct build of the same point at tt on one worker (its I-V, waveform and
-C_comp decks). The surrogate predicts the I-V tables only, so the direct
+by side in one run on that build at commit 196fb8d, 1.76 s for
+``pad-tables predict`` to fit the 51 points and write the model at 3.3 V and
+25 C, against 157.1 s for a direct build of the same point at tt on one
+worker (its I-V, waveform and C_comp decks). The surrogate predicts the I-V tables only, so the direct
 build also gives what the surrogate does not yet.
 
 Time-step study
