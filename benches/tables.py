@@ -627,17 +627,22 @@ class Transient:
         return interpolate(self.time, self.pad, moment)
 
 
+def linear(xs, ys, x):
+    """Straight line between the points either side of x, held at the end values beyond them."""
+    upper = bisect.bisect_left(xs, x)
+    if upper == 0:
+        return ys[0]
+    if upper == len(xs):
+        return ys[-1]
+    x0, x1 = xs[upper - 1], xs[upper]
+    return ys[upper - 1] + (ys[upper] - ys[upper - 1]) * (x - x0) / (x1 - x0)
+
+
 def interpolate(times, values, moment):
     slack = TIME_MATCH * TMAX
     if moment < times[0] - slack or moment > times[-1] + slack:
         raise BenchError(f"no transient point near {moment:g} s, the run spans {times[0]:g} to {times[-1]:g} s")
-    upper = bisect.bisect_left(times, moment)
-    if upper == 0:
-        return values[0]
-    if upper == len(times):
-        return values[-1]
-    t0, t1 = times[upper - 1], times[upper]
-    return values[upper - 1] + (values[upper] - values[upper - 1]) * (moment - t0) / (t1 - t0)
+    return linear(times, values, moment)
 
 
 def edge_zero(edge, edge_time, half):

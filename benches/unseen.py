@@ -234,13 +234,7 @@ def interpolate(ramp, pad):
     pads, currents = ramp
     if pad < pads[0] - EDGE or pad > pads[-1] + EDGE:
         raise BenchError(f"pad {pad:g} V lies outside the ramp from {pads[0]:g} to {pads[-1]:g} V")
-    upper = bisect.bisect_left(pads, pad)
-    if upper == 0:
-        return currents[0]
-    if upper == len(pads):
-        return currents[-1]
-    p0, p1 = pads[upper - 1], pads[upper]
-    return currents[upper - 1] + (currents[upper] - currents[upper - 1]) * (pad - p0) / (p1 - p0)
+    return tables.linear(pads, currents, pad)
 
 
 class Reference:
