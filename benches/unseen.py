@@ -237,32 +237,15 @@ def interpolate(ramp, pad):
     return tables.linear(pads, currents, pad)
 
 
-class Reference:
+class Reference(tables.Reference):
+    """The tables bench's conversion, read from ramps instead of operating points."""
+
     def __init__(self, ramps, vddio):
+        super().__init__({}, vddio)
         self.ramps = ramps
-        self.vddio = vddio
 
     def pin(self, state, pad):
         return interpolate(self.ramps[state], pad)
-
-    def value(self, table, voltage):
-        pad = tables.pad_of(table, voltage, self.vddio)
-        if table == "pulldown":
-            return self.pin("low", pad) - self.pin("off", pad)
-        if table == "pullup":
-            return self.pin("high", pad) - self.pin("off", pad)
-        if table == "gnd_clamp":
-            return self.pin("off", tables.clamp_pad(pad, self.vddio))
-        return self.pin("off", pad) - self.pin("off", self.vddio)
-
-    def full_scale(self, table, rows):
-        if table == "gnd_clamp":
-            return abs(self.pin("off", -1.0))
-        if table == "power_clamp":
-            return abs(self.pin("off", self.vddio + 1.0) - self.pin("off", self.vddio))
-        drive = "low" if table == "pulldown" else "high"
-        pads = tables.full_scale_pads(table, rows, self.vddio)
-        return max(abs(self.pin(drive, pad) - self.pin("off", pad)) for pad in pads)
 
 
 # Comparison
