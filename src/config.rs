@@ -435,6 +435,35 @@ mod tests {
     }
 
     #[test]
+    fn unseen_points_keep_clear_of_the_first_grid() {
+        let mut request = Request::parse(DEFAULT_REQUEST).unwrap();
+        // just past and just inside a tenth of the range from the grid's centre,
+        // on either side of it
+        for (offset, clear) in [
+            (0.0999, false),
+            (0.1001, true),
+            (-0.0999, false),
+            (-0.1001, true),
+        ] {
+            let point = request.surrogate.point([0.5 + offset, 0.5]);
+            request.surrogate.unseen = vec![[point.vddio, point.temp]];
+            assert_eq!(request.check().is_ok(), clear, "{offset}");
+        }
+
+        // outside the range, or a ramp step that is not positive
+        let low = request.surrogate.point([-0.001, 0.3]);
+        request.surrogate.unseen = vec![[low.vddio, low.temp]];
+        assert!(request.check().is_err());
+        let inside = request.surrogate.point([0.25, 0.3]);
+        request.surrogate.unseen = vec![[inside.vddio, inside.temp]];
+        assert!(request.check().is_ok());
+        for step in [0.0, -0.04, f64::NAN] {
+            request.surrogate.ramp_step = step;
+            assert!(request.check().is_err(), "{step}");
+        }
+    }
+
+    #[test]
     fn sparse_ramp_fails() {
         let sparse = DEFAULT_REQUEST.replace("dense_points = 397", "dense_points = 394");
         assert!(Request::parse(&sparse).is_err());

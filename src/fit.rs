@@ -550,6 +550,21 @@ mod tests {
     }
 
     #[test]
+    fn calibration_scales_only_past_one() {
+        let inputs = grid(4);
+        let mut gp = fit_gp(&inputs, &sample(&inputs, smooth)).unwrap();
+        let x = [0.45, 0.2];
+        let (_, raw) = gp.predict_uncalibrated(x);
+        gp.calibration = 1.0;
+        assert_eq!(gp.predict(x).1, raw);
+        gp.calibration = 1.0 - 1e-9;
+        assert_eq!(gp.predict(x).1, raw);
+        gp.calibration = 1.0 + 1e-6;
+        assert!(gp.predict(x).1 > raw);
+        assert!((gp.predict(x).1 - raw * (1.0 + 1e-6)).abs() <= 1e-12 * raw);
+    }
+
+    #[test]
     fn leave_one_out_that_cannot_be_made_is_infinite() {
         // With seven points, one left out leaves six for six mean terms
         let inputs = &grid(3)[..MIN_POINTS];
