@@ -10,7 +10,7 @@ import sys
 import time
 
 import tables
-from tables import BenchError, STATES, TABLES, TITLES
+from tables import BenchError, EDGES, FIXTURES, STATES, TABLES, TITLES
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -30,6 +30,15 @@ STEP = 1e-6
 EDGE = 1e-6
 ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
 TEMP_MATCH = 1e-3
+
+# V-T tables, [Ramp] and C_comp
+FRACTIONS = (0.2, 0.5, 0.8)
+TIME_FLOOR = 2e-12
+KINDS = ("crossing", "rows")
+WAVE_FIGURES = tuple(f"{edge}_{fixture}_{kind}" for edge in EDGES for fixture in FIXTURES for kind in KINDS)
+FIGURES = WAVE_FIGURES + ("ramp_rising", "ramp_falling", "c_comp")
+WAVE_ANALYSES = 2
+AC_ANALYSES = 1
 
 # Histogram bins: (0, 0.1], (0.1, 0.2], ... (1.9, 2.0], then everything above
 BIN_EDGES = tuple(step / 10 for step in range(1, 21))
@@ -132,10 +141,22 @@ def nearest(point, training, limits):
 
 def read_model(point, limits):
     path = point["model"]
-    model = tables.read_ibis(path, waveforms=False)
+    model = tables.read_ibis(path, waveforms=True)
     tables.check_corner(path, model, point["vddio"], point["temperature"])
     tables.check_spans(path, model["tables"], limits["vddio"][1], point["vddio"])
-    return model["tables"]
+
+    # Whole 3-state model
+    missing = [fixture for fixture in FIXTURES if fixture not in tables.model_fixtures(path, model)]
+    if missing:
+        raise BenchError(f"{path}: Model_type {model['model_type']} has no fixture to {missing[0].upper()}")
+    model["found"] = tables.fixture_tables(path, model, point["vddio"])
+    tables.check_ramp_load(path, model, model["found"])
+    for wave in model["waves"]:
+        start = wave["rows"][0][0]
+        if abs(start) > tables.TIME_MATCH * model["half"]:
+            raise BenchError(f"{path}:{wave['line']}: [{wave['edge'].title()} Waveform] starts at {start:g} s, "
+                             "not at the OUT edge's 50 % point")
+    return model
 
 
 def beyond_span(model_tables, vddio):
@@ -209,7 +230,7 @@ def read_ramp(path, start, stop):
     return pads, currents
 
 
-def check_temperature(log, lines, temperature):
+def check_temperature(log, lines, temperature, count=len(STATES)):
     found = []
     for line in lines:
         match = ANALYSIS.search(line)
@@ -218,8 +239,8 @@ def check_temperature(log, lines, temperature):
                 found.append(float(match.group(1)))
             except ValueError:
                 raise BenchError(f"{log}: cannot read {line.strip()!r}")
-    if len(found) != len(STATES):
-        raise BenchError(f"{log}: {len(found)} analyses report their temperature, not {len(STATES)}")
+    if len(found) != count:
+        raise BenchError(f"{log}: {len(found)} analyses report their temperature, not {count}")
     for value in found:
         if abs(value - temperature) > TEMP_MATCH:
             raise BenchError(f"{log}: an analysis ran at {value:g} C, not at the point's {temperature:g} C")
@@ -228,6 +249,37 @@ def check_temperature(log, lines, temperature):
 def read_ramps(folder, log, start, stop, temperature):
     check_temperature(log, tables.log_lines(log), temperature)
     return {state: read_ramp(os.path.join(folder, f"{state}.raw"), start, stop) for state in STATES}
+
+
+# Transient and C_comp at the point
+
+def at_temperature(text, temperature):
+    # The header holds .temp for the signoff corner, so the point's own temperature is set before any analysis
+    lines = text.split("\n")
+    if lines.count(".control") != 1:
+        raise BenchError("the deck has no single .control section to set the temperature in")
+    lines.insert(lines.index(".control") + 1, f"option temp = {tables.spice_number(temperature)}")
+    return "\n".join(lines)
+
+
+def point_wave_deck(header, netlist, line, vddio, vccd, temperature, r_fixture, fixture, edge_time, half):
+    text = tables.wave_deck(header, tables.clamp_fix(), netlist, line, vddio, vccd, r_fixture,
+                            tables.fixture_voltage(fixture, vddio), edge_time, half)
+    return at_temperature(text, temperature)
+
+
+def point_ac_deck(header, netlist, line, vddio, vccd, temperature):
+    return at_temperature(tables.ac_deck(header, tables.clamp_fix(), netlist, line, vddio, vccd), temperature)
+
+
+def read_wave(folder, log, stop, temperature):
+    check_temperature(log, tables.log_lines(log), temperature, WAVE_ANALYSES)
+    return tables.read_transient(folder, log, stop)
+
+
+def read_ac(log, temperature):
+    check_temperature(log, tables.log_lines(log), temperature, AC_ANALYSES)
+    return tables.read_capacitance(log)
 
 
 def interpolate(ramp, pad):
@@ -285,6 +337,147 @@ def worst(entries):
 
 def worst_by_table(entries):
     return {table: worst([entry for entry in entries if entry["table"] == table]) for table in TABLES}
+
+
+# V-T tables, [Ramp] and C_comp
+
+def place_of(point):
+    return f"point {point['index']} ({point['vddio']:g} V, {point['temperature']:g} C)"
+
+
+def table_title(edge, fixture):
+    return f"[{edge.title()} Waveform] into {fixture.upper()}"
+
+
+def window(times, values, start, stop):
+    """The run between start and stop as a piecewise-linear curve, its ends interpolated."""
+    inner = range(bisect.bisect_right(times, start), bisect.bisect_left(times, stop))
+    moments = [start] + [times[index] for index in inner] + [stop]
+    levels = ([tables.interpolate(times, values, start)] + [values[index] for index in inner]
+              + [tables.interpolate(times, values, stop)])
+    return moments, levels
+
+
+def crossings(moments, levels, least):
+    """First time at each fraction of the way from a curve's first level to its last."""
+    # A curve whose ends lie within the least swing has no edge to time, only noise
+    start, end = levels[0], levels[-1]
+    if not abs(end - start) > least:
+        return dict.fromkeys(FRACTIONS)
+    return {fraction: tables.crossing(moments, levels, start + fraction * (end - start), moments[0], moments[-1])
+            for fraction in FRACTIONS}
+
+
+def crossing_entries(point, edge, fixture, rows, transient, zero, half, least):
+    model = crossings([moment for moment, _ in rows], [voltage for _, voltage in rows], least)
+    moments, levels = window(transient.time, transient.pad, zero, zero + half)
+    direct = crossings([moment - zero for moment in moments], levels, least)
+
+    entries = []
+    for fraction in FRACTIONS:
+        entry = {"point": point["index"], "figure": f"{edge}_{fixture}_crossing", "at": fraction,
+                 "model": model[fraction], "reference": direct[fraction], "error": None, "bound": None,
+                 "ratio": PENALTY}
+        if model[fraction] is None or direct[fraction] is None:
+            side = "the model" if model[fraction] is None else "the direct run"
+            entry["note"] = (f"{place_of(point)}, {table_title(edge, fixture)}: {side} never crosses "
+                             f"{fraction * 100:g} % of its swing, ratio {PENALTY:g}")
+        else:
+            entry["error"] = model[fraction] - direct[fraction]
+            entry["bound"] = max(tables.RELATIVE * abs(direct[fraction]), TIME_FLOOR)
+            entry["ratio"] = abs(entry["error"]) / entry["bound"]
+        entries.append(entry)
+    return entries
+
+
+def best_shift(transient, zero, moment, voltage, half, v_fixture, swing):
+    """Least ratio of one row over the time shifts that the crossing bound allows.
+
+    Between two solver points the ratio has no minimum other than where the run meets the row, so the
+    curve's own points and the window's ends hold the least value when it does not.
+    """
+    limit = max(tables.RELATIVE * moment, TIME_FLOOR)
+    target = zero + moment
+
+    # The shift stays within the table's own half window, since beyond it the run holds the other edge
+    moments, levels = window(transient.time, transient.pad, zero + max(moment - limit, 0.0),
+                             zero + min(moment + limit, half))
+
+    # Where the run meets the row, the nearest such time
+    hits = []
+    for (t0, v0), (t1, v1) in zip(zip(moments, levels), zip(moments[1:], levels[1:])):
+        if v0 == voltage:
+            hits.append(t0)
+        elif (v0 - voltage) * (v1 - voltage) < 0:
+            hits.append(t0 + (t1 - t0) * (voltage - v0) / (v1 - v0))
+    if hits:
+        nearest_hit = min(hits, key=lambda hit: (abs(hit - target), hit))
+        return 0.0, nearest_hit - target, voltage
+
+    value, _, chosen, level = min((tables.ratio(voltage - v_fixture, level - v_fixture, swing),
+                                   abs(candidate - target), candidate, level)
+                                  for candidate, level in zip(moments, levels))
+    return value, chosen - target, level
+
+
+def row_entries(point, edge, fixture, rows, transient, zero, half, v_fixture, swing):
+    entries = []
+    for moment, voltage in rows:
+        value, shift, direct = best_shift(transient, zero, min(moment, half), voltage, half, v_fixture, swing)
+        entries.append({
+            "point": point["index"], "figure": f"{edge}_{fixture}_rows", "at": moment, "shift": shift,
+            "model": voltage, "reference": direct, "error": voltage - direct,
+            "bound": max(tables.RELATIVE * abs(direct - v_fixture), tables.FLOOR * swing), "ratio": value,
+        })
+    return entries
+
+
+def relative_entry(point, figure, model, direct):
+    return {"point": point["index"], "figure": figure, "at": None, "model": model, "reference": direct,
+            "error": model - direct, "bound": tables.RELATIVE * abs(direct),
+            "ratio": tables.relative_ratio(model, direct)}
+
+
+def wave_entries(point, model, transients, capacitance):
+    vddio = point["vddio"]
+    least = tables.VOLTAGE_MATCH * vddio
+    entries = []
+    for edge in EDGES:
+        zero = tables.edge_zero(edge, model["edge"], model["half"])
+        for fixture in FIXTURES:
+            transient = transients[fixture]
+            if not abs(transient.swing) > least:
+                raise BenchError(f"no swing into the fixture to {fixture.upper()}: "
+                                 f"{transient.low:.4g} V with OUT low, {transient.high:.4g} V with OUT high")
+            rows = model["found"][(edge, fixture)]["rows"]
+            entries += crossing_entries(point, edge, fixture, rows, transient, zero, model["half"], least)
+            entries += row_entries(point, edge, fixture, rows, transient, zero, model["half"],
+                                   tables.fixture_voltage(fixture, vddio), abs(transient.swing))
+
+    # Ramp by the tables bench's rule, the load pulling against the edge
+    for edge in EDGES:
+        transient = transients[tables.ramp_fixture(FIXTURES, edge)]
+        try:
+            direct = tables.ramp_rate(transient, edge, model["edge"], model["half"])
+        except BenchError as error:
+            entries.append({"point": point["index"], "figure": f"ramp_{edge}", "at": None,
+                            "model": model["ramp"][edge], "reference": None, "error": None, "bound": None,
+                            "ratio": PENALTY,
+                            "note": f"{place_of(point)}, [Ramp]: in the direct run {error}, ratio {PENALTY:g}"})
+            continue
+        entries.append(relative_entry(point, f"ramp_{edge}", model["ramp"][edge], direct))
+
+    entries.append(relative_entry(point, "c_comp", model["c_comp"], capacitance))
+    return entries
+
+
+def figure_penalties(point):
+    return [{"point": point["index"], "figure": figure, "at": None, "model": None, "reference": None, "error": None,
+             "bound": None, "ratio": PENALTY, "close": True} for figure in FIGURES]
+
+
+def worst_by_figure(entries):
+    return {figure: worst([entry for entry in entries if entry["figure"] == figure]) for figure in FIGURES}
 
 
 # Histogram
@@ -356,7 +549,86 @@ def current_text(value):
     return f"{value:.4g} A"
 
 
-def report_text(manifest_path, manifest, entries):
+def value_text(figure, value):
+    if value is None:
+        return ""
+    if figure.endswith("_crossing"):
+        return f"{value * 1e12:.4g} ps"
+    if figure.endswith("_rows"):
+        return f"{value:.4g} V"
+    if figure.startswith("ramp_"):
+        return f"{value * 1e-9:.4g} V/ns"
+    return f"{value * 1e15:.4g} fF"
+
+
+def at_text(entry):
+    if entry["at"] is None:
+        return ""
+    if entry["figure"].endswith("_crossing"):
+        return f"{entry['at'] * 100:g} %"
+    return f"{entry['at'] * 1e9:.6g} ns, shift {entry['shift'] * 1e12:.4g} ps"
+
+
+def figure_title(figure):
+    if figure in WAVE_FIGURES:
+        edge, fixture, kind = figure.split("_")
+        return f"{table_title(edge, fixture)}, {'crossings' if kind == 'crossing' else 'rows'}"
+    return {"ramp_rising": "[Ramp] dV/dt_r", "ramp_falling": "[Ramp] dV/dt_f", "c_comp": "C_comp"}[figure]
+
+
+def figure_lines(points, checks):
+    lines = [
+        "",
+        "## V-T tables, [Ramp] and C_comp",
+        "",
+        "Each V-T table is compared with a direct transient of the kit netlist into the same fixture at the point's "
+        "own VDDIO and temperature, timed from the 50 % point of the OUT edge. Its 20, 50 and 80 % crossings, each "
+        "taken between its own levels at the start and at the end of the table, miss when they lie further from "
+        f"the direct run's than {tables.RELATIVE * 100:g} % of the direct crossing time or "
+        f"{TIME_FLOOR * 1e12:g} ps, whichever is larger. Each row may move in time by as much as that bound allows "
+        f"at the row's own time, within the table's half window, and misses when it still lies further from the "
+        f"run than {tables.RELATIVE * 100:g} % of the voltage across the fixture or {tables.FLOOR * 100:g} % of "
+        f"the run's swing. [Ramp] and C_comp miss by more than {tables.RELATIVE * 100:g} % of the direct value. "
+        "The ramp is the 20 to 80 % rate into the fixture that pulls against the edge, and C_comp comes from an "
+        "AC run with the driver off and PAD at VDDIO / 2. A crossing that either side never reaches takes a "
+        f"ratio of {PENALTY:g}.",
+        "",
+        "| figure | compared | misses | worst ratio | worst at |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for figure, chosen in worst_by_figure(checks).items():
+        own = [entry for entry in checks if entry["figure"] == figure]
+        compared = sum(1 for entry in own if not entry.get("close"))
+        misses = sum(1 for entry in own if entry["ratio"] > LIMIT)
+        place = f"point {chosen['point']}" + (f", {at_text(chosen)}" if chosen["at"] is not None else "")
+        lines.append(f"| `{figure}_ratio` | {compared} | {misses} | {chosen['ratio']:.4g} | {place} |")
+
+    lines += ["", "### Misses of the V-T tables, [Ramp] and C_comp", ""]
+    missed = [entry for entry in checks if entry["ratio"] > LIMIT]
+    if missed:
+        lines += ["| point | VDDIO | temperature | figure | at | model | direct | error | bound | ratio |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for entry in missed:
+            point = points[entry["point"]]
+            figure = entry["figure"]
+            head = f"| {entry['point']} | {point['vddio']:g} V | {point['temperature']:g} C | {figure_title(figure)} |"
+            if entry.get("close"):
+                lines.append(f"{head} all | too close to training | | | | {entry['ratio']:.4g} |")
+                continue
+            error = value_text(figure, entry["error"]) if entry["error"] is not None else "never crosses"
+            lines.append(f"{head} {at_text(entry)} | {value_text(figure, entry['model'])} | "
+                         f"{value_text(figure, entry['reference'])} | {error} | "
+                         f"{value_text(figure, entry['bound'])} | {entry['ratio']:.4g} |")
+    else:
+        lines.append("No figure misses.")
+
+    lines += ["", "### Ratios of the V-T tables", ""]
+    for figure in WAVE_FIGURES:
+        lines.append(f"![{figure_title(figure)}](unseen_{figure}.svg)")
+    return lines
+
+
+def report_text(manifest_path, manifest, entries, checks):
     points = manifest["points"]
     count = f"{len(points)} point" + ("" if len(points) == 1 else "s")
     lines = [
@@ -410,16 +682,21 @@ def report_text(manifest_path, manifest, entries):
     lines += ["", "## Ratios", ""]
     for table in TABLES:
         lines.append(f"![{TITLES[table]}](unseen_{table}.svg)")
+    lines += figure_lines(points, checks)
     return "\n".join(lines) + "\n"
 
 
-def write_report(root, manifest_path, manifest, entries):
+def write_report(root, manifest_path, manifest, entries, checks):
     report = os.path.join(root, REPORT)
-    files = {report: report_text(manifest_path, manifest, entries)}
+    files = {report: report_text(manifest_path, manifest, entries, checks)}
     for table in TABLES:
         counts = bin_counts(entry["ratio"] for entry in entries if entry["table"] == table)
         title = f"{TITLES[table]} at {len(manifest['points'])} unseen points"
         files[os.path.join(os.path.dirname(report), f"unseen_{table}.svg")] = histogram_svg(title, counts)
+    for figure in WAVE_FIGURES:
+        counts = bin_counts(entry["ratio"] for entry in checks if entry["figure"] == figure)
+        title = f"{figure_title(figure)} at {len(manifest['points'])} unseen points"
+        files[os.path.join(os.path.dirname(report), f"unseen_{figure}.svg")] = histogram_svg(title, counts)
     try:
         os.makedirs(os.path.dirname(report), exist_ok=True)
         for path, text in files.items():
@@ -442,6 +719,25 @@ def ramp_run(settings, line, point, model_tables):
                       lambda log: read_ramps(folder, log, start, stop, point["temperature"]))
 
 
+def point_runs(settings, line, point, model):
+    folder = os.path.join(settings["dir"], f"point{point['index']}")
+    temperature = point["temperature"]
+    stop = tables.stop_time(model["edge"], model["half"])
+    timeout = tables.TIMEOUT_BASE + tables.TIMEOUT_PER_STEP * stop / tables.TMAX
+    waves = {}
+    for fixture in FIXTURES:
+        place = os.path.join(folder, f"wave_{fixture}")
+        text = point_wave_deck(settings["header"], settings["netlist"], line, point["vddio"], settings["vccd"],
+                               temperature, model["found"][("rising", fixture)]["r_fixture"], fixture,
+                               model["edge"], model["half"])
+        waves[fixture] = tables.Run("wave", place, text, timeout,
+                                    lambda log, place=place: read_wave(place, log, stop, temperature))
+    text = point_ac_deck(settings["header"], settings["netlist"], line, point["vddio"], settings["vccd"], temperature)
+    ac = tables.Run("ac", os.path.join(folder, "c_comp"), text, tables.TIMEOUT_BASE,
+                    lambda log: read_ac(log, temperature))
+    return {"waves": waves, "ramps": ramp_run(settings, line, point, model["tables"]), "ac": ac}
+
+
 def run(manifest_path, root):
     settings = tables.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -450,11 +746,11 @@ def run(manifest_path, root):
     manifest = read_manifest(manifest_path, os.getcwd())
     line = tables.instance(settings["netlist"], tables.read_ports(settings["netlist"]))
 
-    entries, jobs, runs = [], [], []
+    entries, checks, jobs = [], [], []
     for point in manifest["points"]:
-        model_tables = read_model(point, manifest["range"])
-        place = f"point {point['index']} ({point['vddio']:g} V, {point['temperature']:g} C)"
-        point["beyond"] = beyond_span(model_tables, point["vddio"])
+        model = read_model(point, manifest["range"])
+        place = place_of(point)
+        point["beyond"] = beyond_span(model["tables"], point["vddio"])
         if point["beyond"]:
             print(f"unseen: {place} has {point['beyond']} rows beyond its own span, compared all the same",
                   file=sys.stderr)
@@ -464,19 +760,33 @@ def run(manifest_path, root):
             print(f"unseen: {place} lies {spacing:.3f} from training point ({other[0]:g} V, {other[1]:g} C), "
                   f"under {NEAR:g}, so every table takes ratio {PENALTY:g}", file=sys.stderr)
             entries += penalties(point)
+            checks += figure_penalties(point)
             continue
-        jobs.append((point, model_tables))
-        runs.append(ramp_run(settings, line, point, model_tables))
+        jobs.append((point, model, point_runs(settings, line, point, model)))
 
-    outcomes = tables.run_all(runs) if runs else []
-    for (point, model_tables), ramps in zip(jobs, outcomes):
+    # Transients first, as they run longest
+    runs = [wave for _, _, own in jobs for wave in own["waves"].values()]
+    runs += [own["ramps"] for _, _, own in jobs] + [own["ac"] for _, _, own in jobs]
+    outcome = dict(zip(runs, tables.run_all(runs))) if runs else {}
+    for point, model, own in jobs:
         try:
-            entries += compare(point, model_tables, Reference(ramps, point["vddio"]))
+            entries += compare(point, model["tables"], Reference(outcome[own["ramps"]], point["vddio"]))
+            transients = {fixture: outcome[wave] for fixture, wave in own["waves"].items()}
+            checks += wave_entries(point, model, transients, outcome[own["ac"]])
         except BenchError as error:
             raise BenchError(f"{point['model']}: {error}")
+    for entry in checks:
+        if "note" in entry:
+            print(f"unseen: {entry['note']}", file=sys.stderr)
     chosen = worst_by_table(entries)
-    report = write_report(root, manifest_path, manifest, entries)
-    return manifest, chosen, report, len(runs)
+    figures = worst_by_figure(checks)
+    report = write_report(root, manifest_path, manifest, entries, checks)
+    return manifest, chosen, figures, report, len(jobs)
+
+
+def figure_place(entry):
+    place = f"point {entry['point']}"
+    return place + (f" at {at_text(entry)}" if entry["at"] is not None else "")
 
 
 def main(argv, root=ROOT):
@@ -485,18 +795,23 @@ def main(argv, root=ROOT):
         return 2
     start = time.monotonic()
     try:
-        manifest, chosen, report, simulated = run(argv[1], root)
+        manifest, chosen, figures, report, simulated = run(argv[1], root)
     except BenchError as error:
         print(f"unseen: {error}", file=sys.stderr)
         return 1
 
     for table in TABLES:
         print(f"{table}_ratio = {chosen[table]['ratio']:.4g}")
+    for figure in FIGURES:
+        print(f"{figure}_ratio = {figures[figure]['ratio']:.4g}")
     print(f"points = {len(manifest['points'])}")
     sys.stdout.flush()
     for table, entry in chosen.items():
         place = f"point {entry['point']}" + ("" if entry["voltage"] is None else f" at {entry['voltage']:.6g} V")
         print(f"unseen: {TITLES[table]} worst ratio {entry['ratio']:.4g}, {place}", file=sys.stderr)
+    for figure, entry in figures.items():
+        print(f"unseen: {figure_title(figure)} worst ratio {entry['ratio']:.4g}, {figure_place(entry)}",
+              file=sys.stderr)
     print(f"unseen: {simulated} of {len(manifest['points'])} points simulated in {time.monotonic() - start:.0f} s, "
           f"report {report}", file=sys.stderr)
     return 0
