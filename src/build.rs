@@ -5,7 +5,7 @@ use crate::ibis::writer;
 use crate::report::{iv_plot, report, runs_csv, sources_csv, tables_csv, waveforms_csv};
 use crate::run::deck::{Fixture, Window, capacitance_job, iv_job, waveform_job};
 use crate::run::kit::Kit;
-use crate::run::pool::{Pool, RunResult, write_atomic};
+use crate::run::pool::{Job, Pool, RunResult, write_atomic};
 use crate::tables::envelope::{corner_model, envelope_model};
 use crate::tables::file::ibis_file;
 use crate::tables::iv::Kind;
@@ -210,14 +210,49 @@ fn settled_waveforms(
     netlist: &Path,
     first: &[RunResult],
 ) -> Result<Vec<(usize, Vec<Vec<FixtureRun>>)>> {
+    let groups = vec![points.to_vec(); corners.len()];
+    settle(
+        request,
+        pool,
+        mode,
+        &groups,
+        first,
+        |index| corners[index].clone(),
+        |index, window| {
+            waveform_job(
+                kit,
+                request,
+                &corners[index],
+                mode,
+                points,
+                window,
+                netlist,
+            )
+        },
+    )
+}
+
+/// Runs waveform decks again with a doubled window until every edge of every
+/// point has settled, at most `doublings` times. `first` holds the first run
+/// of each group of points, and `job` makes a group's deck for a window.
+/// Returns each group's doublings and its points' fixture runs.
+pub fn settle(
+    request: &Request,
+    pool: &Pool,
+    mode: &Mode,
+    groups: &[Vec<Point>],
+    first: &[RunResult],
+    label: impl Fn(usize) -> String,
+    job: impl Fn(usize, &Window) -> Result<Job>,
+) -> Result<Vec<(usize, Vec<Vec<FixtureRun>>)>> {
     let settings = &request.waveform;
-    let mut settled: Vec<Option<(usize, Vec<Vec<FixtureRun>>)>> = vec![None; corners.len()];
+    let mut settled: Vec<Option<(usize, Vec<Vec<FixtureRun>>)>> = vec![None; groups.len()];
     let mut open: Vec<(usize, RunResult)> = first.iter().cloned().enumerate().collect();
     for doublings in 0..=settings.doublings {
         let window = Window::new(settings, doublings);
         let mut again = Vec::new();
         for (index, result) in open {
-            let corner = &corners[index];
+            let points = &groups[index];
             let runs = points
                 .iter()
                 .enumerate()
@@ -239,10 +274,11 @@ fn settled_waveforms(
                 again.push(index);
             } else {
                 bail!(
-                    "waveform run {} at {corner} did not settle: after {doublings} doublings \
+                    "waveform run {} at {} did not settle: after {doublings} doublings \
                      (half window {:.3e} s) an edge into the {} fixture at {} V, {} C ends \
                      {:.2} % of the swing from its DC level, against {:.2} %",
                     result.name,
+                    label(index),
                     window.half,
                     fixture.name(),
                     points[at].vddio,
@@ -258,25 +294,15 @@ fn settled_waveforms(
         let longer = Window::new(settings, doublings + 1);
         let jobs = again
             .iter()
-            .map(|&index| {
-                waveform_job(
-                    kit,
-                    request,
-                    &corners[index],
-                    mode,
-                    points,
-                    &longer,
-                    netlist,
-                )
-            })
+            .map(|&index| job(index, &longer))
             .collect::<Result<Vec<_>>>()?;
         open = again.into_iter().zip(pool.run(&jobs)?).collect();
     }
     settled
         .into_iter()
-        .zip(corners)
-        .map(|(runs, corner)| {
-            runs.with_context(|| format!("no settled waveforms of {} at {corner}", mode.model))
+        .enumerate()
+        .map(|(index, runs)| {
+            runs.with_context(|| format!("no settled waveforms of {} at {}", mode.model, label(index)))
         })
         .collect()
 }

@@ -90,11 +90,13 @@ fn run(cli: Cli) -> Result<()> {
                 println!("miss: {miss}");
             }
             if corners.is_empty() {
+                let started = std::time::Instant::now();
                 let trained = surrogate::build(&request, &label, &kit, &folder, workers)?;
                 println!(
-                    "surrogate at {} from {} points, stopped at {}",
+                    "surrogate at {} from {} points in {:.0} s, stopped at {}",
                     surrogate::CORNER,
                     trained.surrogate.samples.len(),
+                    started.elapsed().as_secs_f64(),
                     trained.stop
                 );
             }
@@ -141,7 +143,7 @@ fn run(cli: Cli) -> Result<()> {
                 .map_err(|error| anyhow::anyhow!("cannot read {}: {error}", training.display()))?;
             let samples = surrogate::read_training(&request, &text)
                 .with_context(|| training.display().to_string())?;
-            let model = surrogate::Surrogate::fit(&request.surrogate, &request.sweep, samples)?;
+            let model = surrogate::Surrogate::fit(&request, samples)?;
             let columns = match (vddio, temperature) {
                 (Some(vddio), Some(temp)) => vec![Point { vddio, temp }],
                 _ => (0..3)

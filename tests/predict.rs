@@ -2,7 +2,9 @@
 
 use pad_tables::config::{Point, Request, SurrogateSettings};
 use pad_tables::ibis::parse;
+use pad_tables::checks::levels::levels;
 use pad_tables::surrogate::represent::{Axis, encode};
+use pad_tables::surrogate::shape::Shape;
 use pad_tables::surrogate::{Sample, training_text};
 use pad_tables::tables::iv::{Curve, Kind};
 use std::fs;
@@ -37,6 +39,41 @@ fn table(kind: Kind, point: Point, axis: &Axis) -> Curve {
     Curve { voltage, current }
 }
 
+/// Share of the swing at `t` of a pad-like edge at a point: a delayed rise
+/// to a knee that moves with supply and temperature, then a slow tail.
+/// The edges into the fixture that the driver fights settle with no knee.
+fn share(t: f64, point: Point, slot: usize) -> f64 {
+    let delay = 1e-9 * (3.3 / point.vddio) * (1.0 + 0.002 * (point.temp - 25.0)) * (1.0 + 0.2 * slot as f64);
+    let knee = if slot % 3 == 0 {
+        0.8 - 0.05 * (point.vddio - 3.3) + 0.0005 * (point.temp - 25.0)
+    } else {
+        1.0
+    };
+    let fast = 1.0 / (1.0 + (-(t - delay) / (0.12 * delay)).exp());
+    let tail = 1.0 - (-(t / (12.0 * delay))).exp();
+    knee * fast + (1.0 - knee) * fast * tail
+}
+
+const HALF: f64 = 160e-9;
+
+fn edges(point: Point) -> Vec<Vec<f64>> {
+    let mut time = vec![0.0];
+    let mut t = 1e-12;
+    while t < HALF {
+        time.push(t);
+        t *= 1.004;
+    }
+    time.push(HALF);
+    (0..4)
+        .map(|slot| {
+            let values: Vec<f64> = time.iter().map(|&t| share(t, point, slot)).collect();
+            Shape::encode(&time, &values, 0.0, 1.0)
+                .unwrap()
+                .to_vector()
+        })
+        .collect()
+}
+
 fn samples(request: &Request) -> Vec<Sample> {
     let settings = &request.surrogate;
     let axis = Axis::for_range(settings.vddio[1]).unwrap();
@@ -49,7 +86,13 @@ fn samples(request: &Request) -> Vec<Sample> {
                 .iter()
                 .map(|&kind| encode(&table(kind, point, &axis), kind, point.vddio, &axis).unwrap())
                 .collect();
-            Sample { point, tables }
+            Sample {
+                point,
+                tables,
+                edges: edges(point),
+                c_comp: 0.58e-12 * (1.0 + 0.02 * (point.vddio - 3.3) + 1e-4 * point.temp),
+                half: HALF,
+            }
         })
         .collect()
 }
@@ -76,7 +119,7 @@ fn predict_writes_a_model_with_no_ngspice_and_flags_extrapolation() {
     fs::create_dir_all(build.join("surrogate")).unwrap();
     fs::write(
         build.join("surrogate/training.csv"),
-        training_text(&request, &samples(&request)),
+        training_text(&request, &samples(&request)).unwrap(),
     )
     .unwrap();
     fs::write(build.join("surrogate/ngspice.txt"), "ngspice-test\n").unwrap();
@@ -95,9 +138,52 @@ fn predict_writes_a_model_with_no_ngspice_and_flags_extrapolation() {
     );
     let text = fs::read_to_string(&inside).unwrap();
     assert!(!text.contains("Model extrapolation"));
+    assert!(text.contains("V-T tables start at the 50 % point of a 100 ps OUT edge"));
     let file = parse(&text).unwrap();
     let model = &file.models[0];
     assert!(model.pulldown.is_some() && model.power_clamp.is_some());
+    assert_eq!((model.rising.len(), model.falling.len()), (2, 2));
+    assert!(model.ramp.is_some());
+    let c_comp = model.c_comp.as_ref().unwrap().typ;
+    let expected = 0.58e-12 * (1.0 + 1e-4 * 21.25);
+    assert!((c_comp - expected).abs() < 0.01 * expected, "{c_comp}");
+
+    // Levels within the 2 % of an IBIS checker, and a level moved by 3 %
+    // of the swing past it
+    let rows = levels(model).unwrap();
+    assert_eq!(rows.len(), 8);
+    assert!(rows.iter().all(|row| row.share <= 2.0), "{rows:?}");
+    let mut moved = model.clone();
+    let swing = rows[1].iv - rows[0].iv;
+    moved.rising[0].rows[0].voltage.typ += 0.03 * swing;
+    let worst = levels(&moved).unwrap().iter().map(|row| row.share).fold(0.0, f64::max);
+    assert!(worst > 2.0 && worst < 3.5, "{worst}");
+
+    // The 50 % crossing of the edge with a knee, against the synthetic edge
+    let point = Point { vddio: 3.3, temp: 21.25 };
+    let wave = &model.rising[0];
+    let (from, to) = (rows[0].iv, rows[1].iv);
+    let crossing = wave
+        .rows
+        .windows(2)
+        .find_map(|pair| {
+            let level = from + 0.5 * (to - from);
+            let (a, b) = (pair[0].voltage.typ - level, pair[1].voltage.typ - level);
+            (a * b <= 0.0 && a != b)
+                .then(|| pair[0].time + (pair[1].time - pair[0].time) * a / (a - b))
+        })
+        .unwrap();
+    let mut low = 0.0;
+    let mut high = HALF;
+    for _ in 0..100 {
+        let middle = 0.5 * (low + high);
+        if share(middle, point, 0) < 0.5 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    assert!((crossing - low).abs() < 0.05 * low, "{crossing} against {low}");
 
     // below the range and the kit's temperatures, given as the usual -55
     let outside = folder.path().join("outside.ibs");

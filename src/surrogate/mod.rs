@@ -2,26 +2,39 @@
 
 pub mod fit;
 pub mod represent;
+pub mod shape;
 
-use crate::build::{pool, report_dir};
+use crate::build::{pool, report_dir, settle};
 pub use crate::config::NEIGHBOURHOOD;
 use crate::config::{Mode, Point, Request, SurrogateSettings, Sweep, mode};
-use crate::ibis::model::Tmm;
+use crate::ibis::model::{Ramp, Rates, Tmm};
 use crate::ibis::writer;
-use crate::run::deck::{RampSpan, deck_inputs, iv_deck, iv_outputs};
+use crate::run::deck::{
+    Fixture, RampSpan, Window, capacitance_job, capacitance_output, deck_inputs, fixtures,
+    iv_deck, iv_outputs, waveform_job,
+};
 use crate::run::kit::Kit;
-use crate::run::pool::{Job, Pool, write_atomic};
-use crate::tables::file::{bare_model, file_shell, iv_table};
+use crate::run::pool::{Job, Pool, RunResult, write_atomic};
+use crate::tables::envelope::column_of;
+use crate::checks::levels::levels;
+use crate::tables::file::{bare_model, edge_note, file_shell, iv_table};
 use crate::tables::iv::ramps_of;
 use crate::tables::iv::{
-    Curve, Kind, clip, dense_curve, full_scale, interpolate, reduce, reduce_columns, table_span,
+    Curve, Kind, clip, dense_curve, full_scale, interpolate, reduce, reduce_columns,
+    round_digits, table_span,
 };
+use crate::tables::waveform::{
+    Edge, WaveTable, capacitance, crossings, edge_of, iv_level, ramp_rate, reduce_edge,
+    reduce_edges, with_rows_at,
+};
+use crate::tables::{CONSISTENCY_LIMIT, COLUMNS};
 use anyhow::{Context, Result, bail};
 use fit::{Basis, Gp, basis, fit_gp};
 use represent::{
     Axis, CURRENT_SCALE, LEVEL_LOW, Levels, decode, encode, falling_levels, level_sign,
     y_to_current,
 };
+use shape::Shape;
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -31,13 +44,52 @@ pub const CORNER: &str = "tt";
 /// Temperatures beyond which the kit's models are not characterised.
 pub const KIT_TEMPERATURES: [f64; 2] = [-40.0, 125.0];
 
+/// Crossings that the unseen rows time. Their bound is 5 % of the delay,
+/// as the floor of 2 ps lies far below every delay of the pad.
+const CROSSINGS: [f64; 3] = [0.2, 0.5, 0.8];
+
+/// Bound of a V-T row (the floor, as a share of the swing) and of C_comp.
+const ROW_SHARE: f64 = 0.01;
+const C_COMP_SHARE: f64 = 0.05;
+
+/// Every training vector of an edge's voltages is rebuilt from its basis
+/// within a tenth of the row bound.
+/// ln 1.05, the crossing bound on log time
+const LOG_CROSSING: f64 = 0.048_790_164_169_432;
+const SHARE_FIT: f64 = 0.1 * ROW_SHARE;
+
+/// C_comp is fitted in pF.
+const PICO: f64 = 1e12;
+
 /// One simulated point: each table kind's values on its grid, in
-/// `Kind::ALL` order.
+/// `Kind::ALL` order, each edge's shape in `edge_slots` order, C_comp and
+/// the half window that the point's waveform deck settled in.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Sample {
     pub point: Point,
     pub tables: Vec<Vec<f64>>,
+    pub edges: Vec<Vec<f64>>,
+    pub c_comp: f64,
+    pub half: f64,
 }
+
+/// The edges of a model: for each fixture of its Model_type, the rising and
+/// then the falling edge.
+pub fn edge_slots(mode: &Mode) -> Result<Vec<(Fixture, bool)>> {
+    Ok(fixtures(mode.model_type)?
+        .iter()
+        .flat_map(|&fixture| [(fixture, true), (fixture, false)])
+        .collect())
+}
+
+fn slot_name((fixture, rising): (Fixture, bool)) -> String {
+    format!(
+        "{} {}",
+        if rising { "Rising" } else { "Falling" },
+        fixture.name()
+    )
+}
+
 
 /// An SVD basis and a process per component, over one stack of vectors.
 struct Part {
@@ -91,12 +143,39 @@ struct KindFit {
     levels: Option<(Levels, Part)>,
 }
 
+/// An edge's alignment and its voltages on the aligned axis.
+struct EdgeFit {
+    align: Gp,
+    voltages: Part,
+}
+
 pub struct Surrogate {
     pub settings: SurrogateSettings,
     pub axis: Axis,
     pub samples: Vec<Sample>,
     fits: Vec<KindFit>,
     tolerance: [f64; 2],
+    slots: Vec<(Fixture, bool)>,
+    edge_fits: Vec<EdgeFit>,
+    c_comp: Gp,
+    /// Half window of the predicted tables: the longest any training point used
+    pub half: f64,
+}
+
+/// Predicted edges of one point, as (time, share of the swing) from the OUT
+/// edge's 50 % point, in `edge_slots` order, and C_comp.
+pub struct WavePrediction {
+    pub edges: Vec<Vec<(f64, f64)>>,
+    pub c_comp: f64,
+}
+
+fn within(vectors: &[Vec<f64>], bound: f64) -> impl Fn(usize, &[f64]) -> bool + '_ {
+    move |table: usize, rebuilt: &[f64]| {
+        vectors[table]
+            .iter()
+            .zip(rebuilt)
+            .all(|(own, again)| (own - again).abs() <= bound)
+    }
 }
 
 /// Predicted tables at one point, with each value's standard deviation in
@@ -129,7 +208,8 @@ impl Surrogate {
     /// Fits every table kind: the fewest SVD components that hold each
     /// training table within a tenth of its tolerance, and one Gaussian
     /// process per component over the normalised (VDDIO, T).
-    pub fn fit(settings: &SurrogateSettings, sweep: &Sweep, samples: Vec<Sample>) -> Result<Self> {
+    pub fn fit(request: &Request, samples: Vec<Sample>) -> Result<Self> {
+        let (settings, sweep) = (&request.surrogate, &request.sweep);
         let axis = Axis::for_range(settings.vddio[1])?;
         let inputs: Vec<[f64; 2]> = samples
             .iter()
@@ -193,13 +273,130 @@ impl Surrogate {
             };
             fits.push(KindFit { grid, levels });
         }
+
+        // Edges and C_comp
+        let slots = edge_slots(&mode(&request.modes[0])?)?;
+        let mut edge_fits = Vec::new();
+        for (slot, &which) in slots.iter().enumerate() {
+            let name = slot_name(which);
+            let shapes = samples
+                .iter()
+                .map(|sample| {
+                    let vector = sample.edges.get(slot).context("no such edge")?;
+                    Shape::from_vector(vector)
+                })
+                .collect::<Result<Vec<Shape>>>()
+                .with_context(|| format!("{name} edges"))?;
+            let aligns: Vec<f64> = shapes.iter().map(|shape| shape.align).collect();
+            let voltages: Vec<Vec<f64>> =
+                shapes.iter().map(|shape| shape.voltages.clone()).collect();
+            edge_fits.push(EdgeFit {
+                align: fit_gp(&inputs, &aligns).with_context(|| format!("{name} alignment"))?,
+                voltages: Part::fit(&inputs, &voltages, within(&voltages, SHARE_FIT))
+                    .with_context(|| format!("{name} voltages"))?,
+            });
+        }
+        let c_comp: Vec<f64> = samples.iter().map(|sample| PICO * sample.c_comp).collect();
+        let c_comp = fit_gp(&inputs, &c_comp).context("C_comp")?;
+        let half = samples.iter().map(|sample| sample.half).fold(0.0, f64::max);
+
         Ok(Surrogate {
             settings: settings.clone(),
             axis,
             samples,
             fits,
             tolerance: [sweep.tolerance_point, sweep.tolerance_full_scale],
+            slots,
+            edge_fits,
+            c_comp,
+            half,
         })
+    }
+
+    /// Mean and standard deviation of each edge's shape, and of C_comp in F.
+    fn predict_shapes(&self, point: Point) -> Result<(Vec<(Shape, Shape)>, (f64, f64))> {
+        let x = fit_input(&self.settings, point);
+        let mut shapes = Vec::new();
+        for fit in &self.edge_fits {
+            let (align, align_variance) = fit.align.predict(x);
+            let (voltages, variances) = fit.voltages.predict(x)?;
+            shapes.push((
+                Shape { align, voltages },
+                Shape {
+                    align: align_variance.sqrt(),
+                    voltages: variances.into_iter().map(f64::sqrt).collect(),
+                },
+            ));
+        }
+        let (c_comp, variance) = self.c_comp.predict(x);
+        Ok((shapes, (c_comp / PICO, variance.sqrt() / PICO)))
+    }
+
+    pub fn predict_waves(&self, point: Point) -> Result<WavePrediction> {
+        let (shapes, (c_comp, _)) = self.predict_shapes(point)?;
+        let mut edges = Vec::new();
+        for ((shape, _), &which) in shapes.iter().zip(&self.slots) {
+            edges.push(shape.decode(self.half).with_context(|| {
+                format!(
+                    "{} edge at {} V, {} C",
+                    slot_name(which),
+                    point.vddio,
+                    point.temp
+                )
+            })?);
+        }
+        if !(c_comp > 0.0) {
+            bail!(
+                "C_comp predicted at {} V, {} C is {c_comp} F",
+                point.vddio,
+                point.temp
+            );
+        }
+        Ok(WavePrediction { edges, c_comp })
+    }
+
+    /// Largest predicted spread over its bound, over every edge figure that
+    /// the unseen rows hold and C_comp. A voltage's spread counts against
+    /// the time that the edge takes to move by it, where that exceeds the
+    /// row bound, as a row is judged after the shift that the crossing
+    /// bound allows.
+    fn wave_score(&self, point: Point) -> Result<f64> {
+        let (shapes, (c_comp, c_spread)) = self.predict_shapes(point)?;
+        let mut worst = c_spread / (C_COMP_SHARE * c_comp.abs());
+        for (mean, spread) in &shapes {
+            let times = mean.times();
+            let samples = &mean.voltages[1..];
+            let step = LOG_CROSSING.exp();
+            let slope = |at: f64| {
+                (shape::value_at(&times, samples, at * step)
+                    - shape::value_at(&times, samples, at / step))
+                    .abs()
+                    / (2.0 * LOG_CROSSING)
+            };
+            for (k, &at) in times.iter().enumerate() {
+                let allowance = (slope(at) * LOG_CROSSING).max(ROW_SHARE);
+                worst = worst.max(spread.voltages[k + 1] / allowance);
+            }
+            let mut crossings = Vec::new();
+            for level in CROSSINGS {
+                let at = shape::first_crossing(&times, samples, level)
+                    .context("a predicted edge never crosses a timed fraction")?;
+                let nearest = times.partition_point(|&t| t < at).min(times.len() - 1);
+                let drift = spread.voltages[nearest + 1] / slope(at);
+                worst = worst.max(spread.align.hypot(drift) / LOG_CROSSING);
+                crossings.push((at, drift));
+            }
+
+            // [Ramp] takes the time from 20 to 80 %, which the alignment
+            // scales and each crossing's drift stretches
+            let ((early, early_drift), (late, late_drift)) = (crossings[0], crossings[2]);
+            let stretch = (early * early_drift).hypot(late * late_drift) / (late - early);
+            worst = worst.max(spread.align.hypot(stretch) / LOG_CROSSING);
+        }
+        if worst.is_nan() {
+            bail!("the edge score at {} V, {} C is not a number", point.vddio, point.temp);
+        }
+        Ok(worst)
     }
 
     pub fn predict(&self, point: Point) -> Result<Prediction> {
@@ -258,10 +455,10 @@ impl Surrogate {
         })
     }
 
-    /// Largest predicted error over the table tolerance, over every table.
+    /// Largest predicted error over its bound, over every table, edge and C_comp.
     pub fn score(&self, point: Point) -> Result<f64> {
         let prediction = self.predict(point)?;
-        let mut worst: f64 = 0.0;
+        let mut worst: f64 = self.wave_score(point)?;
         for ((curve, sigma), &kind) in prediction
             .curves
             .iter()
@@ -379,9 +576,11 @@ pub fn ramp_span(settings: &SurrogateSettings, axis: &Axis, vddio: f64) -> Resul
     RampSpan::stepped(span, settings.ramp_step)
 }
 
-/// I-V decks at tt for `points`, split over the pool's workers, each point
-/// ramped over its own span; the four clipped tables of each point.
-pub fn simulate_curves(
+/// The decks of one round at tt: I-V decks split over the pool's workers,
+/// each point ramped over its own span, and a waveform and a C_comp deck
+/// for each point. Those two are the decks that a build of the point alone
+/// writes, so the CI request's envelope point shares them with the build.
+fn simulate(
     request: &Request,
     kit: &Kit,
     pool: &Pool,
@@ -389,37 +588,66 @@ pub fn simulate_curves(
     netlist: &Path,
     points: &[Point],
     round: usize,
-) -> Result<Vec<(Point, Vec<Curve>)>> {
+) -> Result<Vec<Sample>> {
     let settings = &request.surrogate;
     let axis = Axis::for_range(settings.vddio[1])?;
     let chunk = points.len().div_ceil(pool.workers.max(1)).max(1);
     let groups: Vec<&[Point]> = points.chunks(chunk).collect();
-    let jobs = groups
-        .iter()
-        .enumerate()
-        .map(|(index, group)| {
-            Ok(Job {
-                name: format!("surrogate-{CORNER}-{}-round{round}-{index}", mode.name),
-                deck: iv_deck(
-                    kit,
-                    request,
-                    CORNER,
-                    mode,
-                    group,
-                    &group
-                        .iter()
-                        .map(|point| ramp_span(settings, &axis, point.vddio))
-                        .collect::<Result<Vec<_>>>()?,
-                )?,
-                inputs: deck_inputs(kit, CORNER, netlist)?,
-                outputs: (0..group.len()).flat_map(iv_outputs).collect(),
-            })
-        })
-        .collect::<Result<Vec<Job>>>()?;
+    let alone: Vec<Vec<Point>> = points.iter().map(|&point| vec![point]).collect();
+
+    // Transients first, as they run longest
+    let window = Window::new(&request.waveform, 0);
+    let mut jobs = Vec::new();
+    for point in &alone {
+        jobs.push(waveform_job(
+            kit, request, CORNER, mode, point, &window, netlist,
+        )?);
+    }
+    for (index, group) in groups.iter().enumerate() {
+        jobs.push(Job {
+            name: format!("surrogate-{CORNER}-{}-round{round}-{index}", mode.name),
+            deck: iv_deck(
+                kit,
+                request,
+                CORNER,
+                mode,
+                group,
+                &group
+                    .iter()
+                    .map(|point| ramp_span(settings, &axis, point.vddio))
+                    .collect::<Result<Vec<_>>>()?,
+            )?,
+            inputs: deck_inputs(kit, CORNER, netlist)?,
+            outputs: (0..group.len()).flat_map(iv_outputs).collect(),
+        });
+    }
+    for point in &alone {
+        jobs.push(capacitance_job(kit, request, CORNER, mode, point, netlist)?);
+    }
     let results = pool.run(&jobs)?;
-    let mut curves = Vec::new();
-    for (group, result) in groups.iter().zip(&results) {
+    let (waves, rest) = results.split_at(points.len());
+    let (iv, capacitances): (&[RunResult], &[RunResult]) = rest.split_at(groups.len());
+    let settled = settle(
+        request,
+        pool,
+        mode,
+        &alone,
+        waves,
+        |index| {
+            format!(
+                "{CORNER}, {} V, {} C",
+                points[index].vddio, points[index].temp
+            )
+        },
+        |index, window| waveform_job(kit, request, CORNER, mode, &alone[index], window, netlist),
+    )?;
+
+    let slots = edge_slots(mode)?;
+    let mut samples = Vec::new();
+    for (group, result) in groups.iter().zip(iv) {
         for (at, point) in group.iter().enumerate() {
+            let context = || format!("{CORNER} at {} V, {} C", point.vddio, point.temp);
+            let index = samples.len();
             let ramps = ramps_of(
                 result,
                 at,
@@ -430,38 +658,47 @@ pub fn simulate_curves(
                 .iter()
                 .map(|&kind| {
                     let (from, to) = axis.voltage_span(kind, point.vddio);
-                    clip(&dense_curve(&ramps, kind), kind, from, to)
+                    let curve = clip(&dense_curve(&ramps, kind), kind, from, to)?;
+                    encode(&curve, kind, point.vddio, &axis)
                 })
                 .collect::<Result<Vec<_>>>()
-                .with_context(|| format!("tables at {} V, {} C", point.vddio, point.temp))?;
-            curves.push((*point, tables));
+                .with_context(|| format!("tables of {}", context()))?;
+
+            let (doublings, runs) = &settled[index];
+            let edges = slots
+                .iter()
+                .map(|&(fixture, rising)| {
+                    let run = runs[0]
+                        .iter()
+                        .find(|run| run.fixture == fixture)
+                        .with_context(|| format!("no {} fixture", fixture.name()))?;
+                    let (edge, from, to) = edge_of(run, &request.waveform, rising);
+                    Ok(Shape::encode(&edge.time, &edge.voltage, from, to)
+                        .with_context(|| slot_name((fixture, rising)))?
+                        .to_vector())
+                })
+                .collect::<Result<Vec<_>>>()
+                .with_context(|| format!("edges of {}", context()))?;
+
+            let output = capacitance_output(0);
+            let columns = capacitances[index]
+                .files
+                .get(&output)
+                .with_context(|| format!("run {} has no {output}", capacitances[index].name))?;
+            let c_comp = round_digits(
+                capacitance(columns, request.capacitance.edge)
+                    .with_context(|| format!("C_comp of {}", context()))?,
+            );
+            samples.push(Sample {
+                point: *point,
+                tables,
+                edges,
+                c_comp,
+                half: Window::new(&request.waveform, *doublings).half,
+            });
         }
     }
-    Ok(curves)
-}
-
-fn simulate(
-    request: &Request,
-    kit: &Kit,
-    pool: &Pool,
-    mode: &Mode,
-    netlist: &Path,
-    points: &[Point],
-    round: usize,
-) -> Result<Vec<Sample>> {
-    let axis = Axis::for_range(request.surrogate.vddio[1])?;
-    simulate_curves(request, kit, pool, mode, netlist, points, round)?
-        .into_iter()
-        .map(|(point, curves)| {
-            let tables = curves
-                .iter()
-                .zip(&Kind::ALL)
-                .map(|(curve, &kind)| encode(curve, kind, point.vddio, &axis))
-                .collect::<Result<Vec<_>>>()
-                .with_context(|| format!("tables at {} V, {} C", point.vddio, point.temp))?;
-            Ok(Sample { point, tables })
-        })
-        .collect()
+    Ok(samples)
 }
 
 /// The first round's 3 x 3 grid over the range, then rounds that add the
@@ -489,7 +726,7 @@ pub fn train(request: &Request, kit: &Kit, build: &Path, workers: usize) -> Resu
         worst_after: f64::NAN,
     }];
 
-    let mut surrogate = Surrogate::fit(settings, &request.sweep, samples.clone())?;
+    let mut surrogate = Surrogate::fit(request, samples.clone())?;
     let stop;
     loop {
         let scores = candidates
@@ -541,7 +778,7 @@ pub fn train(request: &Request, kit: &Kit, build: &Path, workers: usize) -> Resu
             worst_before: worst,
             worst_after: f64::NAN,
         });
-        surrogate = Surrogate::fit(settings, &request.sweep, samples.clone())?;
+        surrogate = Surrogate::fit(request, samples.clone())?;
     }
     Ok(Trained {
         surrogate,
@@ -573,59 +810,104 @@ fn pick(candidates: &[[f64; 2]], scores: &[f64], count: usize, stop: f64) -> Vec
 /// What the training tables depend on beyond the points themselves.
 fn range_line(request: &Request) -> String {
     let settings = &request.surrogate;
-    format!(
-        "trained,{},{},{CORNER},{:e},{:e},{:e},{:e},{:e},{:e}",
-        request.kit,
-        request.modes[0],
+    let wave = &request.waveform;
+    let step = &request.capacitance;
+    let values = [
         request.vccd,
         settings.vddio[0],
         settings.vddio[1],
         settings.temperature[0],
         settings.temperature[1],
-        settings.ramp_step
+        settings.ramp_step,
+        wave.r_fixture,
+        wave.half_window,
+        wave.doublings as f64,
+        wave.settle,
+        wave.lead,
+        wave.edge,
+        wave.tmax,
+        wave.reltol,
+        wave.trtol,
+        step.step,
+        step.edge,
+        step.window,
+        step.tmax,
+    ];
+    let values: Vec<String> = values.iter().map(|value| format!("{value:e}")).collect();
+    format!(
+        "trained,{},{},{CORNER},{}",
+        request.kit,
+        request.modes[0],
+        values.join(",")
     )
 }
 
-/// Training tables as text: the kit, mode, corner, VCCD, trained range and
-/// ramp step, then a line per point and kind, every value written so that
-/// it reads back as the same number.
-pub fn training_text(request: &Request, samples: &[Sample]) -> String {
+/// Names of a point's lines in the training file, in order: the I-V tables,
+/// the edges, C_comp and the half window.
+fn line_names(mode: &Mode) -> Result<Vec<String>> {
+    let mut names: Vec<String> = Kind::ALL
+        .iter()
+        .map(|kind| kind.keyword().to_string())
+        .collect();
+    names.extend(edge_slots(mode)?.into_iter().map(slot_name));
+    names.push("C_comp".to_string());
+    names.push("Half window".to_string());
+    Ok(names)
+}
+
+/// Training tables as text: the kit, mode, corner, VCCD, trained range, ramp
+/// step and deck settings, then a line per point and table, every value
+/// written so that it reads back as the same number.
+pub fn training_text(request: &Request, samples: &[Sample]) -> Result<String> {
+    let names = line_names(&mode(&request.modes[0])?)?;
     let mut text = range_line(request);
     text.push_str("\nvddio,temperature,table,values\n");
     for sample in samples {
-        for (table, kind) in sample.tables.iter().zip(&Kind::ALL) {
-            let values: Vec<String> = table.iter().map(|value| format!("{value:e}")).collect();
-            let _ = writeln!(
-                text,
-                "{:e},{:e},{},{}",
+        let scalars = [vec![sample.c_comp], vec![sample.half]];
+        let lines = sample.tables.iter().chain(&sample.edges).chain(&scalars);
+        if sample.tables.len() + sample.edges.len() + scalars.len() != names.len() {
+            bail!(
+                "the point at {} V, {} C holds {} tables and {} edges",
                 sample.point.vddio,
                 sample.point.temp,
-                kind.keyword(),
+                sample.tables.len(),
+                sample.edges.len()
+            );
+        }
+        for (values, name) in lines.zip(&names) {
+            let values: Vec<String> = values.iter().map(|value| format!("{value:e}")).collect();
+            let _ = writeln!(
+                text,
+                "{:e},{:e},{name},{}",
+                sample.point.vddio,
+                sample.point.temp,
                 values.join(";")
             );
         }
     }
-    text
+    Ok(text)
 }
 
 /// The training tables of a file, which must have been trained for the
-/// request's kit, mode, VCCD, range and ramp step: the tables, the grid and
-/// the fit's coordinates follow from them.
+/// request's kit, mode, VCCD, range, ramp step and deck settings: the
+/// tables, the grid and the fit's coordinates follow from them.
 pub fn read_training(request: &Request, text: &str) -> Result<Vec<Sample>> {
+    let tables = Kind::ALL.len();
     let mut lines = text.lines().enumerate();
     let Some((_, range)) = lines.next() else {
         bail!("training file is empty");
     };
     if range != range_line(request) {
         bail!(
-            "training file was made with \"{range}\" (kit, mode, corner, VCCD, VDDIO and temperature range, ramp step), the request gives \"{}\"; build again with this request",
+            "training file was made with \"{range}\" (kit, mode, corner, VCCD, VDDIO and temperature range, ramp step, deck settings), the request gives \"{}\"; build again with this request",
             range_line(request)
         );
     }
     if lines.next().map(|(_, line)| line) != Some("vddio,temperature,table,values") {
         bail!("training file has no header");
     }
-    let mut samples: Vec<Sample> = Vec::new();
+    let names = line_names(&mode(&request.modes[0])?)?;
+    let mut points: Vec<(Point, Vec<Vec<f64>>)> = Vec::new();
     for (index, line) in lines {
         let fields: Vec<&str> = line.split(',').collect();
         let [vddio, temp, table, values] = fields[..] else {
@@ -640,36 +922,52 @@ pub fn read_training(request: &Request, text: &str) -> Result<Vec<Sample>> {
             vddio: number(vddio)?,
             temp: number(temp)?,
         };
-        let kind = Kind::ALL
+        let position = names
             .iter()
-            .position(|kind| kind.keyword() == table)
+            .position(|name| name == table)
             .with_context(|| format!("line {}: no table {table}", index + 1))?;
         let values = values
             .split(';')
             .map(number)
             .collect::<Result<Vec<f64>>>()?;
-        match samples.last_mut() {
-            Some(sample) if sample.point == point && sample.tables.len() == kind => {
-                sample.tables.push(values)
-            }
-            _ if kind == 0 => samples.push(Sample {
-                point,
-                tables: vec![values],
-            }),
+        match points.last_mut() {
+            Some((own, lines)) if *own == point && lines.len() == position => lines.push(values),
+            _ if position == 0 => points.push((point, vec![values])),
             _ => bail!("line {}: tables out of order", index + 1),
         }
     }
-    if samples.is_empty()
-        || samples
-            .iter()
-            .any(|sample| sample.tables.len() != Kind::ALL.len())
-    {
-        bail!("training file does not hold all four tables of every point");
+    if points.is_empty() || points.iter().any(|(_, lines)| lines.len() != names.len()) {
+        bail!("training file does not hold every table of every point");
     }
-    Ok(samples)
+    points
+        .into_iter()
+        .map(|(point, mut lines)| {
+            let scalar = |values: Vec<f64>, name: &str| match values[..] {
+                [value] if value > 0.0 => Ok(value),
+                _ => bail!(
+                    "the {name} of the point at {} V, {} C is not one positive number",
+                    point.vddio,
+                    point.temp
+                ),
+            };
+            let half = scalar(lines.pop().expect("every line"), "half window")?;
+            let c_comp = scalar(lines.pop().expect("every line"), "C_comp")?;
+            let edges = lines.split_off(tables);
+            Ok(Sample {
+                point,
+                tables: lines,
+                edges,
+                c_comp,
+                half,
+            })
+        })
+        .collect()
 }
 
-/// A model of the predicted I-V tables: typ alone, or typ, min and max.
+/// A whole model predicted at one point (typ alone) or at three (typ, min
+/// and max): the I-V tables, both edges into every fixture, [Ramp] and
+/// C_comp. Each edge runs between the levels at which the same column's
+/// predicted I-V tables, as written, meet its fixture.
 pub fn predicted_file(
     request: &Request,
     surrogate: &Surrogate,
@@ -679,13 +977,15 @@ pub fn predicted_file(
     version: &str,
 ) -> Result<String> {
     let mode = mode(&request.modes[0])?;
+    let settings = &request.waveform;
+    let three = columns.len() == 3;
     let predictions = columns
         .iter()
         .map(|&point| surrogate.predict(point))
         .collect::<Result<Vec<_>>>()?;
     let mut tables = Vec::new();
     for (index, &kind) in Kind::ALL.iter().enumerate() {
-        let table = if predictions.len() == 3 {
+        tables.push(if three {
             reduce_columns(
                 [
                     &predictions[0].curves[index],
@@ -703,17 +1003,91 @@ pub fn predicted_file(
                 columns[0].vddio,
                 &request.sweep,
             )?
+        });
+    }
+
+    // Edges of each column between its own I-V levels
+    let waves = columns
+        .iter()
+        .map(|&point| surrogate.predict_waves(point))
+        .collect::<Result<Vec<_>>>()?;
+    let mut edges: Vec<Vec<(Edge, f64, f64)>> = vec![Vec::new(); surrogate.slots.len()];
+    for (column, (point, wave)) in columns.iter().zip(&waves).enumerate() {
+        let own = column_of(&tables, column);
+        for (slot, &(fixture, rising)) in surrogate.slots.iter().enumerate() {
+            let v_fixture = fixture.voltage(point.vddio);
+            let level = |high: bool| {
+                iv_level(&own, high, settings.r_fixture, v_fixture, point.vddio)
+                    .with_context(|| format!("{} at {} V, {} C", COLUMNS[column], point.vddio, point.temp))
+            };
+            let (from, to) = if rising {
+                (level(false)?, level(true)?)
+            } else {
+                (level(true)?, level(false)?)
+            };
+            let (time, voltage) = wave.edges[slot]
+                .iter()
+                .map(|&(t, share)| (t, from + share * (to - from)))
+                .unzip();
+            edges[slot].push((Edge { time, voltage }, from, to));
+        }
+    }
+    let v_fixtures = |fixture: Fixture| -> [f64; 3] {
+        let at = |column: usize| fixture.voltage(columns[column.min(columns.len() - 1)].vddio);
+        if three { [at(0), at(1), at(2)] } else { [at(0); 3] }
+    };
+    let table_of = |slot: usize| -> Result<WaveTable> {
+        let (fixture, _) = surrogate.slots[slot];
+        let own = &edges[slot];
+        let table = if three {
+            reduce_edges(
+                [&own[0].0, &own[1].0, &own[2].0],
+                own.iter().map(|(_, from, to)| to - from).collect::<Vec<f64>>().try_into().expect("three columns"),
+                v_fixtures(fixture),
+                settings,
+            )
+        } else {
+            reduce_edge(&own[0].0, own[0].2 - own[0].1, v_fixtures(fixture)[0], settings)
         };
-        tables.push(iv_table(&table));
+
+        // Rows at each column's timed crossings, between its first and last values
+        let mut times = Vec::new();
+        for (edge, _, _) in own {
+            let (first, last) = (edge.voltage[0], edge.voltage[edge.voltage.len() - 1]);
+            times.extend(crossings(edge, first, last, &CROSSINGS)?);
+        }
+        let columns: Vec<&Edge> = own.iter().map(|(edge, _, _)| edge).collect();
+        Ok(with_rows_at(&table, &columns, &times))
+    };
+
+    // [Ramp] by the rule for simulated edges: rising into VSSIO, falling into VDDIO
+    let mut rates = Vec::new();
+    for rising in [true, false] {
+        let wanted = if rising { Fixture::Vssio } else { Fixture::Vddio };
+        let slot = surrogate
+            .slots
+            .iter()
+            .position(|&(fixture, edge)| fixture == wanted && edge == rising)
+            .or_else(|| surrogate.slots.iter().position(|&(_, edge)| edge == rising))
+            .context("no edge for [Ramp]")?;
+        let column_rates = edges[slot]
+            .iter()
+            .map(|(edge, from, to)| ramp_rate(edge, *from, *to))
+            .collect::<Result<Vec<_>>>()
+            .context("[Ramp] of a predicted edge")?;
+        rates.push(Rates {
+            typ: column_rates[0],
+            min: three.then(|| column_rates[1]),
+            max: three.then(|| column_rates[2]),
+        });
     }
 
     let mut notes = vec![
         "Generated file, do not edit.".to_string(),
         format!(
-            "I-V tables predicted by the surrogate at corner {CORNER} from {} simulated points \
-             over VDDIO {} to {} V and {} to {} C, VCCD {} V. V-T tables, [Ramp] and C_comp \
-             are not predicted yet, so this is not yet a whole 3-state model: a simulator \
-             needs [Ramp] and C_comp from a direct build.",
+            "Predicted by the surrogate at corner {CORNER} from {} simulated points over VDDIO \
+             {} to {} V and {} to {} C, VCCD {} V, with no run at this point. Each V-T table \
+             runs between the levels at which its column's I-V tables meet its fixture.",
             surrogate.samples.len(),
             request.surrogate.vddio[0],
             request.surrogate.vddio[1],
@@ -727,13 +1101,14 @@ pub fn predicted_file(
         if !flags.is_empty() {
             notes.extend(flags);
             notes.push(format!(
-                "At {} V, {} C the predicted standard deviation reaches {:.3} times the table tolerance.",
+                "At {} V, {} C the predicted standard deviation reaches {:.3} times its bound.",
                 point.vddio,
                 point.temp,
                 surrogate.score(*point)?
             ));
         }
     }
+    notes.push(edge_note(request));
     notes.push("The pad is modelled as a bare die pad, so the package is zero.".to_string());
     let range = |values: Vec<f64>| match values[..] {
         [typ, min, max] => Tmm {
@@ -748,11 +1123,37 @@ pub fn predicted_file(
         range(columns.iter().map(|point| point.vddio).collect()),
         range(columns.iter().map(|point| point.temp).collect()),
     );
-    let mut tables = tables.into_iter();
-    model.pulldown = tables.next();
-    model.pullup = tables.next();
-    model.gnd_clamp = tables.next();
-    model.power_clamp = tables.next();
+    let mut iv = tables.iter().map(iv_table);
+    model.pulldown = iv.next();
+    model.pullup = iv.next();
+    model.gnd_clamp = iv.next();
+    model.power_clamp = iv.next();
+    for (slot, &(fixture, rising)) in surrogate.slots.iter().enumerate() {
+        let waveform = table_of(slot)
+            .with_context(|| slot_name(surrogate.slots[slot]))?
+            .waveform(settings.r_fixture, v_fixtures(fixture));
+        if rising {
+            model.rising.push(waveform);
+        } else {
+            model.falling.push(waveform);
+        }
+    }
+    model.ramp = Some(Ramp {
+        rising: rates[0],
+        falling: rates[1],
+        r_load: Some(settings.r_fixture),
+    });
+    model.c_comp = Some(range(waves.iter().map(|wave| round_digits(wave.c_comp)).collect()));
+
+    // Consistent by construction, which this holds to
+    for row in levels(&model)? {
+        if row.share > CONSISTENCY_LIMIT {
+            bail!(
+                "{file_name}: [{} Waveform] {} into V_fixture {} V {}s at {} V, its I-V tables give {} V: {:.2} % of the swing",
+                row.edge, row.column, row.v_fixture, row.end, row.written, row.iv, row.share
+            );
+        }
+    }
     let file = file_shell(request, command, version, file_name, notes, model);
     writer::try_write(&file).map_err(|error| anyhow::anyhow!("{file_name}: {error}"))
 }
@@ -771,7 +1172,7 @@ pub fn build(
     fs::create_dir_all(&folder)?;
     write_atomic(
         &training_path(build),
-        training_text(request, &trained.surrogate.samples).as_bytes(),
+        training_text(request, &trained.surrogate.samples)?.as_bytes(),
     )?;
     let version = pool(request, build, 1)?.version().to_string();
     write_atomic(&version_path(build), format!("{version}\n").as_bytes())?;
@@ -827,7 +1228,7 @@ pub fn build(
 fn report(request: &Request, trained: &Trained) -> Result<String> {
     let settings = &request.surrogate;
     let mut text = format!(
-        "# I-V surrogate at {CORNER}\n\nTrained over VDDIO {} to {} V and {} to {} C from {} points in {} rounds; the sampling stopped at {}.\n\n| round | added point (V, C) | score before | worst candidate before / after |\n|---|---|---|---|\n",
+        "# Surrogate at {CORNER}\n\nTrained over VDDIO {} to {} V and {} to {} C from {} points in {} rounds; the sampling stopped at {}.\n\n| round | added point (V, C) | score before | worst candidate before / after |\n|---|---|---|---|\n",
         settings.vddio[0],
         settings.vddio[1],
         settings.temperature[0],
@@ -892,6 +1293,33 @@ fn report(request: &Request, trained: &Trained) -> Result<String> {
             );
         }
     }
+
+    let scales = |gp: &Gp| {
+        let [v, t] = gp.length_scales();
+        format!("{v}, {t}")
+    };
+    for (fit, &which) in trained.surrogate.edge_fits.iter().zip(&trained.surrogate.slots) {
+        let lengths: Vec<String> = fit.voltages.processes.iter().map(scales).collect();
+        let _ = writeln!(
+            text,
+            "| {} edge | alignment | 1 | {} |",
+            slot_name(which),
+            scales(&fit.align)
+        );
+        let _ = writeln!(
+            text,
+            "| {} edge | voltages | {} | {} |",
+            slot_name(which),
+            fit.voltages.basis.components.len(),
+            lengths.join("; ")
+        );
+    }
+    let _ = writeln!(text, "| C_comp | value | 1 | {} |", scales(&trained.surrogate.c_comp));
+    let _ = writeln!(
+        text,
+        "\nPredicted V-T tables end at {:.4e} s, the longest half window of a training point.",
+        trained.surrogate.half
+    );
 
     text.push_str("\n# Unseen points\n\n| VDDIO (V) | T (C) | nearest training point (normalised distance) | score | largest shift of a clamp level (mV) | extrapolation |\n|---|---|---|---|---|---|\n");
     for &[vddio, temp] in &settings.unseen {
@@ -1133,39 +1561,38 @@ mod tests {
 
     #[test]
     fn training_text_reads_back_and_rejects_garbled_lines() {
-        let samples = vec![
-            Sample {
-                point: Point {
-                    vddio: 1.65,
-                    temp: -40.0,
-                },
-                tables: vec![vec![0.1, -2.5e-7], vec![1.0], vec![2.0, 3.0], vec![0.3]],
-            },
-            Sample {
-                point: Point {
-                    vddio: 5.5,
-                    temp: 125.0,
-                },
-                tables: vec![vec![0.2, 1.0 / 3.0], vec![1.5], vec![2.5, 3.5], vec![0.4]],
-            },
-        ];
+        let sample = |vddio: f64, temp: f64, scale: f64| Sample {
+            point: Point { vddio, temp },
+            tables: vec![vec![0.1 * scale, -2.5e-7], vec![1.0], vec![2.0, 3.0], vec![0.3]],
+            edges: (0..4).map(|k| vec![-20.0 + k as f64, scale / 3.0]).collect(),
+            c_comp: 5.8e-13 * scale,
+            half: 1.6e-7,
+        };
+        let samples = vec![sample(1.65, -40.0, 1.0), sample(5.5, 125.0, 2.0)];
         let request = request();
-        let text = training_text(&request, &samples);
+        let text = training_text(&request, &samples).unwrap();
         assert_eq!(read_training(&request, &text).unwrap(), samples);
         assert!(read_training(&request, &text.replace(";3.333", ";x")).is_err());
-        let dropped: String = text
-            .lines()
-            .filter(|line| !line.contains("Pullup"))
-            .collect::<Vec<_>>()
-            .join("\n");
-        assert!(read_training(&request, &dropped).is_err());
+        for name in ["Pullup", "Falling vddio", "C_comp", "Half window"] {
+            let dropped: String = text
+                .lines()
+                .filter(|line| !line.contains(name))
+                .collect::<Vec<_>>()
+                .join("\n");
+            assert!(read_training(&request, &dropped).is_err(), "{name}");
+        }
         assert!(read_training(&request, "").is_err());
         assert!(read_training(&request, &text.replacen("Pulldown", "Pulldrown", 1)).is_err());
+        assert!(read_training(&request, &text.replacen("C_comp,5.8e-13", "C_comp,0e0", 1)).is_err());
+        assert!(read_training(&request, &text.replacen("Half window,1.6e-7", "Half window,1.6e-7;1", 1)).is_err());
         let headless: String = text.lines().skip(1).collect::<Vec<_>>().join("\n");
         assert!(read_training(&request, &headless).is_err());
+        let mut short = samples.clone();
+        short[1].edges.pop();
+        assert!(training_text(&request, &short).is_err());
 
-        // another kit, mode, VCCD, range or ramp step is refused
-        for change in 0..8 {
+        // another kit, mode, VCCD, range, ramp step or deck setting is refused
+        for change in 0..10 {
             let mut other = request.clone();
             match change {
                 0 => other.surrogate.vddio[0] = 1.7,
@@ -1175,6 +1602,8 @@ mod tests {
                 4 => other.surrogate.ramp_step = 0.02,
                 5 => other.vccd = 1.95,
                 6 => other.kit = "nokit".to_string(),
+                7 => other.waveform.half_window = 160e-9,
+                8 => other.capacitance.step = 0.2,
                 _ => other.modes[0] = "strong_slow".to_string(),
             }
             let error = read_training(&other, &text).unwrap_err().to_string();

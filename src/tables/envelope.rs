@@ -521,7 +521,7 @@ fn assemble(
 }
 
 /// One column of every table, as typ-only tables.
-fn column_of(tables: &[Reduced], column: usize) -> Vec<Reduced> {
+pub fn column_of(tables: &[Reduced], column: usize) -> Vec<Reduced> {
     tables
         .iter()
         .map(|table| Reduced {

@@ -95,12 +95,7 @@ pub fn ibis_file(
             run_labels[picks.min], run_labels[picks.max], run_labels[ramp[0]], run_labels[ramp[1]]
         ));
     }
-    notes.push(format!(
-        "V-T tables start at the 50 % point of a {} ps OUT edge. C_comp is the \
-         charge over a {} V PAD step at VDDIO / 2 with the driver off.",
-        request.waveform.edge * 1e12,
-        request.capacitance.step
-    ));
+    notes.push(edge_note(request));
     notes.push("The pad is modelled as a bare die pad, so the package is zero.".to_string());
     let three = |values: [f64; 3]| Tmm {
         typ: values[0],
@@ -139,6 +134,16 @@ pub fn ibis_file(
         &format!("{}.ibs", model.name),
         notes,
         file_model,
+    )
+}
+
+/// The note that gives the OUT edge of the V-T tables and the C_comp step.
+pub fn edge_note(request: &Request) -> String {
+    format!(
+        "V-T tables start at the 50 % point of a {} ps OUT edge. C_comp is the \
+         charge over a {} V PAD step at VDDIO / 2 with the driver off.",
+        request.waveform.edge * 1e12,
+        request.capacitance.step
     )
 }
 

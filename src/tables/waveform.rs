@@ -374,6 +374,34 @@ pub fn reduce_edges(
     }
 }
 
+/// The table with a row added at each of `times`, where it has none, taking
+/// each column's value from its own edge. Row selection holds voltages, and
+/// on a slow tail a row's tolerance can move a crossing by more than the
+/// crossing bound, so the crossings that a check times are written as rows.
+pub fn with_rows_at(table: &WaveTable, columns: &[&Edge], times: &[f64]) -> WaveTable {
+    let mut rows = table.rows.clone();
+    let (mut min, mut max) = (table.min.clone(), table.max.clone());
+    let three = !min.is_empty() && columns.len() == 3;
+    for &time in times {
+        let at = round_digits(time);
+        let upper = rows.partition_point(|row| row.0 < at);
+        if rows.get(upper).is_some_and(|row| row.0 == at) || !(at > 0.0) {
+            continue;
+        }
+        rows.insert(upper, (at, round_digits(edge_at(columns[0], at))));
+        if three {
+            min.insert(upper, round_digits(edge_at(columns[1], at)));
+            max.insert(upper, round_digits(edge_at(columns[2], at)));
+        }
+    }
+    WaveTable {
+        rows,
+        min,
+        max,
+        ..table.clone()
+    }
+}
+
 // Consistency with the I-V tables
 
 fn table_at(table: &Reduced, voltage: f64) -> f64 {
@@ -830,6 +858,32 @@ mod tests {
         let mut missing = step_columns(2e-12, 1e-6, 0.1);
         missing.remove(CURRENT);
         assert!(capacitance(&missing, 1e-9).is_err());
+    }
+
+    #[test]
+    fn rows_are_added_at_given_times_in_order() {
+        let typ = edge(&[(0.0, 0.0), (1e-9, 1.0), (3e-9, 2.0)]);
+        let other = edge(&[(0.0, 0.0), (1e-9, 2.0), (3e-9, 4.0)]);
+        let table = WaveTable {
+            rows: vec![(0.0, 0.0), (3e-9, 2.0)],
+            min: vec![0.0, 4.0],
+            max: vec![0.0, 4.0],
+            swing: 2.0,
+            worst_ratio: 0.0,
+        };
+        // 2 ns lies on the second segment, 0.5 ns on the first; 3 ns is a row
+        let added = with_rows_at(&table, &[&typ, &other, &other], &[2e-9, 0.5e-9, 3e-9]);
+        assert_eq!(added.rows, vec![(0.0, 0.0), (0.5e-9, 0.5), (2e-9, 1.5), (3e-9, 2.0)]);
+        assert_eq!(added.min, vec![0.0, 1.0, 3.0, 4.0]);
+        assert_eq!(added.max, added.min);
+        let typ_only = WaveTable {
+            min: Vec::new(),
+            max: Vec::new(),
+            ..table
+        };
+        let added = with_rows_at(&typ_only, &[&typ], &[2e-9]);
+        assert_eq!(added.rows.len(), 3);
+        assert!(added.min.is_empty());
     }
 
     #[test]
