@@ -337,3 +337,80 @@ reader's new reference keywords.
      -
      -
      - ``tables`` bench and ``tests/ibis.rs`` unit tests
+
+Third reading: waveform surrogate, composite columns, CI sample
+---------------------------------------------------------------
+
+A third reading of the plan covered the waveform surrogate, the min and max
+V-T columns and the corner sample in CI, with nothing simulated. Its five
+cases and where each stands:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1. No run is latest at every crossing: at 3.3 V and 25 C, rising into VSSIO, ss crosses 50 % last but 80 % first, so a min column with one named run's switching lands 6 to 7 % early against sf in an unlike load.
+     - high
+     - The switching coefficients are an envelope over the runs of a column, and the report names the run behind each time span.
+     - not built yet (composite columns and the playback bench, ``plan:playback``)
+   * - T2. A V-T row judged at equal times asks far more than the crossing bound, the 80 % anchor jumps across the knee, and solver noise crosses 0 % several times before the edge.
+     - high
+     - Rows are judged after the best shift within the crossing bound, and every gated figure enters the sampler's score against its own bound. The anchors and the separate knee level were later replaced by voltages on an aligned axis (T6 below).
+     - the ``unseen`` bench's rows and crossings at tt, and the round-trip tests of ``surrogate::shape`` on simulated edges and on a synthetic knee with a tail
+   * - T3. CI cannot hold the waveform surrogate and the corners on 2 cores at about 2 core-minutes a training point.
+     - high
+     - The CI request's envelope point lies at the centre of its first grid, so its waveform and C_comp decks are the build's, and the CI budget is recut from measured costs.
+     - the CI time table in ``doc/results.rst``, measured with ``taskset -c 0,1``
+   * - T4. A CI sample of sf, fs, hh and ll leaves out the corners that set the V-T and C_comp columns.
+     - medium
+     - The sample is chosen per table kind: ss and ff for V-T and C_comp, sf and fs for the drivers, hh and ll for the clamps.
+     - not built yet (the corner surrogate, ``plan:surrogate``)
+   * - T5. ``pad-tables predict`` cannot make composite V-T columns with no run if they need a transistor-level playback.
+     - medium
+     - A behavioural deck with no transistor netlist, or a one-node integration in Rust compared once with it.
+     - not built yet (``plan:playback``)
+
+Waveform surrogate
+------------------
+
+The first form of the edge followed the plan: the log crossing times of 41
+fractions of a knee level read at twice the 50 % time, voltages between
+them, and the tail after the knee at fixed log times. It went to a reviewer
+who had no part in it, who ported it to Python and ran it over the 252
+simulated edges of a default build, with no ngspice run. The CI request's
+first build with it then missed the unseen rows, which gave T6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T6. The rising edge into VSSIO steps to about 17 % of its swing near 1.6 ns and holds there for half a nanosecond before the main rise, so each anchor near the plateau crosses before or after it as the plateau moves. Unseen at (3.15 V, -5 C) on the CI build, the 20 % crossing missed by 1.24 times its bound and ``[Ramp]`` by 2.69 times.
+     - high
+     - The edge is aligned by the mean log crossing time of 201 fractions from 10 to 60 %, which moves by at most a jump over their count, and held as voltages at fixed log-time offsets from it. The knee is then among the voltages and needs no figure of its own.
+     - ``surrogate::shape`` test of a plateau rising through the 20 % level (the crossing jumps by a quarter of the delay, the alignment by under a fiftieth of that), and the ``unseen`` rows
+   * - D1. At tt, 3.3 V and 25 C the 80 % crossing lies between two anchors 0.29 apart in log time, so it is set by the voltages between them and by the knee, whose spreads the score never read. Lowering those voltages by 1 % of the swing moved the crossing by 2.97 times its bound.
+     - high
+     - The score reads every voltage sample against the larger of 1 % of the swing and the edge's move in 5 % of the time, and each timed crossing against its own drift on log time.
+     - ``wave_score`` in ``surrogate``; the ``unseen`` crossing rows
+   * - D2. ``[Ramp]`` divides by the 20 to 80 % time, so crossings that each err by their full bound in opposite directions miss it by 5.3 times at 3.0 V, -40 C, and nothing scored it.
+     - high
+     - The score adds the spread of the 20 to 80 % time from the alignment and both crossings' drifts.
+     - ``wave_score``; the ``unseen`` ``[Ramp]`` rows
+   * - D3. Anchors that a fit left out of order were raised by 1e-9 in log time, and three rows then rounded to one time, which the writer refuses.
+     - high
+     - The anchors are gone, and a rebuilt edge drops points closer than 2e-5 of their time, which six written digits tell apart.
+     - ``surrogate::shape`` test that rebuilt rows differ in six digits; the CI build's first unseen model, which the writer refused for this before the fix
+   * - D4. Row selection holds voltages, so on the slow tail it moves the 80 % crossing of an exact simulated edge by up to 0.72 times its bound at tt and 1.45 times at ff, 3.6 V, -40 C.
+     - medium
+     - A predicted table keeps a row at each edge's 20, 50 and 80 % crossings. The build's own tables are selected as before; their crossings will be judged by the playback bench.
+     - ``tables::waveform`` test of the added rows; the ``unseen`` crossing rows. The build's tables: not built yet (``plan:playback``)
+   * - Held: the round trip of all 252 edges of the default build through the first form gave a worst crossing ratio of 0.025 and a worst ``[Ramp]`` ratio of 0.029.
+     -
+     -
+     - the reviewer's port, with no ngspice run

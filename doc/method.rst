@@ -320,12 +320,12 @@ rate, and for C_comp the smallest or largest value.
 Surrogate of the I-V tables
 ---------------------------
 
-``pad-tables build`` also trains a surrogate of the four I-V tables at tt
-over a range of VDDIO and temperature (1.65 to 5.5 V and -40 to 125 C by
-default), and ``pad-tables predict`` writes the tables at any point from it
-with no ngspice run. V-T tables, ``[Ramp]`` and C_comp are not predicted yet,
-so a predicted file is not yet a whole 3-state model (IBIS requires
-``[Ramp]`` and C_comp of one), and its ``[Notes]`` say so.
+``pad-tables build`` also trains a surrogate of the model at tt over a range
+of VDDIO and temperature (1.65 to 5.5 V and -40 to 125 C by default), and
+``pad-tables predict`` writes a whole model at any point from it with no
+ngspice run: the four I-V tables, both edges into both fixtures, ``[Ramp]``
+and C_comp. This section covers the I-V tables and the sampler, and the next
+one the edges.
 
 Every table is stored on a fixed grid with the current as
 y = asinh(I / 1 uA), which keeps clamp and driver currents on one scale. The
@@ -428,6 +428,95 @@ table's full scale. A point closer than a tenth of the range to a training
 point is a failing figure. The request is refused when an unseen point lies
 that close to a point of the first grid, and the candidates keep that
 distance from every unseen point.
+
+Surrogate of the V-T tables, [Ramp] and C_comp
+----------------------------------------------
+
+Every training point runs the waveform and C_comp decks as well as its I-V
+ramps, in the same round. Each point gets its own waveform and C_comp deck,
+the same deck that a build of that point alone writes, so the CI request's
+envelope point (3.3 V, 25 C, the centre of its first grid) shares them with
+the build. A waveform deck that has not settled runs again with a doubled
+window, as in the build, and the point keeps its half window.
+
+An edge is held as a share of its swing between the run's two DC levels, on
+time from the OUT edge's 50 % point. Its time axis is aligned by the mean log
+time at which it first crosses 201 fractions of its swing from 10 to 60 %,
+and its voltages are held at fixed log-time offsets from that alignment: 50
+from -4 to -1.5, 300 in steps of 0.01 up to 1.5, and 170 in steps of 0.05
+beyond, with the value at 0 s ahead of them. A rebuilt edge runs straight
+from 0 s to the first sample, then through the samples on a monotone cubic
+in log time, and holds its last value to the end of the table.
+
+=========================  =========================================
+What the edge keeps        How
+=========================  =========================================
+delay and its drift        the alignment, one Gaussian process
+dip below the start        voltages before the edge, 40 ps apart at
+                           the pad's delays
+plateau, knee and tail     voltages on the aligned axis
+ringing after the knee     voltages 1 % apart in log time
+=========================  =========================================
+
+We first held the edge as the crossing times of 41 fractions of the knee
+level, as the plan has it. The pad's rising edge into VSSIO steps to 17 % of
+its swing at about 1.6 ns and holds there for half a nanosecond before the
+main rise (``tests/cases/waveforms``), so the crossing of each level near
+the plateau jumps by that half nanosecond wherever the plateau rises
+through it. On the CI request that form missed the unseen 20 % crossing by
+1.24 times its bound and ``[Ramp]`` by 2.7 times. The mean over many levels
+moves by at most the jump over their count, and the voltages on the aligned
+axis hold the plateau and the knee as they are, so the knee level needs no
+figure of its own. ``doc/design_review.rst`` keeps this as finding T6.
+
+Round trips are tested on the simulated tt and ff edges at 3.3 V, 25 C in
+``tests/cases/waveforms``, and on synthetic edges with a knee and tail, a
+dip below the start with a second crossing of 50 %, and a plateau. Every
+point of the edge must come back within a tenth of the V-T row bound (5 %
+of its voltage across the fixture or 1 % of the swing), after the best time
+shift within a tenth of the crossing bound, as the unseen rows are judged.
+The sample counts were chosen as the fewest that meet this on these edges.
+
+For each edge the voltages of every training point are reduced by SVD to
+the fewest components that rebuild each within 0.1 % of its swing, and each
+component, the alignment and C_comp are fitted over (VDDIO, T) by the same
+Gaussian process as the I-V tables. A predicted edge runs between the levels
+at which the same column's predicted I-V tables, as written, meet its
+fixture (R_fixture to V_fixture), so the model agrees with itself by
+construction. ``predict`` stops when a first or last row lies further than
+the 2 % of the swing at which an IBIS checker warns. Rows are selected as
+for a simulated edge, with rows added at each edge's 20, 50 and 80 %
+crossings, because on the slow tail a row's voltage tolerance can move a
+crossing by more than the crossing bound. ``[Ramp]`` is taken from the
+predicted edge into its fixture by the 20 to 80 % rule of a simulated one,
+and the tables end at the longest half window of a training point.
+
+The sampler's score at a candidate is the largest of the I-V score and
+these ratios of predicted spread to bound:
+
+============================  ====================================  ==========
+Figure                        spread                                bound
+============================  ====================================  ==========
+20, 50 and 80 % crossings     alignment with the voltage's spread   5 % of the
+                              over the edge's slope, on log time    delay
+``[Ramp]`` time               alignment with both crossings'        5 %
+                              drifts on the 20 to 80 % time
+V-T voltages                  each sample's spread                  1 % of the
+                                                                    swing, or the
+                                                                    edge's move in
+                                                                    5 % of the time
+C_comp                        its process's spread                  5 %
+============================  ====================================  ==========
+
+The ``unseen`` bench runs its own transients of the kit netlist into both
+fixtures and an AC run for C_comp at each unseen point, at the point's own
+supply and temperature, and converts them with its own lines. It times each
+table's 20, 50 and 80 % crossings against the direct run's, each side between
+its own values at 0 s and at the table's end, within 5 % of the direct delay
+or 2 ps. It judges each row after the best shift within that bound, against
+5 % of its voltage across the fixture or 1 % of the swing, and ``[Ramp]``
+and C_comp within 5 %. The spec rows hold every figure at tt; the corners
+come with the corner surrogate.
 
 Reading other files
 -------------------
