@@ -1046,9 +1046,36 @@ class Main(Files):
         ]
 
     def test_usage(self):
-        for argv in (["unseen.py"], ["unseen.py", "a.json", "b.json"], ["unseen.py", "-h"]):
+        for argv in (["unseen.py"], ["unseen.py", "a.json", "b.json"], ["unseen.py", "-h"],
+                     ["unseen.py", "--part", "iv"], ["unseen.py", "--part", "ramps", "a.json"],
+                     ["unseen.py", "--part", "iv", "--part", "iv", "a.json"], ["unseen.py", "a.json", "--part", "iv"]):
             with self.subTest(argv=argv):
                 self.assertEqual(self.main(argv)[0], 2)
+
+    def test_each_part_alone(self):
+        points = self.points()
+        del points[1]
+        path = self.manifest(good_manifest(points))
+        code, out, err, runs = self.main(["unseen.py", "--part", "iv", path])
+        self.assertEqual(code, 0, err)
+        names = [line.split(" = ")[0] for line in out.splitlines()]
+        self.assertEqual(names, [f"{table}_ratio" for table in tables.TABLES] + ["points"])
+        self.assertEqual([run.name for run in runs], ["ramps"] * 2)
+        with open(os.path.join(self.root, "build", "report", "unseen_iv.md")) as handle:
+            report = handle.read()
+        self.assertIn("## Summary", report)
+        self.assertNotIn("crossings", report)
+
+        code, out, err, runs = self.main(["unseen.py", "--part", "waveforms", path])
+        self.assertEqual(code, 0, err)
+        names = [line.split(" = ")[0] for line in out.splitlines()]
+        self.assertEqual(names, [f"{figure}_ratio" for figure in unseen.FIGURES] + ["points"])
+        self.assertEqual([run.name for run in runs], ["wave"] * 4 + ["ac"] * 2)
+        with open(os.path.join(self.root, "build", "report", "unseen_waveforms.md")) as handle:
+            report = handle.read()
+        self.assertNotIn("## Summary", report)
+        self.assertIn("crossings", report)
+        self.assertFalse(os.path.exists(os.path.join(self.root, unseen.REPORT)))
 
     def test_figures_and_report(self):
         path = self.manifest(good_manifest(self.points()))

@@ -15,6 +15,9 @@ from tables import BenchError, EDGES, FIXTURES, STATES, TABLES, TITLES
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 REPORT = os.path.join("build", "report", "unseen.md")
+
+# signoff runs the two parts as two benches, so a planted fault simulates only the part it touches
+PARTS = ("iv", "waveforms")
 CORNER = "tt"
 AXES = ("vddio", "temperature")
 UNITS = {"vddio": "V", "temperature": "C"}
@@ -628,7 +631,13 @@ def figure_lines(points, checks):
     return lines
 
 
-def report_text(manifest_path, manifest, entries, checks):
+def report_path(root, parts):
+    if parts == PARTS:
+        return os.path.join(root, REPORT)
+    return os.path.join(root, os.path.dirname(REPORT), f"unseen_{parts[0]}.md")
+
+
+def report_text(manifest_path, manifest, entries, checks, parts=PARTS):
     points = manifest["points"]
     count = f"{len(points)} point" + ("" if len(points) == 1 else "s")
     lines = [
@@ -653,7 +662,15 @@ def report_text(manifest_path, manifest, entries, checks):
                      f"{cell(point['name'])} | {other[0]:g} V, {other[1]:g} C | {point['spacing']:.3f} | "
                      f"{rows} | {point['beyond']} |")
 
-    lines += ["", "## Summary", "", "| table | rows | misses | worst ratio | worst at |", "| --- | --- | --- | --- | --- |"]
+    if "iv" in parts:
+        lines += iv_lines(points, entries)
+    if "waveforms" in parts:
+        lines += figure_lines(points, checks)
+    return "\n".join(lines) + "\n"
+
+
+def iv_lines(points, entries):
+    lines = ["", "## Summary", "", "| table | rows | misses | worst ratio | worst at |", "| --- | --- | --- | --- | --- |"]
     for table, chosen in worst_by_table(entries).items():
         own = [entry for entry in entries if entry["table"] == table]
         misses = sum(1 for entry in own if entry["ratio"] > LIMIT)
@@ -682,18 +699,17 @@ def report_text(manifest_path, manifest, entries, checks):
     lines += ["", "## Ratios", ""]
     for table in TABLES:
         lines.append(f"![{TITLES[table]}](unseen_{table}.svg)")
-    lines += figure_lines(points, checks)
-    return "\n".join(lines) + "\n"
+    return lines
 
 
-def write_report(root, manifest_path, manifest, entries, checks):
-    report = os.path.join(root, REPORT)
-    files = {report: report_text(manifest_path, manifest, entries, checks)}
-    for table in TABLES:
+def write_report(root, manifest_path, manifest, entries, checks, parts=PARTS):
+    report = report_path(root, parts)
+    files = {report: report_text(manifest_path, manifest, entries, checks, parts)}
+    for table in TABLES if "iv" in parts else ():
         counts = bin_counts(entry["ratio"] for entry in entries if entry["table"] == table)
         title = f"{TITLES[table]} at {len(manifest['points'])} unseen points"
         files[os.path.join(os.path.dirname(report), f"unseen_{table}.svg")] = histogram_svg(title, counts)
-    for figure in WAVE_FIGURES:
+    for figure in WAVE_FIGURES if "waveforms" in parts else ():
         counts = bin_counts(entry["ratio"] for entry in checks if entry["figure"] == figure)
         title = f"{figure_title(figure)} at {len(manifest['points'])} unseen points"
         files[os.path.join(os.path.dirname(report), f"unseen_{figure}.svg")] = histogram_svg(title, counts)
@@ -738,7 +754,7 @@ def point_runs(settings, line, point, model):
     return {"waves": waves, "ramps": ramp_run(settings, line, point, model["tables"]), "ac": ac}
 
 
-def run(manifest_path, root):
+def run(manifest_path, root, parts=PARTS):
     settings = tables.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner != CORNER:
@@ -759,28 +775,32 @@ def run(manifest_path, root):
         if spacing < NEAR:
             print(f"unseen: {place} lies {spacing:.3f} from training point ({other[0]:g} V, {other[1]:g} C), "
                   f"under {NEAR:g}, so every table takes ratio {PENALTY:g}", file=sys.stderr)
-            entries += penalties(point)
-            checks += figure_penalties(point)
+            entries += penalties(point) if "iv" in parts else []
+            checks += figure_penalties(point) if "waveforms" in parts else []
             continue
         jobs.append((point, model, point_runs(settings, line, point, model)))
 
     # Transients first, as they run longest
-    runs = [wave for _, _, own in jobs for wave in own["waves"].values()]
-    runs += [own["ramps"] for _, _, own in jobs] + [own["ac"] for _, _, own in jobs]
+    iv, wave = "iv" in parts, "waveforms" in parts
+    runs = [run for _, _, own in jobs for run in own["waves"].values()] if wave else []
+    runs += [own["ramps"] for _, _, own in jobs] if iv else []
+    runs += [own["ac"] for _, _, own in jobs] if wave else []
     outcome = dict(zip(runs, tables.run_all(runs))) if runs else {}
     for point, model, own in jobs:
         try:
-            entries += compare(point, model["tables"], Reference(outcome[own["ramps"]], point["vddio"]))
-            transients = {fixture: outcome[wave] for fixture, wave in own["waves"].items()}
-            checks += wave_entries(point, model, transients, outcome[own["ac"]])
+            if iv:
+                entries += compare(point, model["tables"], Reference(outcome[own["ramps"]], point["vddio"]))
+            if wave:
+                transients = {fixture: outcome[run] for fixture, run in own["waves"].items()}
+                checks += wave_entries(point, model, transients, outcome[own["ac"]])
         except BenchError as error:
             raise BenchError(f"{point['model']}: {error}")
     for entry in checks:
         if "note" in entry:
             print(f"unseen: {entry['note']}", file=sys.stderr)
-    chosen = worst_by_table(entries)
-    figures = worst_by_figure(checks)
-    report = write_report(root, manifest_path, manifest, entries, checks)
+    chosen = worst_by_table(entries) if iv else {}
+    figures = worst_by_figure(checks) if wave else {}
+    report = write_report(root, manifest_path, manifest, entries, checks, parts)
     return manifest, chosen, figures, report, len(jobs)
 
 
@@ -789,20 +809,33 @@ def figure_place(entry):
     return place + (f" at {at_text(entry)}" if entry["at"] is not None else "")
 
 
+def arguments(argv):
+    args = list(argv[1:])
+    parts = PARTS
+    if len(args) == 3 and args[0] == "--part" and args[1] in PARTS:
+        parts = (args[1],)
+        args = args[2:]
+    if len(args) != 1 or args[0].startswith("-"):
+        return None
+    return args[0], parts
+
+
 def main(argv, root=ROOT):
-    if len(argv) != 2 or argv[1].startswith("-"):
-        print("usage: unseen.py MANIFEST.json", file=sys.stderr)
+    given = arguments(argv)
+    if given is None:
+        print("usage: unseen.py [--part iv|waveforms] MANIFEST.json", file=sys.stderr)
         return 2
+    path, parts = given
     start = time.monotonic()
     try:
-        manifest, chosen, figures, report, simulated = run(argv[1], root)
+        manifest, chosen, figures, report, simulated = run(path, root, parts)
     except BenchError as error:
         print(f"unseen: {error}", file=sys.stderr)
         return 1
 
-    for table in TABLES:
+    for table in chosen:
         print(f"{table}_ratio = {chosen[table]['ratio']:.4g}")
-    for figure in FIGURES:
+    for figure in FIGURES if figures else ():
         print(f"{figure}_ratio = {figures[figure]['ratio']:.4g}")
     print(f"points = {len(manifest['points'])}")
     sys.stdout.flush()

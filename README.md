@@ -28,7 +28,7 @@ The build writes `build/ibis/gpiov2_strong_fast.ibs` (the envelope) and one
 model per corner next to it (`gpiov2_strong_fast_ss.ibs` and so on), the
 report in `build/report/` and keeps every ngspice result in `build/cache/`, so
 a second build reuses them. The default request runs 27 decks of seven points
-each and then trains the I-V surrogate (51 points at tt, written to
+each and then trains the surrogate (up to 51 points at tt, written to
 `build/surrogate/`); `doc/results.rst` gives both times. `--corners tt,ss` characterises only
 those corners and writes only their own models, for work on one corner. `scripts/test` makes the peer parser's virtualenv in
 `build/venv` (or reuses one that imports the pinned pyibis-ami) and then runs
@@ -44,13 +44,13 @@ pad-tables wrote must survive our parser and writer byte for byte, and for
 any other file the command says that the file was read and where writing it
 again first differs.
 
-The build also trains a surrogate of the I-V tables at tt over the request's
+The build also trains a surrogate of the model at tt over the request's
 `[surrogate]` range. `pad-tables predict [REQUEST] --vddio V --temperature T`
-writes those tables at any point from it, with no ngspice run, and without a
-point it writes the request's typ, min and max columns at tt. A point outside
-the trained range is flagged as model extrapolation in the file's `[Notes]`.
-The surrogate does not predict `[Ramp]`, C_comp or the V-T tables yet, so a
-predicted file is not yet a whole model for a board simulator.
+writes a whole model at any point from it, with no ngspice run: the I-V
+tables, both edges into both fixtures, `[Ramp]` and C_comp. Without a point
+it writes the request's typ, min and max columns at tt. A point outside the
+trained range is flagged as model extrapolation in the file's `[Notes]`. The
+corners beyond tt are not predicted yet.
 
 `pad-tables step-study REQUEST` runs the waveform deck at tt, ss and ff with
 a ladder of time steps and reports which setting holds the crossing times
