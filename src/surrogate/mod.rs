@@ -359,7 +359,10 @@ impl Surrogate {
     /// the unseen rows hold and C_comp. A voltage's spread counts against
     /// the time that the edge takes to move by it, where that exceeds the
     /// row bound, as a row is judged after the shift that the crossing
-    /// bound allows.
+    /// bound allows. A crossing is timed on the edge two standard
+    /// deviations above and below the mean as well, so a plateau or knee
+    /// within that of a timed level, which moves the crossing by far more
+    /// than the slope there says, scores as it would miss.
     fn wave_score(&self, point: Point) -> Result<f64> {
         let (shapes, (c_comp, c_spread)) = self.predict_shapes(point)?;
         let mut worst = c_spread / (C_COMP_SHARE * c_comp.abs());
@@ -377,12 +380,25 @@ impl Surrogate {
                 let allowance = (slope(at) * LOG_CROSSING).max(ROW_SHARE);
                 worst = worst.max(spread.voltages[k + 1] / allowance);
             }
+            let bands: Vec<Vec<f64>> = [2.0, -2.0]
+                .iter()
+                .map(|sign| {
+                    samples
+                        .iter()
+                        .zip(&spread.voltages[1..])
+                        .map(|(value, deviation)| value + sign * deviation)
+                        .collect()
+                })
+                .collect();
             let mut crossings = Vec::new();
             for level in CROSSINGS {
                 let at = shape::first_crossing(&times, samples, level)
                     .context("a predicted edge never crosses a timed fraction")?;
-                let nearest = times.partition_point(|&t| t < at).min(times.len() - 1);
-                let drift = spread.voltages[nearest + 1] / slope(at);
+                let mut drift: f64 = 0.0;
+                for band in &bands {
+                    let moved = shape::first_crossing(&times, band, level).unwrap_or(self.half);
+                    drift = drift.max(0.5 * (moved / at).ln().abs());
+                }
                 worst = worst.max(spread.align.hypot(drift) / LOG_CROSSING);
                 crossings.push((at, drift));
             }
@@ -1096,15 +1112,16 @@ pub fn predicted_file(
             request.vccd
         ),
     ];
+    // A point whose predicted spread exceeds a bound is named with its score,
+    // as a figure there may miss
     for point in columns {
         let flags = extrapolation(&request.surrogate, *point);
-        if !flags.is_empty() {
+        let score = surrogate.score(*point)?;
+        if !flags.is_empty() || score > 1.0 {
             notes.extend(flags);
             notes.push(format!(
-                "At {} V, {} C the predicted standard deviation reaches {:.3} times its bound.",
-                point.vddio,
-                point.temp,
-                surrogate.score(*point)?
+                "At {} V, {} C the predicted standard deviation reaches {score:.3} times its bound.",
+                point.vddio, point.temp
             ));
         }
     }

@@ -7,10 +7,13 @@ use anyhow::{Context, Result, bail, ensure};
 /// Fractions of the swing whose mean log crossing time aligns an edge, in
 /// fine steps. The crossing of a level just above a plateau jumps when the
 /// plateau rises through it (the pad's rising edge into VSSIO holds 17 % of
-/// its swing for half a nanosecond), but the mean over many levels moves by
-/// a step of that jump over their count at most.
-const ALIGN_LOW: f64 = 0.1;
-const ALIGN_HIGH: f64 = 0.6;
+/// its swing for half a nanosecond at 3.3 V), but the mean over many levels
+/// moves by a step of that jump over their count at most. The band lies on
+/// the main rise in every run of the default build: above the plateau (at
+/// most 24 % of the swing, at 1.65 V) and below the knee (at least 42 %, at
+/// 5.5 V and 125 C), past which the crossings sit on the slow tail.
+const ALIGN_LOW: f64 = 0.26;
+const ALIGN_HIGH: f64 = 0.38;
 const ALIGN_COUNT: usize = 201;
 
 fn align_fractions() -> impl Iterator<Item = f64> {
@@ -224,9 +227,15 @@ impl Shape {
         edge.push((end, last));
 
         // Points closer than the written digits can tell apart are dropped,
-        // as a table row must follow the one before
-        edge.dedup_by(|later, earlier| later.0 <= earlier.0 * (1.0 + SPACING));
-        Ok(edge)
+        // as a table row must follow the one before; the end stays
+        let mut kept: Vec<(f64, f64)> = Vec::with_capacity(edge.len());
+        for point in edge.into_iter().rev() {
+            if kept.last().is_none_or(|later| point.0 * (1.0 + SPACING) < later.0) {
+                kept.push(point);
+            }
+        }
+        kept.reverse();
+        Ok(kept)
     }
 }
 
@@ -345,15 +354,16 @@ pub mod tests {
         let ratio = round_trip(|t| two_step(t, 2e-9, 0.17), 160e-9);
         assert!(ratio <= 1.0, "ratio {ratio}");
 
-        // The plateau rises through the 20 % level: that crossing jumps by a
-        // quarter of the delay, the alignment by a fiftieth of it
+        // The plateau rises through the 30 % level, inside the alignment
+        // band: that crossing jumps by a quarter of the delay, the alignment
+        // by a fiftieth of it
         let encode = |plateau: f64| {
             let (time, share) = sampled(|t| two_step(t, 2e-9, plateau), 160e-9);
-            let crossing = first_crossing(&time, &share, 0.2).unwrap();
+            let crossing = first_crossing(&time, &share, 0.3).unwrap();
             (crossing, Shape::encode(&time, &share, 0.0, 1.0).unwrap().align)
         };
-        let (below, below_align) = encode(0.1995);
-        let (above, above_align) = encode(0.2005);
+        let (below, below_align) = encode(0.2995);
+        let (above, above_align) = encode(0.3005);
         assert!(below - above > 0.5e-9, "{below} {above}");
         let jump = (below / above).ln();
         let step = (below_align - above_align).abs();
@@ -412,12 +422,12 @@ pub mod tests {
     fn alignment_is_the_mean_log_crossing_by_hand() {
         // A straight ramp to 1 at 10 ns crosses f at f x 10 ns, so the
         // alignment is 10 ns times the geometric mean of the fractions. Over
-        // 0.1 to 0.6 that tends to exp((0.6 ln 0.6 - 0.1 ln 0.1) / 0.5 - 1),
-        // 0.3159, and the 201 fractions give it within 0.2 %.
+        // 0.26 to 0.38 that tends to exp((0.38 ln 0.38 - 0.26 ln 0.26) / 0.12
+        // - 1), 0.3181, and the 201 fractions give it within 0.2 %.
         let time = vec![0.0, 10e-9, 20e-9];
         let shape = Shape::encode(&time, &[0.0, 1.0, 1.0], 0.0, 1.0).unwrap();
-        let limit = ((0.6 * 0.6f64.ln() - 0.1 * 0.1f64.ln()) / 0.5 - 1.0).exp();
-        assert!((limit - 0.3159).abs() < 1e-4, "{limit}");
+        let limit = ((0.38 * 0.38f64.ln() - 0.26 * 0.26f64.ln()) / 0.12 - 1.0).exp();
+        assert!((limit - 0.3181).abs() < 1e-4, "{limit}");
         let ratio = shape.align.exp() / 10e-9;
         assert!((ratio - limit).abs() < 2e-3 * limit, "{ratio}");
     }
@@ -462,6 +472,17 @@ pub mod tests {
         let shape = Shape::encode(&time, &share, 0.0, 1.0).unwrap();
         let edge = shape.decode(end).unwrap();
         assert_eq!(edge[0].0, 0.0);
+        assert_eq!(edge[edge.len() - 1].0, end);
+        let written: Vec<f64> = edge.iter().map(|(t, _)| round_digits(*t)).collect();
+        assert!(written.windows(2).all(|pair| pair[1] > pair[0]));
+
+        // A sample just short of the end does not take the end's row
+        let offset = offsets()[EARLY + FINE + 20];
+        let near = Shape {
+            align: (end * (1.0 - 0.5 * SPACING)).ln() - offset,
+            ..shape.clone()
+        };
+        let edge = near.decode(end).unwrap();
         assert_eq!(edge[edge.len() - 1].0, end);
         let written: Vec<f64> = edge.iter().map(|(t, _)| round_digits(*t)).collect();
         assert!(written.windows(2).all(|pair| pair[1] > pair[0]));
