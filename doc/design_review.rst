@@ -414,3 +414,32 @@ first build with it then missed the unseen rows, which gave T6.
      -
      -
      - the reviewer's port, with no ngspice run
+
+The aligned form went to a second reviewer who had no part in it, with the
+CI build, the default build being made and the simulated runs of an earlier
+default build. It ported the form to Python and refitted the surrogate with
+points left out in a copy, with no ngspice run. Its four cases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1. Aligned on 10 to 60 % of the swing, an edge whose knee falls inside that band takes crossings on the slow tail into its alignment, so the main rise sits at different aligned times near 4 V and near 5 V, 100 C, and their blend draws a bump. The default build missed the unseen 50 % crossing at 4.5 V, 116.75 C by 7.93 times its bound and rows by 5.54.
+     - high
+     - The band is 26 to 38 %, on the main rise in every run of the default build (the plateau at most 24 %, the knee at least 42 %). In the default build at 05c1c14 that crossing misses by 3.14 and no row there by more than 0.45. The knee lies near half the swing at that point, so the 50 % crossing sits on the tail; the miss stays in ``doc/results.rst``.
+     - ``surrogate::shape`` plateau test in the band; the default run in ``doc/results.rst``
+   * - E2. The score timed a crossing through the slope at the mean's own crossing, so it missed a plateau or knee within one deviation of a timed level: at 4.5 V, 116.75 C it gave 0.78 against a miss of 7.93, and with one of 51 points left out at 2.49 V, 17 C the 20 % crossing missed by 3.2 with a term of 0.14.
+     - high
+     - Each crossing is timed on the edges two deviations above and below the mean, and ``predict`` names a point's score in the model's notes when it exceeds 1. The default build's unseen points score 2.06 to 4.42 with this (0.99 to 2.12 before).
+     - ``wave_score``; the scores in ``build/report/surrogate.md`` of the default run
+   * - E3. The CI gate passes, but with one of 11 CI points left out the 80 % crossing at 3.51 V, -4.26 C missed by 3.8 and ``[Ramp]`` by 6.2, and the CI range holds neither the plateau at 20 % nor the knee at 50 %.
+     - medium
+     - None in CI, whose time holds the first round and one unseen point. The default build trains the whole range and its unseen figures, misses included, stand in ``doc/results.rst``.
+     - the default run in ``doc/results.rst``
+   * - E4. Points closer than six digits can tell apart were dropped from the later one, so in 0.07 % of alignments the end row itself went, a table ended 1.6 ps short of the others and the bench stopped for every point.
+     - low
+     - The earlier point is dropped and the end stays.
+     - ``surrogate::shape`` test of a sample just short of the end

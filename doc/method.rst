@@ -441,10 +441,13 @@ window, as in the build, and the point keeps its half window.
 
 An edge is held as a share of its swing between the run's two DC levels, on
 time from the OUT edge's 50 % point. Its time axis is aligned by the mean log
-time at which it first crosses 201 fractions of its swing from 10 to 60 %,
+time at which it first crosses 201 fractions of its swing from 26 to 38 %,
 and its voltages are held at fixed log-time offsets from that alignment: 50
 from -4 to -1.5, 300 in steps of 0.01 up to 1.5, and 170 in steps of 0.05
-beyond, with the value at 0 s ahead of them. A rebuilt edge runs straight
+beyond, with the value at 0 s ahead of them. The band lies on the main rise
+in every run of the default build, above the plateau of the rising edge
+into VSSIO (at most 24 % of the swing, at 1.65 V) and below the knee (at
+least 42 %, at 5.5 V and 125 C). A rebuilt edge runs straight
 from 0 s to the first sample, then through the samples on a monotone cubic
 in log time, and holds its last value to the end of the table.
 
@@ -452,10 +455,11 @@ in log time, and holds its last value to the end of the table.
 What the edge keeps        How
 =========================  =========================================
 delay and its drift        the alignment, one Gaussian process
-dip below the start        voltages before the edge, 40 ps apart at
-                           the pad's delays
+dip below the start        voltages 1 % apart in log time from 0.22
+                           of the alignment time
 plateau, knee and tail     voltages on the aligned axis
-ringing after the knee     voltages 1 % apart in log time
+ringing after the knee     voltages 1 % apart in log time up to 4.5
+                           times the alignment time
 =========================  =========================================
 
 We first held the edge as the crossing times of 41 fractions of the knee
@@ -467,7 +471,10 @@ through it. On the CI request that form missed the unseen 20 % crossing by
 1.24 times its bound and ``[Ramp]`` by 2.7 times. The mean over many levels
 moves by at most the jump over their count, and the voltages on the aligned
 axis hold the plateau and the knee as they are, so the knee level needs no
-figure of its own. ``doc/design_review.rst`` keeps this as finding T6.
+figure of its own. ``doc/design_review.rst`` keeps this as finding T6. A
+first band of 10 to 60 % took in crossings on the slow tail wherever the
+knee fell below 60 %, which put the main rise at different aligned times in
+neighbouring training points (finding E1).
 
 Round trips are tested on the simulated tt and ff edges at 3.3 V, 25 C in
 ``tests/cases/waveforms``, and on synthetic edges with a knee and tail, a
@@ -497,16 +504,23 @@ these ratios of predicted spread to bound:
 ============================  ====================================  ==========
 Figure                        spread                                bound
 ============================  ====================================  ==========
-20, 50 and 80 % crossings     alignment with the voltage's spread   5 % of the
-                              over the edge's slope, on log time    delay
+20, 50 and 80 % crossings     alignment with half the log-time      5 % of the
+                              move of the crossing on the edges     delay
+                              two deviations above and below
 ``[Ramp]`` time               alignment with both crossings'        5 %
-                              drifts on the 20 to 80 % time
+                              moves on the 20 to 80 % time
 V-T voltages                  each sample's spread                  1 % of the
                                                                     swing, or the
                                                                     edge's move in
                                                                     5 % of the time
 C_comp                        its process's spread                  5 %
 ============================  ====================================  ==========
+
+The crossings are timed on the shifted edges, and not through the slope at
+the mean's own crossing, so a plateau or knee that lies within the spread of
+a timed level, and would move the crossing by far more than that slope
+says, scores as the miss it may be (finding E2). ``predict`` names in the
+model's ``[Notes]`` the score of each point at which it exceeds 1.
 
 The ``unseen`` bench runs its own transients of the kit netlist into both
 fixtures and an AC run for C_comp at each unseen point, at the point's own
@@ -516,7 +530,11 @@ its own values at 0 s and at the table's end, within 5 % of the direct delay
 or 2 ps. It judges each row after the best shift within that bound, against
 5 % of its voltage across the fixture or 1 % of the swing, and ``[Ramp]``
 and C_comp within 5 %. The spec rows hold every figure at tt; the corners
-come with the corner surrogate.
+come with the corner surrogate. signoff runs the bench in two parts,
+``unseen`` for the I-V tables and ``unseen_waveforms`` for the rest, so a
+planted fault simulates only the part that its row names. The CI request
+trains its first round alone and judges one unseen point (3.15 V, 10 C),
+which is what fits its time (``doc/results.rst``, CI time).
 
 Reading other files
 -------------------

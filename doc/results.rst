@@ -159,8 +159,9 @@ temperature is within 2 C (4.5 V, 116.75 C has one at 5.05 V, 116.85 C).
 The tables depend far more on temperature than on supply, so this
 closeness helps, as review finding U2 says.
 
-The CI request (3.0 to 3.6 V, 0 to 85 C) trains 11 points, the grid and one
-round of two. In the CI run below its two unseen points came within 0.262
+At commit 2494b13 the CI request (3.0 to 3.6 V, 0 to 85 C) trained 11
+points, the grid and one round of two. In that CI run its two unseen points
+came within 0.262
 (``[Pulldown]``), 0.602 (``[Pullup]``), 0.054 (``[GND Clamp]``) and 0.113
 (``[POWER Clamp]``) of the bound. The first three worst rows are at 3.15 V
 and 21.25 C, whose nearest training point lies 0.354 away; the round's two
@@ -170,8 +171,89 @@ points went to 62.96 and 66.11 C, near the other unseen point.
 by side in one run on that build at commit 196fb8d, 1.76 s for
 ``pad-tables predict`` to fit the 51 points and write the model at 3.3 V and
 25 C, against 157.1 s for a direct build of the same point at tt on one
-worker (its I-V, waveform and C_comp decks). The surrogate predicts the I-V tables only, so the direct
-build also gives what the surrogate does not yet.
+worker (its I-V, waveform and C_comp decks). At that commit the surrogate
+predicted the I-V tables only, so the direct build also gave what the
+surrogate did not yet.
+
+Surrogate of the V-T tables, [Ramp] and C_comp
+----------------------------------------------
+
+The default request was built at commit 05c1c14 in ``/tmp/d16`` with five
+workers (``pad-tables build --workers 5``), from a copy of the cache of an
+earlier build of the same request whose edges were aligned on 10 to 60 % of
+the swing (finding E1 of ``doc/design_review.rst``). That earlier build had
+simulated all 51 of its training points, each with its I-V, waveform and
+C_comp decks, and its surrogate took 36 min 20 s of wall time on five
+workers (2180 s, 160 minutes of processor time with the corners from the
+cache). The 05c1c14 build picked 17 points that the cache did not hold and
+took 939 s. The binary was built before that commit's note on scores above
+1 was added, which changes no figure. Both parts of the unseen bench then
+ran on its manifest with ``signoff sim signoff/gpiov2.toml unseen_waveforms
+--corner tt`` and ``unseen`` (5 min 22 s and 2 min 40 s).
+
+The sampler took 51 points: the 3 x 3 grid and seven rounds of six, and
+stopped at the round count. The worst candidate scored 82.5 after the grid,
+16.3, 7.29, 6.25, 4.58, 6.74 and 2.05 after the next six rounds and 2.25
+after the last, so every unseen point still scores above 1 (2.06 to 4.42).
+The voltages kept 26 (rising into VSSIO), 15, 15 and 30 (falling into
+VDDIO) SVD components of 51. The tables end at 320 ns, as no training
+point doubled its window.
+
+Worst ratio of error to bound over the eight unseen points of the I-V
+section above:
+
+=====================================  ============  =====================
+Figure                                 Worst ratio   Worst at
+=====================================  ============  =====================
+``[Pulldown]`` rows                    0.214
+``[Pullup]`` rows                      0.419
+``[GND Clamp]`` rows                   0.082
+``[POWER Clamp]`` rows                 0.158
+rising into VSSIO, crossings           3.14          4.5 V, 116.75 C, 50 %
+rising into VSSIO, rows                0.450         4.5 V, 116.75 C
+rising into VDDIO, crossings           0.011
+rising into VDDIO, rows                0.107
+falling into VSSIO, crossings          0.011
+falling into VSSIO, rows               0.101
+falling into VDDIO, crossings          0.826         4.5 V, 116.75 C, 50 %
+falling into VDDIO, rows               1.26          2.6 V, -31.75 C
+``[Ramp]`` dV/dt_r                     0.831         4.5 V, 116.75 C
+``[Ramp]`` dV/dt_f                     0.903         4.5 V, 116.75 C
+C_comp                                 0.118
+=====================================  ============  =====================
+
+Two figures miss on the default range, in 5 of 2171 compared items. At
+4.5 V and 116.75 C the rising edge into VSSIO reaches 50 % at 6263 ps
+against 5414 ps in the direct run (bound 271 ps). There the drive's knee
+lies near half the swing, so the 50 % crossing sits on the slow tail, where
+a level error of a fraction of a percent moves it by nanoseconds. At 2.6 V
+and -31.75 C two rows of the falling edge into VDDIO at 2.44 to 2.49 ns miss
+by 1.22 and 1.26, and at 4.5 V two rows of that edge by 1.07 and 1.05. The
+predicted spread marks both points, at 2.18 and 4.42 times its bound, and
+``pad-tables predict`` names a point's score in the model's ``[Notes]``
+whenever it exceeds 1. The CI request's range holds no such knee.
+
+Histograms of the ratios, in bins of 0.1 of the bound, from
+``doc/figures/unseen_default_*.svg``:
+
+========================  =========  ==========  ==========  ==========  ==========  ==========  =========================
+Figure                    up to 0.1  0.1 to 0.2  0.2 to 0.3  0.3 to 0.4  0.4 to 0.5  0.5 to 0.6  above 0.6
+========================  =========  ==========  ==========  ==========  ==========  ==========  =========================
+rising VSSIO crossings    19         2           1                                               1 in 0.7 to 0.8, 1 above 2
+rising VSSIO rows         506        16          14          7           3
+rising VDDIO crossings    24
+rising VDDIO rows         484        16
+falling VSSIO crossings   24
+falling VSSIO rows        506        1
+falling VDDIO crossings   14         6           2                                               2 in 0.8 to 0.9
+falling VDDIO rows        444        24          8           7           2           4           3 in 0.7 to 0.8, 2 in 0.9
+                                                                                                 to 1.0, 2 in 1.0 to 1.1,
+                                                                                                 2 in 1.2 to 1.3
+========================  =========  ==========  ==========  ==========  ==========  ==========  =========================
+
+.. image:: figures/unseen_default_rising_vssio_crossing.svg
+
+.. image:: figures/unseen_default_falling_vddio_rows.svg
 
 Time-step study
 ---------------
