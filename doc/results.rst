@@ -178,10 +178,10 @@ surrogate did not yet.
 Surrogate of the V-T tables, [Ramp] and C_comp
 ----------------------------------------------
 
-The default request was built at commit 05c1c14 in ``/tmp/d16`` with five
-workers (``pad-tables build --workers 5``), from a copy of the cache of an
-earlier build of the same request whose edges were aligned on 10 to 60 % of
-the swing (finding E1 of ``doc/design_review.rst``). That earlier build had
+The default request was built at commit 05c1c14 in a folder of its own
+with five workers (``pad-tables build --workers 5``), from a copy of the
+cache of an earlier build of the same request whose edges were aligned on
+10 to 60 % of the swing (finding E1 of ``doc/design_review.rst``). That earlier build had
 simulated all 51 of its training points, each with its I-V, waveform and
 C_comp decks, and its surrogate took 36 min 20 s of wall time on five
 workers (2180 s, 160 minutes of processor time with the corners from the
@@ -254,6 +254,13 @@ falling VDDIO rows        444        24          8           7           2      
 .. image:: figures/unseen_default_rising_vssio_crossing.svg
 
 .. image:: figures/unseen_default_falling_vddio_rows.svg
+
+``scripts/predict_cost.sh configs/default.toml BUILD 3.3 25`` measured, side
+by side in one run on that build with the binary of commit 05c1c14, 5.19 s
+for ``pad-tables predict`` to fit the 51 points and write the whole model at
+3.3 V and 25 C, against 299.0 s for a direct build of the same point at tt
+on one worker (its I-V, waveform and C_comp decks). The README's default
+build of a clean clone ran on the other seven cores at the time.
 
 Time-step study
 ---------------
@@ -352,6 +359,51 @@ processor time (``time signoff sim signoff/gpiov2.toml tables --corner tt``).
 
 CI time
 -------
+
+The waveform surrogate made CI longer than our own mark. At commit 05c1c14 a
+clean clone ran ``bash .ci/run`` on cores 0 and 1 with an empty HOME and
+nothing else on the machine. It took 53 min 17 s and ended SIGNOFF PASS,
+with 32 of 32 spec rows and 10 of 10 planted faults. That is within the 60
+minutes that CI may take, but over the 45 that we keep as our own mark, and
+``signoff/pending`` holds the figure. The steps took these times, read from
+the step marks of its log:
+
+===============================================================  ========
+Step                                                             05c1c14
+===============================================================  ========
+Debian packages                                                  5 s
+release build, peer parser's virtualenv, ``scripts/test``        313 s
+``pad-tables build configs/ci.toml`` (nine corners and the
+surrogate), ``check``, ``predict`` and ``parse``                 1647 s
+peer parser and pending list                                     1 s
+``benches/own_corners.py`` at hl and lh                          57 s
+signoff: spec rows                                               487 s
+signoff: ten planted faults                                      686 s
+whole run                                                        53 min
+                                                                 17 s
+===============================================================  ========
+
+The surrogate took 874 s of the build step, as ``pad-tables build``
+printed it. Each of its nine training points runs an I-V, a waveform and a
+C_comp deck, and the centre's waveform and C_comp decks are those of the tt
+corner. On two cores a waveform deck of one point took about 120 s and a
+C_comp deck 25 s, read from the run folders of a build at the same code. In
+the spec step the ``unseen`` bench took 149 s and ``unseen_waveforms`` 85 s
+at the one unseen point, read from the modification times of their files,
+beside the other benches two at a time. Of the faults,
+``pullup_ground_reference_unseen`` took 117 s and ``swapped_edges_unseen``
+180 s.
+
+The CI request first trained the grid and one round of two points, and
+judged two unseen points. On two cores with the corner decks in the cache
+its surrogate then took 933 s, and a clean-clone run of that request at
+commit 0a0539c (the grid alone, two unseen points) took 50 min 28 s with
+the default build running on the other six cores. The request now trains
+the grid alone and judges one point, which is as far as its sample can
+narrow: the Gaussian process with a quadratic mean needs the 3 x 3 grid.
+The same steps also vary from run to run on this machine. The tests step
+took 255 s in the loaded run and 313 s in the quiet one.
+
 
 Two clean clones ran ``bash .ci/run`` side by side with an empty HOME, each
 under ``taskset`` on two cores of its own (cores 0 and 1 for commit 2494b13,
