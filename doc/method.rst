@@ -482,7 +482,8 @@ dip below the start with a second crossing of 50 %, and a plateau. Every
 point of the edge must come back within a tenth of the V-T row bound (5 %
 of its voltage across the fixture or 1 % of the swing), after the best time
 shift within a tenth of the crossing bound, as the unseen rows are judged.
-The sample counts were chosen as the fewest that meet this on these edges.
+The offsets were set once and meet this on these edges. We did not look
+for the fewest that would.
 
 For each edge the voltages of every training point are reduced by SVD to
 the fewest components that rebuild each within 0.1 % of its swing, and each
