@@ -191,6 +191,12 @@ took 939 s. The binary was built before that commit's note on scores above
 ran on its manifest with ``signoff sim signoff/gpiov2.toml unseen_waveforms
 --corner tt`` and ``unseen`` (5 min 22 s and 2 min 40 s).
 
+A clean clone of commit dc6a394, whose code is that of 05c1c14, then ran
+the README's ``cargo run --release -- build`` with an empty HOME on seven
+cores, every deck simulated anew. It took 66 min 45 s, the surrogate 1878 s
+of it, and wrote a training file byte-equal to this run's and an envelope
+byte-equal to ``samples/gpiov2_strong_fast.ibs``.
+
 The sampler took 51 points: the 3 x 3 grid and seven rounds of six, and
 stopped at the round count. The worst candidate scored 82.5 after the grid,
 16.3, 7.29, 6.25, 4.58, 6.74 and 2.05 after the next six rounds and 2.25
