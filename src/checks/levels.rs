@@ -130,3 +130,44 @@ pub fn levels(model: &Model) -> Result<Vec<LevelRow>> {
     }
     Ok(rows)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::ibis::parse;
+
+    fn typ_model() -> Model {
+        let path = concat!(env!("CARGO_MANIFEST_DIR"), "/samples/ci/gpiov2_strong_fast.ibs");
+        let mut model = parse(&std::fs::read_to_string(path).unwrap()).unwrap().models[0].clone();
+        model.voltage_range.min = None;
+        model.voltage_range.max = None;
+        model
+    }
+
+    #[test]
+    fn typ_levels_of_a_built_model_and_a_level_moved_past_the_limit() {
+        let model = typ_model();
+        let rows = levels(&model).unwrap();
+        assert_eq!(rows.len(), 8);
+        assert!(rows.iter().all(|row| row.share < 2.0), "{rows:?}");
+
+        // 2.1 % of the swing on the falling edge's end, which starts at 0 %
+        let swing = (rows[1].iv - rows[0].iv).abs();
+        let mut moved = model.clone();
+        let last = moved.falling[0].rows.len() - 1;
+        moved.falling[0].rows[last].voltage.typ = rows[5].iv + 0.021 * swing;
+        let share = levels(&moved).unwrap()[5].share;
+        assert!(share > 2.0 && share < 2.2, "{share}");
+    }
+
+    #[test]
+    fn missing_tables_fail() {
+        let mut model = typ_model();
+        model.pullup = None;
+        assert!(levels(&model).is_err());
+        let mut model = typ_model();
+        model.rising.clear();
+        model.falling.clear();
+        assert!(levels(&model).is_err());
+    }
+}
