@@ -96,10 +96,10 @@ pub fn build(
         // Models
         let mut built = Vec::new();
         if only.is_empty() {
-            built.push(envelope_model(request, &mode, &runs)?);
+            built.push(envelope_model(request, &mode, &runs, &pool)?);
         }
         for corner in &corners {
-            built.push(corner_model(request, &mode, &runs, corner)?);
+            built.push(corner_model(request, &mode, &runs, corner, &pool)?);
         }
         for model in &built {
             misses.extend(model_misses(model));
@@ -218,17 +218,7 @@ fn settled_waveforms(
         &groups,
         first,
         |index| corners[index].clone(),
-        |index, window| {
-            waveform_job(
-                kit,
-                request,
-                &corners[index],
-                mode,
-                points,
-                window,
-                netlist,
-            )
-        },
+        |index, window| waveform_job(kit, request, &corners[index], mode, points, window, netlist),
     )
 }
 
@@ -302,7 +292,9 @@ pub fn settle(
         .into_iter()
         .enumerate()
         .map(|(index, runs)| {
-            runs.with_context(|| format!("no settled waveforms of {} at {}", mode.model, label(index)))
+            runs.with_context(|| {
+                format!("no settled waveforms of {} at {}", mode.model, label(index))
+            })
         })
         .collect()
 }

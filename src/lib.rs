@@ -2,6 +2,7 @@ pub mod build;
 pub mod checks;
 pub mod config;
 pub mod ibis;
+pub mod playback;
 pub mod plot;
 pub mod report;
 pub mod run;

@@ -3,7 +3,7 @@ use clap::{Parser, Subcommand};
 use pad_tables::checks::{columns, round_trip, study};
 use pad_tables::config::{Point, Request};
 use pad_tables::run::kit::Kit;
-use pad_tables::{build, surrogate};
+use pad_tables::{build, playback, surrogate};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -50,6 +50,21 @@ enum Command {
     },
     /// Parse IBIS files; a file pad-tables wrote must also write back to the same bytes
     Parse { files: Vec<PathBuf> },
+    /// Write a behavioural SPICE driver of one column of a written model
+    Playback {
+        model: PathBuf,
+        /// typ, min or max
+        #[arg(long, default_value = "typ")]
+        column: String,
+        /// Time of the rising edge's input 50 % point, in seconds
+        #[arg(long)]
+        rise: f64,
+        /// Time of the falling edge's input 50 % point, in seconds
+        #[arg(long)]
+        fall: f64,
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Write the I-V tables that the trained surrogate predicts, with no ngspice run
     Predict {
         request: Option<PathBuf>,
@@ -184,6 +199,35 @@ fn run(cli: Cli) -> Result<()> {
             println!("wrote {}", out.display());
             Ok(())
         }
+        Command::Playback {
+            model,
+            column,
+            rise,
+            fall,
+            out,
+        } => {
+            let index = playback::COLUMN_NAMES
+                .iter()
+                .position(|name| *name == column)
+                .with_context(|| format!("column {column} is not typ, min or max"))?;
+            let text = std::fs::read_to_string(&model)
+                .map_err(|error| anyhow::anyhow!("cannot read {}: {error}", model.display()))?;
+            let file = pad_tables::ibis::parse(&text)
+                .map_err(|error| anyhow::anyhow!("{}: {error}", model.display()))?;
+            let [written] = &file.models[..] else {
+                anyhow::bail!(
+                    "{} holds {} models, not one",
+                    model.display(),
+                    file.models.len()
+                );
+            };
+            let driver =
+                playback::model_driver(written, index, rise, fall, &model.display().to_string())
+                    .with_context(|| model.display().to_string())?;
+            pad_tables::run::pool::write_atomic(&out, driver.as_bytes())?;
+            println!("wrote {}", out.display());
+            Ok(())
+        }
         Command::Parse { files } => {
             if files.is_empty() {
                 anyhow::bail!("no file named");
@@ -201,7 +245,12 @@ fn main() -> ExitCode {
         Ok(()) => ExitCode::SUCCESS,
         Err(error) => {
             eprintln!("pad-tables: {error:#}");
-            ExitCode::FAILURE
+            // Coefficients that cannot be solved are a failing playback figure, not a crash
+            if error.downcast_ref::<playback::Unsolved>().is_some() {
+                ExitCode::from(3)
+            } else {
+                ExitCode::FAILURE
+            }
         }
     }
 }

@@ -121,7 +121,8 @@ pub struct SourceRow {
 }
 
 /// The run behind every column of a model: spans in volts for I-V tables,
-/// whole tables for the edges, [Ramp] and C_comp.
+/// spans in seconds for the switching of the min and max edges, whole tables
+/// for the typ edges, [Ramp] and C_comp.
 pub fn source_rows(model: &ModelTables, runs: &[PointRun]) -> Vec<SourceRow> {
     let row = |table: String, column: &'static str, from: String, to: String, run: usize| {
         let run = &runs[run];
@@ -158,16 +159,29 @@ pub fn source_rows(model: &ModelTables, runs: &[PointRun]) -> Vec<SourceRow> {
             }
         }
     }
-    for (edge, picks) in ["[Rising Waveform]", "[Falling Waveform]"]
+    for (edge, sources) in ["[Rising Waveform]", "[Falling Waveform]"]
         .iter()
         .zip(&model.sources.edges)
     {
-        for (column, run) in [
-            ("typ", model.sources.typ),
-            ("min", picks.min),
-            ("max", picks.max),
-        ] {
-            rows.push(row(edge.to_string(), column, "NA".into(), "NA".into(), run));
+        rows.push(row(
+            edge.to_string(),
+            "typ",
+            "NA".into(),
+            "NA".into(),
+            model.sources.typ,
+        ));
+        for (column, switching) in [("min", &sources.min), ("max", &sources.max)] {
+            for (driver, spans) in [("Ku", &switching.up), ("Kd", &switching.down)] {
+                for span in spans {
+                    rows.push(row(
+                        format!("{edge} {driver}"),
+                        column,
+                        format!("{:e}", span.from),
+                        format!("{:e}", span.to),
+                        span.run,
+                    ));
+                }
+            }
         }
     }
     for (keyword, sources) in ["[Ramp] dV/dt_r", "[Ramp] dV/dt_f"]

@@ -4,11 +4,16 @@ use crate::build::{ibis_path, pool, report_dir, runs_path};
 use crate::config::{Mode, Request, mode};
 use crate::ibis::model::{IvTable, Model, Waveform};
 use crate::ibis::parser;
-use crate::run::deck::{Fixture, Window, capacitance_job, iv_job, waveform_job};
+use crate::playback::composite::{
+    column_grid, composite, fixture_job, fixture_runs as playback_runs, run_coefficients,
+};
+use crate::playback::{COLUMN_NAMES, Coefficients, drive_of};
+use crate::run::deck::fixtures;
+use crate::run::deck::{Window, capacitance_job, iv_job, waveform_job};
 use crate::run::kit::Kit;
 use crate::tables::envelope::SIGN_STEP;
 use crate::tables::iv::{Curve, interpolate};
-use crate::tables::waveform::{Edge, edge_at, edge_of, fixture_runs};
+use crate::tables::waveform::{Edge, FixtureRun, edge_at, edge_of, fixture_runs};
 use crate::tables::{PointRun, model_name, runs_of};
 use anyhow::{Context, Result, bail};
 use std::fs;
@@ -421,35 +426,92 @@ pub fn envelope_check(request: &Request, kit: &Kit, build: &Path) -> Result<usiz
             }
         }
 
-        // V-T columns, one run per edge and column
-        for (keyword, rising, tables) in [
-            ("[Rising Waveform]", true, &model.rising),
-            ("[Falling Waveform]", false, &model.falling),
-        ] {
-            let crossings_of = runs
+        // V-T columns: the composite switching of the runs at each column's
+        // supply, then its playback into the fixtures
+        let settings = &request.waveform;
+        let model_fixtures = fixtures(&model.model_type)?;
+        let playback_pool = pool(request, build, 1)?;
+        for (column, slowest) in [(1, true), (2, false)] {
+            let name = COLUMN_NAMES[column];
+            let chosen_runs = &candidates[column - 1];
+            let chosen: Vec<&PointRun> = chosen_runs.iter().map(|&run| &runs[run]).collect();
+            let grid = column_grid(&chosen, settings);
+            let solved = chosen
                 .iter()
-                .map(|run| run.edge_crossing(&request.waveform, rising))
-                .collect::<Result<Vec<f64>>>()?;
-            for (column, greatest) in [("min", true), ("max", false)] {
-                let picks = named(keyword, column)?;
-                let [(_, run)] = picks[..] else {
-                    bail!(
-                        "envelope: {keyword} {column} names {} runs, not one",
-                        picks.len()
-                    )
-                };
-                check_pick(
-                    &format!("envelope: {keyword} {column} 50 % crossing"),
-                    run,
-                    &crossings_of,
-                    &candidates[if column == "min" { 0 } else { 1 }],
-                    greatest,
-                )?;
-                for wave in tables.iter() {
-                    check_wave(request, keyword, column, wave, &runs[run], rising)?;
+                .map(|run| run_coefficients(run, settings, &grid))
+                .collect::<Result<Vec<_>>>()?;
+            let mut switching = Vec::new();
+            for (which, keyword, rising) in [
+                (0, "[Rising Waveform]", true),
+                (1, "[Falling Waveform]", false),
+            ] {
+                let each: Vec<&Coefficients> = solved.iter().map(|pair| &pair[which]).collect();
+                let combined = composite(&each, rising, slowest)?;
+                for (driver, spans) in [
+                    ("Ku", &combined.switching.up),
+                    ("Kd", &combined.switching.down),
+                ] {
+                    let table = format!("{keyword} {driver}");
+                    let expected: Vec<(f64, f64, usize)> = spans
+                        .iter()
+                        .map(|span| (span.from, span.to, chosen_runs[span.run]))
+                        .collect();
+                    let named = ours
+                        .iter()
+                        .filter(|source| source.table == table && source.column == name)
+                        .map(|source| {
+                            let (from, to) = source.span.with_context(|| {
+                                format!("envelope: {table} {name} names a run without a span")
+                            })?;
+                            Ok((from, to, find_run(source)?))
+                        })
+                        .collect::<Result<Vec<_>>>()?;
+                    if named != expected {
+                        bail!(
+                            "envelope: {table} {name} names {} spans, but the runs' own coefficients give {}, or other runs",
+                            named.len(),
+                            expected.len()
+                        );
+                    }
                 }
-                checked += 1;
+                switching.push(combined.coefficients);
             }
+            let falling = switching.pop().expect("two edges");
+            let rising = switching.pop().expect("two edges");
+            let window = Window {
+                lead: settings.lead,
+                edge: settings.edge,
+                half: grid[grid.len() - 1],
+            };
+            let drive = drive_of(model, column)?;
+            let job = fixture_job(
+                &format!("check-{}-{name}", model.name),
+                &drive,
+                &[rising, falling],
+                model_fixtures,
+                settings.r_fixture,
+                &window,
+            )?;
+            let played = playback_pool.run(&[job])?.remove(0);
+            let fixture_runs = playback_runs(&played, model_fixtures, drive.vddio, &window)?;
+            for (keyword, rising, tables) in [
+                ("[Rising Waveform]", true, &model.rising),
+                ("[Falling Waveform]", false, &model.falling),
+            ] {
+                for wave in tables.iter() {
+                    let fixture_run = fixture_runs
+                        .iter()
+                        .find(|run| run.v_fixture == wave.v_fixture)
+                        .with_context(|| {
+                            format!(
+                                "envelope: {keyword} into {} V has no fixture",
+                                wave.v_fixture
+                            )
+                        })?;
+                    check_wave(request, keyword, name, wave, fixture_run, rising)?;
+                }
+            }
+            checked += 1;
         }
 
         // [Ramp]: the slowest and the fastest rate of each edge
@@ -535,25 +597,10 @@ fn check_wave(
     keyword: &str,
     column: &str,
     wave: &Waveform,
-    run: &PointRun,
+    fixture_run: &FixtureRun,
     rising: bool,
 ) -> Result<()> {
-    let fixture = if wave.v_fixture == 0.0 {
-        Fixture::Vssio
-    } else {
-        Fixture::Vddio
-    };
-    let fixture_run = run
-        .fixtures
-        .iter()
-        .find(|candidate| candidate.fixture == fixture)
-        .with_context(|| {
-            format!(
-                "envelope: {} has no {} fixture",
-                run.label(),
-                fixture.name()
-            )
-        })?;
+    let fixture = fixture_run.fixture;
     let written_fixture = if column == "min" {
         wave.v_fixture_min
     } else {
@@ -561,7 +608,7 @@ fn check_wave(
     };
     if written_fixture != Some(fixture_run.v_fixture) {
         bail!(
-            "envelope: {keyword} into {} V has V_fixture_{column} {written_fixture:?}, its run {}",
+            "envelope: {keyword} into {} V has V_fixture_{column} {written_fixture:?}, its playback {}",
             wave.v_fixture,
             fixture_run.v_fixture
         );
@@ -581,7 +628,10 @@ fn check_wave(
         .collect::<Option<Vec<_>>>()
         .with_context(|| format!("envelope: {keyword} has no {column} column"))?;
     check_edge_column(
-        &format!("envelope: {keyword} {column} into {}", fixture.name()),
+        &format!(
+            "envelope: {keyword} {column} into {} against its playback",
+            fixture.name()
+        ),
         &rows,
         &edge,
     )

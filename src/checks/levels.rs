@@ -100,12 +100,13 @@ pub fn levels(model: &Model) -> Result<Vec<LevelRow>> {
                     (high, low)
                 };
                 let written = |row: Option<&crate::ibis::model::WaveRow>| {
-                    row.and_then(|row| pick(&row.voltage, column)).with_context(|| {
-                        format!(
-                            "[{edge} Waveform] into {v_fixture} V has no {} rows",
-                            COLUMNS[column]
-                        )
-                    })
+                    row.and_then(|row| pick(&row.voltage, column))
+                        .with_context(|| {
+                            format!(
+                                "[{edge} Waveform] into {v_fixture} V has no {} rows",
+                                COLUMNS[column]
+                            )
+                        })
                 };
                 let swing = (high - low).abs();
                 for (name, value, iv) in [
@@ -137,8 +138,14 @@ mod tests {
     use crate::ibis::parse;
 
     fn typ_model() -> Model {
-        let path = concat!(env!("CARGO_MANIFEST_DIR"), "/samples/ci/gpiov2_strong_fast.ibs");
-        let mut model = parse(&std::fs::read_to_string(path).unwrap()).unwrap().models[0].clone();
+        let path = concat!(
+            env!("CARGO_MANIFEST_DIR"),
+            "/samples/ci/gpiov2_strong_fast.ibs"
+        );
+        let mut model = parse(&std::fs::read_to_string(path).unwrap())
+            .unwrap()
+            .models[0]
+            .clone();
         model.voltage_range.min = None;
         model.voltage_range.max = None;
         model

@@ -5,29 +5,29 @@ pub mod represent;
 pub mod shape;
 
 use crate::build::{pool, report_dir, settle};
+use crate::checks::levels::levels;
 pub use crate::config::NEIGHBOURHOOD;
 use crate::config::{Mode, Point, Request, SurrogateSettings, Sweep, mode};
 use crate::ibis::model::{Ramp, Rates, Tmm};
 use crate::ibis::writer;
 use crate::run::deck::{
-    Fixture, RampSpan, Window, capacitance_job, capacitance_output, deck_inputs, fixtures,
-    iv_deck, iv_outputs, waveform_job,
+    Fixture, RampSpan, Window, capacitance_job, capacitance_output, deck_inputs, fixtures, iv_deck,
+    iv_outputs, waveform_job,
 };
 use crate::run::kit::Kit;
 use crate::run::pool::{Job, Pool, RunResult, write_atomic};
 use crate::tables::envelope::column_of;
-use crate::checks::levels::levels;
 use crate::tables::file::{bare_model, edge_note, file_shell, iv_table};
 use crate::tables::iv::ramps_of;
 use crate::tables::iv::{
-    Curve, Kind, clip, dense_curve, full_scale, interpolate, reduce, reduce_columns,
-    round_digits, table_span,
+    Curve, Kind, clip, dense_curve, full_scale, interpolate, reduce, reduce_columns, round_digits,
+    table_span,
 };
 use crate::tables::waveform::{
     Edge, WaveTable, capacitance, crossings, edge_of, iv_level, ramp_rate, reduce_edge,
     reduce_edges, with_rows_at,
 };
-use crate::tables::{CONSISTENCY_LIMIT, COLUMNS};
+use crate::tables::{COLUMNS, CONSISTENCY_LIMIT};
 use anyhow::{Context, Result, bail};
 use fit::{Basis, Gp, basis, fit_gp};
 use represent::{
@@ -89,7 +89,6 @@ fn slot_name((fixture, rising): (Fixture, bool)) -> String {
         fixture.name()
     )
 }
-
 
 /// An SVD basis and a process per component, over one stack of vectors.
 struct Part {
@@ -373,7 +372,7 @@ impl Surrogate {
             let slope = |at: f64| {
                 (shape::value_at(&times, samples, at * step)
                     - shape::value_at(&times, samples, at / step))
-                    .abs()
+                .abs()
                     / (2.0 * LOG_CROSSING)
             };
             for (k, &at) in times.iter().enumerate() {
@@ -410,7 +409,11 @@ impl Surrogate {
             worst = worst.max(spread.align.hypot(stretch) / LOG_CROSSING);
         }
         if worst.is_nan() {
-            bail!("the edge score at {} V, {} C is not a number", point.vddio, point.temp);
+            bail!(
+                "the edge score at {} V, {} C is not a number",
+                point.vddio,
+                point.temp
+            );
         }
         Ok(worst)
     }
@@ -1033,8 +1036,9 @@ pub fn predicted_file(
         for (slot, &(fixture, rising)) in surrogate.slots.iter().enumerate() {
             let v_fixture = fixture.voltage(point.vddio);
             let level = |high: bool| {
-                iv_level(&own, high, settings.r_fixture, v_fixture, point.vddio)
-                    .with_context(|| format!("{} at {} V, {} C", COLUMNS[column], point.vddio, point.temp))
+                iv_level(&own, high, settings.r_fixture, v_fixture, point.vddio).with_context(
+                    || format!("{} at {} V, {} C", COLUMNS[column], point.vddio, point.temp),
+                )
             };
             let (from, to) = if rising {
                 (level(false)?, level(true)?)
@@ -1050,7 +1054,11 @@ pub fn predicted_file(
     }
     let v_fixtures = |fixture: Fixture| -> [f64; 3] {
         let at = |column: usize| fixture.voltage(columns[column.min(columns.len() - 1)].vddio);
-        if three { [at(0), at(1), at(2)] } else { [at(0); 3] }
+        if three {
+            [at(0), at(1), at(2)]
+        } else {
+            [at(0); 3]
+        }
     };
     let table_of = |slot: usize| -> Result<WaveTable> {
         let (fixture, _) = surrogate.slots[slot];
@@ -1058,12 +1066,21 @@ pub fn predicted_file(
         let table = if three {
             reduce_edges(
                 [&own[0].0, &own[1].0, &own[2].0],
-                own.iter().map(|(_, from, to)| to - from).collect::<Vec<f64>>().try_into().expect("three columns"),
+                own.iter()
+                    .map(|(_, from, to)| to - from)
+                    .collect::<Vec<f64>>()
+                    .try_into()
+                    .expect("three columns"),
                 v_fixtures(fixture),
                 settings,
             )
         } else {
-            reduce_edge(&own[0].0, own[0].2 - own[0].1, v_fixtures(fixture)[0], settings)
+            reduce_edge(
+                &own[0].0,
+                own[0].2 - own[0].1,
+                v_fixtures(fixture)[0],
+                settings,
+            )
         };
 
         // Rows at each column's timed crossings, between its first and last values
@@ -1079,7 +1096,11 @@ pub fn predicted_file(
     // [Ramp] by the rule for simulated edges: rising into VSSIO, falling into VDDIO
     let mut rates = Vec::new();
     for rising in [true, false] {
-        let wanted = if rising { Fixture::Vssio } else { Fixture::Vddio };
+        let wanted = if rising {
+            Fixture::Vssio
+        } else {
+            Fixture::Vddio
+        };
         let slot = surrogate
             .slots
             .iter()
@@ -1160,14 +1181,22 @@ pub fn predicted_file(
         falling: rates[1],
         r_load: Some(settings.r_fixture),
     });
-    model.c_comp = Some(range(waves.iter().map(|wave| round_digits(wave.c_comp)).collect()));
+    model.c_comp = Some(range(
+        waves.iter().map(|wave| round_digits(wave.c_comp)).collect(),
+    ));
 
     // Consistent by construction, which this holds to
     for row in levels(&model)? {
         if row.share > CONSISTENCY_LIMIT {
             bail!(
                 "{file_name}: [{} Waveform] {} into V_fixture {} V {}s at {} V, its I-V tables give {} V: {:.2} % of the swing",
-                row.edge, row.column, row.v_fixture, row.end, row.written, row.iv, row.share
+                row.edge,
+                row.column,
+                row.v_fixture,
+                row.end,
+                row.written,
+                row.iv,
+                row.share
             );
         }
     }
@@ -1315,7 +1344,12 @@ fn report(request: &Request, trained: &Trained) -> Result<String> {
         let [v, t] = gp.length_scales();
         format!("{v}, {t}")
     };
-    for (fit, &which) in trained.surrogate.edge_fits.iter().zip(&trained.surrogate.slots) {
+    for (fit, &which) in trained
+        .surrogate
+        .edge_fits
+        .iter()
+        .zip(&trained.surrogate.slots)
+    {
         let lengths: Vec<String> = fit.voltages.processes.iter().map(scales).collect();
         let _ = writeln!(
             text,
@@ -1331,7 +1365,11 @@ fn report(request: &Request, trained: &Trained) -> Result<String> {
             lengths.join("; ")
         );
     }
-    let _ = writeln!(text, "| C_comp | value | 1 | {} |", scales(&trained.surrogate.c_comp));
+    let _ = writeln!(
+        text,
+        "| C_comp | value | 1 | {} |",
+        scales(&trained.surrogate.c_comp)
+    );
     let _ = writeln!(
         text,
         "\nPredicted V-T tables end at {:.4e} s, the longest half window of a training point.",
@@ -1580,8 +1618,15 @@ mod tests {
     fn training_text_reads_back_and_rejects_garbled_lines() {
         let sample = |vddio: f64, temp: f64, scale: f64| Sample {
             point: Point { vddio, temp },
-            tables: vec![vec![0.1 * scale, -2.5e-7], vec![1.0], vec![2.0, 3.0], vec![0.3]],
-            edges: (0..4).map(|k| vec![-20.0 + k as f64, scale / 3.0]).collect(),
+            tables: vec![
+                vec![0.1 * scale, -2.5e-7],
+                vec![1.0],
+                vec![2.0, 3.0],
+                vec![0.3],
+            ],
+            edges: (0..4)
+                .map(|k| vec![-20.0 + k as f64, scale / 3.0])
+                .collect(),
             c_comp: 5.8e-13 * scale,
             half: 1.6e-7,
         };
@@ -1600,8 +1645,16 @@ mod tests {
         }
         assert!(read_training(&request, "").is_err());
         assert!(read_training(&request, &text.replacen("Pulldown", "Pulldrown", 1)).is_err());
-        assert!(read_training(&request, &text.replacen("C_comp,5.8e-13", "C_comp,0e0", 1)).is_err());
-        assert!(read_training(&request, &text.replacen("Half window,1.6e-7", "Half window,1.6e-7;1", 1)).is_err());
+        assert!(
+            read_training(&request, &text.replacen("C_comp,5.8e-13", "C_comp,0e0", 1)).is_err()
+        );
+        assert!(
+            read_training(
+                &request,
+                &text.replacen("Half window,1.6e-7", "Half window,1.6e-7;1", 1)
+            )
+            .is_err()
+        );
         let headless: String = text.lines().skip(1).collect::<Vec<_>>().join("\n");
         assert!(read_training(&request, &headless).is_err());
         let mut short = samples.clone();

@@ -120,7 +120,10 @@ impl Shape {
         let mut sum = 0.0;
         for fraction in align_fractions() {
             let t = first_crossing(time, &share, fraction).with_context(|| {
-                format!("the edge never crosses {:.0} % of its swing", 100.0 * fraction)
+                format!(
+                    "the edge never crosses {:.0} % of its swing",
+                    100.0 * fraction
+                )
             })?;
             if !(t > 0.0) {
                 bail!(
@@ -220,7 +223,13 @@ impl Shape {
                 let at = x[k] + (x[k + 1] - x[k]) * m as f64 / (DENSE + 1) as f64;
                 edge.push((
                     at.exp(),
-                    hermite(x[k], x[k + 1], [y[k], y[k + 1]], [slopes[k], slopes[k + 1]], at),
+                    hermite(
+                        x[k],
+                        x[k + 1],
+                        [y[k], y[k + 1]],
+                        [slopes[k], slopes[k + 1]],
+                        at,
+                    ),
                 ));
             }
         }
@@ -230,7 +239,10 @@ impl Shape {
         // as a table row must follow the one before; the end stays
         let mut kept: Vec<(f64, f64)> = Vec::with_capacity(edge.len());
         for point in edge.into_iter().rev() {
-            if kept.last().is_none_or(|later| point.0 * (1.0 + SPACING) < later.0) {
+            if kept
+                .last()
+                .is_none_or(|later| point.0 * (1.0 + SPACING) < later.0)
+            {
                 kept.push(point);
             }
         }
@@ -344,7 +356,10 @@ pub mod tests {
             .filter(|(t, _)| **t > middle)
             .map(|(_, &s)| s)
             .collect();
-        assert!(after.iter().any(|&s| s < 0.5), "the edge crosses 50 % again");
+        assert!(
+            after.iter().any(|&s| s < 0.5),
+            "the edge crosses 50 % again"
+        );
         let ratio = round_trip(|t| synthetic(t, 2e-9, 0.8, 0.06, true), end);
         assert!(ratio <= 1.0, "ratio {ratio}");
     }
@@ -360,7 +375,10 @@ pub mod tests {
         let encode = |plateau: f64| {
             let (time, share) = sampled(|t| two_step(t, 2e-9, plateau), 160e-9);
             let crossing = first_crossing(&time, &share, 0.3).unwrap();
-            (crossing, Shape::encode(&time, &share, 0.0, 1.0).unwrap().align)
+            (
+                crossing,
+                Shape::encode(&time, &share, 0.0, 1.0).unwrap().align,
+            )
         };
         let (below, below_align) = encode(0.2995);
         let (above, above_align) = encode(0.3005);
@@ -401,7 +419,11 @@ pub mod tests {
         let mut worst: f64 = 0.0;
         for (edge, from, to) in [(rising, run.low, run.high), (falling, run.high, run.low)] {
             let shape = Shape::encode(&edge.time, &edge.voltage, from, to).unwrap();
-            let share: Vec<f64> = edge.voltage.iter().map(|v| (v - from) / (to - from)).collect();
+            let share: Vec<f64> = edge
+                .voltage
+                .iter()
+                .map(|v| (v - from) / (to - from))
+                .collect();
             let level = (run.v_fixture - from) / (to - from);
             worst = worst.max(worst_ratio(&edge.time, &share, level, &shape, window.half));
         }
@@ -413,7 +435,11 @@ pub mod tests {
         for corner in ["tt", "ff"] {
             for fixture in [Fixture::Vssio, Fixture::Vddio] {
                 let ratio = simulated_round_trip(corner, fixture);
-                assert!(ratio <= 1.0, "{corner} into {}: ratio {ratio}", fixture.name());
+                assert!(
+                    ratio <= 1.0,
+                    "{corner} into {}: ratio {ratio}",
+                    fixture.name()
+                );
             }
         }
     }
@@ -491,6 +517,9 @@ pub mod tests {
         let times = shape.times();
         let far = times[times.len() - 1] * 2.0;
         let edge = shape.decode(far).unwrap();
-        assert_eq!(edge[edge.len() - 1].1, shape.voltages[shape.voltages.len() - 1]);
+        assert_eq!(
+            edge[edge.len() - 1].1,
+            shape.voltages[shape.voltages.len() - 1]
+        );
     }
 }

@@ -2,11 +2,17 @@
 
 use super::iv::interpolate;
 use super::iv::{Curve, Kind, Reduced, reduce_columns};
-use super::waveform::{Edge, edges, iv_level, reduce_edges, settle_residual};
-use super::{ENVELOPE_SCOPE, FixtureTables, ModelTables, PointRun, Sources, model_name};
+use super::waveform::{Edge, FixtureRun, edges, iv_level, reduce_edges, settle_residual};
+use super::{COLUMNS, ENVELOPE_SCOPE, FixtureTables, ModelTables, PointRun, Sources, model_name};
 use crate::config::{Mode, Point, Request};
 use crate::ibis::model::{Ramp, Rates};
+use crate::playback::Coefficients;
+use crate::playback::composite::{
+    Switching, column_drive, column_grid, composite, fixture_job, fixture_runs as playback_runs,
+    run_coefficients,
+};
 use crate::run::deck::{Window, fixtures};
+use crate::run::pool::Pool;
 use anyhow::{Context, Result, bail};
 
 /// Width of the step where the column changes sign between two runs. It
@@ -46,11 +52,11 @@ pub struct IvColumns {
     pub max: Envelope,
 }
 
-/// Runs behind the min and max columns of one edge's V-T tables.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub struct EdgePicks {
-    pub min: usize,
-    pub max: usize,
+/// Runs behind the composite switching of one edge's min and max columns.
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct EdgeSources {
+    pub min: Switching,
+    pub max: Switching,
 }
 
 fn better(pick: Pick, candidate: f64, incumbent: f64, slack: f64) -> bool {
@@ -267,16 +273,6 @@ pub fn extreme(values: &[f64], runs: &[usize], pick: Pick) -> Result<usize> {
     best.ok_or_else(|| anyhow::anyhow!("a column has no run to pick from"))
 }
 
-/// The runs whose edge is latest (min column) and earliest (max column).
-/// `crossings` holds each run's 50 % crossing, already the later of its
-/// fixtures, so one run gives every fixture's table of a column.
-pub fn edge_picks(crossings: &[f64], min_runs: &[usize], max_runs: &[usize]) -> Result<EdgePicks> {
-    Ok(EdgePicks {
-        min: extreme(crossings, min_runs, Pick::Greatest)?,
-        max: extreme(crossings, max_runs, Pick::Least)?,
-    })
-}
-
 /// Index of a corner's run at a point.
 fn run_at(runs: &[PointRun], corner: &str, point: Point) -> Result<usize> {
     runs.iter()
@@ -302,7 +298,12 @@ fn column_runs(request: &Request, runs: &[PointRun], corners: &[&str]) -> [Vec<u
 
 /// The model whose typ column is tt at the typ point and whose min and max
 /// columns are the envelope over every corner.
-pub fn envelope_model(request: &Request, mode: &Mode, runs: &[PointRun]) -> Result<ModelTables> {
+pub fn envelope_model(
+    request: &Request,
+    mode: &Mode,
+    runs: &[PointRun],
+    pool: &Pool,
+) -> Result<ModelTables> {
     let typ_point = request.points()[0];
     let typ = run_at(runs, "tt", typ_point)
         .context("the typ column is tt, and the kit has no tt corner or it was not run")?;
@@ -318,6 +319,7 @@ pub fn envelope_model(request: &Request, mode: &Mode, runs: &[PointRun]) -> Resu
         typ,
         &min_runs,
         &max_runs,
+        pool,
     )
 }
 
@@ -328,6 +330,7 @@ pub fn corner_model(
     mode: &Mode,
     runs: &[PointRun],
     corner: &str,
+    pool: &Pool,
 ) -> Result<ModelTables> {
     let typ = run_at(runs, corner, request.points()[0])?;
     let [min_runs, max_runs] = column_runs(request, runs, &[corner]);
@@ -340,6 +343,7 @@ pub fn corner_model(
         typ,
         &min_runs,
         &max_runs,
+        pool,
     )
 }
 
@@ -353,6 +357,7 @@ fn assemble(
     typ: usize,
     min_runs: &[usize],
     max_runs: &[usize],
+    pool: &Pool,
 ) -> Result<ModelTables> {
     let context = || format!("model {name}");
     let vddio = request.vddio.values();
@@ -377,37 +382,99 @@ fn assemble(
         iv_sources.push([columns.min.spans, columns.max.spans]);
     }
 
-    // Edges: one run gives every fixture's table of a column
-    let mut picks = Vec::new();
-    for rising in [true, false] {
-        let times = runs
+    // C_comp: the smallest and largest over every run of the model's columns
+    let values: Vec<f64> = runs.iter().map(|run| run.c_comp).collect();
+    let mut every: Vec<usize> = vec![typ];
+    every.extend(min_runs.iter().chain(max_runs));
+    every.sort_unstable();
+    every.dedup();
+    let least = extreme(&values, &every, Pick::Least)?;
+    let greatest = extreme(&values, &every, Pick::Greatest)?;
+    let c_comp = [values[typ], values[least], values[greatest]];
+
+    // Edges: typ is its run's own, min and max the composite switching of
+    // their runs played into the fixtures with the column's own tables
+    let model_fixtures = fixtures(mode.model_type)?;
+    let mut jobs = Vec::new();
+    let mut windows = Vec::new();
+    let mut switching = [EdgeSources::default(), EdgeSources::default()];
+    for (column, column_runs) in [(1, min_runs), (2, max_runs)] {
+        let chosen: Vec<&PointRun> = column_runs.iter().map(|&run| &runs[run]).collect();
+        let grid = column_grid(&chosen, settings);
+        let solved = chosen
             .iter()
-            .map(|run| run.edge_crossing(settings, rising))
-            .collect::<Result<Vec<f64>>>()
+            .map(|run| run_coefficients(run, settings, &grid))
+            .collect::<Result<Vec<_>>>()
             .with_context(context)?;
-        picks.push(edge_picks(&times, min_runs, max_runs).with_context(context)?);
+        let mut edges = Vec::new();
+        for (which, rising) in [(0, true), (1, false)] {
+            let each: Vec<&Coefficients> = solved.iter().map(|pair| &pair[which]).collect();
+            let mut combined = composite(&each, rising, column == 1).with_context(context)?;
+            for span in combined
+                .switching
+                .up
+                .iter_mut()
+                .chain(combined.switching.down.iter_mut())
+            {
+                span.run = column_runs[span.run];
+            }
+            let sources = &mut switching[which];
+            if column == 1 {
+                sources.min = combined.switching;
+            } else {
+                sources.max = combined.switching;
+            }
+            edges.push(combined.coefficients);
+        }
+        let falling = edges.pop().expect("two edges");
+        let rising = edges.pop().expect("two edges");
+        let drive =
+            column_drive(&tables, column, vddio[column], c_comp[column]).with_context(context)?;
+        let window = Window {
+            lead: settings.lead,
+            edge: settings.edge,
+            half: grid[grid.len() - 1],
+        };
+        jobs.push(
+            fixture_job(
+                &format!("{name}-{}", COLUMNS[column]),
+                &drive,
+                &[rising, falling],
+                model_fixtures,
+                settings.r_fixture,
+                &window,
+            )
+            .with_context(context)?,
+        );
+        windows.push(window);
     }
-    let picks = [picks[0], picks[1]];
+    let played = pool.run(&jobs).with_context(context)?;
+    let mut column_runs: Vec<Vec<FixtureRun>> = Vec::new();
+    for (index, result) in played.iter().enumerate() {
+        let column = index + 1;
+        column_runs.push(
+            playback_runs(result, model_fixtures, vddio[column], &windows[index])
+                .with_context(context)?,
+        );
+    }
 
     // V-T tables
     let mut waves = Vec::new();
-    for (at, &fixture) in fixtures(mode.model_type)?.iter().enumerate() {
+    for (at, &fixture) in model_fixtures.iter().enumerate() {
         let column_tables: Vec<Vec<Reduced>> = (0..3).map(|c| column_of(&tables, c)).collect();
+        let typ_run = runs[typ]
+            .fixtures
+            .get(at)
+            .filter(|run| run.fixture == fixture)
+            .with_context(|| format!("{} has no {} fixture", runs[typ].label(), fixture.name()))?;
+        let sources = [typ_run, &column_runs[0][at], &column_runs[1][at]];
         let mut edge_tables = Vec::new();
         let mut residual = [[0.0; 3]; 2];
         let mut half_window = [[0.0; 3]; 2];
-        for (which, pick) in picks.iter().enumerate() {
-            let sources = [typ, pick.min, pick.max];
+        for which in 0..2 {
             let mut columns: Vec<Edge> = Vec::new();
             let mut swings = [0.0; 3];
-            for (column, &source) in sources.iter().enumerate() {
-                let run = runs[source]
-                    .fixtures
-                    .get(at)
-                    .filter(|run| run.fixture == fixture)
-                    .with_context(|| {
-                        format!("{} has no {} fixture", runs[source].label(), fixture.name())
-                    })?;
+            for (column, run) in sources.iter().enumerate() {
                 let window = Window::of_run(settings, run);
                 let (up, down) = edges(run, &window);
                 columns.push(if which == 0 { up } else { down });
@@ -416,7 +483,7 @@ fn assemble(
                 residual[which][column] = if which == 0 { rise } else { fall };
                 half_window[which][column] = window.half;
             }
-            let v_fixture = sources.map(|source| fixture.voltage(runs[source].point.vddio));
+            let v_fixture = vddio.map(|v| fixture.voltage(v));
             edge_tables.push(reduce_edges(
                 [&columns[0], &columns[1], &columns[2]],
                 swings,
@@ -490,15 +557,6 @@ fn assemble(
         r_load: Some(settings.r_fixture),
     };
 
-    // C_comp: the smallest and largest over every run of the model's columns
-    let values: Vec<f64> = runs.iter().map(|run| run.c_comp).collect();
-    let mut every: Vec<usize> = vec![typ];
-    every.extend(min_runs.iter().chain(max_runs));
-    every.sort_unstable();
-    every.dedup();
-    let least = extreme(&values, &every, Pick::Least)?;
-    let greatest = extreme(&values, &every, Pick::Greatest)?;
-
     Ok(ModelTables {
         mode: *mode,
         name,
@@ -509,11 +567,11 @@ fn assemble(
         waves,
         ramp,
         ramp_times,
-        c_comp: [values[typ], values[least], values[greatest]],
+        c_comp,
         sources: Sources {
             typ,
             iv: iv_sources,
-            edges: picks,
+            edges: switching,
             ramp: ramp_sources,
             c_comp: [least, greatest],
         },
@@ -663,21 +721,6 @@ mod tests {
         assert_eq!(columns.max.curve.current, [0.0, 3.0]);
     }
 
-    #[test]
-    fn edge_picks_latest_for_min_and_earliest_for_max() {
-        let crossings = [1.0e-9, 3.0e-9, 2.0e-9];
-        for (min_runs, max_runs) in [([0, 1, 2], [0, 1, 2]), ([2, 1, 0], [2, 1, 0])] {
-            let picks = edge_picks(&crossings, &min_runs, &max_runs).unwrap();
-            assert_eq!(picks, EdgePicks { min: 1, max: 0 });
-        }
-        // only the runs of each column count
-        let picks = edge_picks(&crossings, &[0, 2], &[1, 2]).unwrap();
-        assert_eq!(picks, EdgePicks { min: 2, max: 2 });
-        assert!(edge_picks(&crossings, &[], &[0]).is_err());
-        assert!(edge_picks(&crossings, &[3], &[0]).is_err());
-        assert!(edge_picks(&[f64::NAN], &[0], &[0]).is_err());
-    }
-
     /// strength and edge speed scale with `strength`, so the weakest run is
     /// also the slowest, and C_comp grows with the run's index.
     fn synthetic_runs(request: &Request, corners: &[(&str, f64)]) -> Vec<PointRun> {
@@ -757,7 +800,9 @@ mod tests {
             [("ff", 1.25), ("ss", 0.8), ("tt", 1.0)],
         ] {
             let runs = synthetic_runs(&request, &corners);
-            let model = envelope_model(&request, &mode, &runs).unwrap();
+            let folder = tempfile::tempdir().unwrap();
+            let pool = Pool::new(folder.path(), 2, "ngspice").unwrap();
+            let model = envelope_model(&request, &mode, &runs, &pool).unwrap();
             let at = |index: usize| {
                 let run = &runs[index];
                 (run.corner.as_str(), run.point.vddio, run.point.temp)
@@ -770,9 +815,12 @@ mod tests {
                 assert_eq!(at(spans[0][0].run), ("ss", 3.0, 125.0));
                 assert_eq!(at(spans[1][0].run), ("ff", 3.6, -40.0));
             }
-            for picks in &model.sources.edges {
-                assert_eq!(at(picks.min), ("ss", 3.0, 125.0));
-                assert_eq!(at(picks.max), ("ff", 3.6, -40.0));
+            // the synthetic levels do not follow their I-V tables, so the runs'
+            // coefficients do not order by speed; each column keeps to its supply
+            for sources in &model.sources.edges {
+                assert!(sources.min.runs().iter().all(|&run| at(run).1 == 3.0));
+                assert!(sources.max.runs().iter().all(|&run| at(run).1 == 3.6));
+                assert!(!sources.min.up.is_empty() && !sources.max.down.is_empty());
             }
             for ramp in &model.sources.ramp {
                 assert_eq!(at(ramp[0]), ("ss", 3.0, 125.0));
@@ -800,10 +848,16 @@ mod tests {
             assert_eq!(model.c_comp[2], runs[last].c_comp);
 
             // a corner's own model keeps to that corner
-            let own = corner_model(&request, &mode, &runs, "ss").unwrap();
+            let own = corner_model(&request, &mode, &runs, "ss", &pool).unwrap();
             assert_eq!(at(own.sources.typ), ("ss", 3.3, 25.0));
             assert_eq!(at(own.sources.iv[0][1][0].run), ("ss", 3.6, -40.0));
-            assert_eq!(at(own.sources.edges[0].min), ("ss", 3.0, 125.0));
+            assert!(
+                own.sources.edges[0]
+                    .min
+                    .runs()
+                    .iter()
+                    .all(|&run| at(run).0 == "ss" && at(run).1 == 3.0)
+            );
         }
     }
 
@@ -812,7 +866,9 @@ mod tests {
         let request = Request::parse(crate::config::DEFAULT_REQUEST).unwrap();
         let mode = mode("strong_fast").unwrap();
         let runs = synthetic_runs(&request, &[("ss", 0.8), ("ff", 1.25)]);
-        assert!(envelope_model(&request, &mode, &runs).is_err());
-        assert!(corner_model(&request, &mode, &runs, "nokit").is_err());
+        let folder = tempfile::tempdir().unwrap();
+        let pool = Pool::new(folder.path(), 1, "ngspice").unwrap();
+        assert!(envelope_model(&request, &mode, &runs, &pool).is_err());
+        assert!(corner_model(&request, &mode, &runs, "nokit", &pool).is_err());
     }
 }

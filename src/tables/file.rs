@@ -4,6 +4,7 @@ use super::iv::{Kind, Reduced};
 use super::{ENVELOPE_SCOPE, ModelTables};
 use crate::config::{Mode, Request};
 use crate::ibis::model::{Component, IbisFile, IvRow, IvTable, Model, Package, Pin, Tmm};
+use crate::playback::composite::Switching;
 use crate::run::kit::PAD_CELL;
 
 pub fn iv_table(table: &Reduced) -> IvTable {
@@ -75,8 +76,10 @@ pub fn ibis_file(
         format!(
             "Min and max columns: over {} at VDDIO {min_v} V (min) and {max_v} V (max), \
              each at {temperatures} C. I-V tables take the smallest and the \
-             largest current magnitude at each voltage, each edge the run whose 50 % \
-             crossing is latest and earliest, [Ramp] the slowest and the fastest rate and \
+             largest current magnitude at each voltage. Each edge is played into its \
+             fixtures with the column's own I-V tables and C_comp, switched at each time by \
+             the least turning-on and the greatest turning-off coefficient over the runs \
+             (min) or the reverse (max). [Ramp] takes the slowest and the fastest rate and \
              C_comp the smallest and the largest value.",
             if model.scope == ENVELOPE_SCOPE {
                 "every corner of the library".to_string()
@@ -90,9 +93,20 @@ pub fn ibis_file(
         .zip(&model.sources.edges)
         .zip(&model.sources.ramp)
     {
+        let named = |switching: &Switching| {
+            switching
+                .runs()
+                .iter()
+                .map(|&run| run_labels[run].as_str())
+                .collect::<Vec<_>>()
+                .join(", ")
+        };
         notes.push(format!(
-            "{edge} edges: min from {}, max from {}; [Ramp] min from {}, max from {}.",
-            run_labels[picks.min], run_labels[picks.max], run_labels[ramp[0]], run_labels[ramp[1]]
+            "{edge} edges: min switching from {}, max from {}; [Ramp] min from {}, max from {}.",
+            named(&picks.min),
+            named(&picks.max),
+            run_labels[ramp[0]],
+            run_labels[ramp[1]]
         ));
     }
     notes.push(edge_note(request));

@@ -10,7 +10,7 @@ use crate::ibis::model::{Ramp, Rate};
 use crate::run::deck::{Fixture, RampSpan, capacitance_output, pad_span};
 use crate::run::pool::RunResult;
 use anyhow::{Context, Result};
-use envelope::{EdgePicks, Span};
+use envelope::{EdgeSources, Span};
 use iv::{Curve, Kind, Reduced, clip, dense_curve, ramps_of, round_digits, table_span};
 use waveform::{FixtureRun, WaveTable, capacitance, crossings, edge_of, ramp_rate};
 
@@ -84,8 +84,8 @@ pub struct Sources {
     pub typ: usize,
     /// Spans of the min and max columns of each table, in `Kind::ALL` order
     pub iv: Vec<[Vec<Span>; 2]>,
-    /// Rising, then falling
-    pub edges: [EdgePicks; 2],
+    /// Composite switching of the min and max columns, rising then falling
+    pub edges: [EdgeSources; 2],
     /// Runs of the slowest and fastest [Ramp] rate, rising then falling
     pub ramp: [[usize; 2]; 2],
     /// Runs of the least and greatest C_comp
@@ -326,7 +326,7 @@ mod tests {
             sources: Sources {
                 typ: 0,
                 iv: Vec::new(),
-                edges: [EdgePicks { min: 0, max: 0 }; 2],
+                edges: Default::default(),
                 ramp: [[0, 0]; 2],
                 c_comp: [0, 0],
             },

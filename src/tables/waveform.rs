@@ -873,7 +873,10 @@ mod tests {
         };
         // 2 ns lies on the second segment, 0.5 ns on the first; 3 ns is a row
         let added = with_rows_at(&table, &[&typ, &other, &other], &[2e-9, 0.5e-9, 3e-9]);
-        assert_eq!(added.rows, vec![(0.0, 0.0), (0.5e-9, 0.5), (2e-9, 1.5), (3e-9, 2.0)]);
+        assert_eq!(
+            added.rows,
+            vec![(0.0, 0.0), (0.5e-9, 0.5), (2e-9, 1.5), (3e-9, 2.0)]
+        );
         assert_eq!(added.min, vec![0.0, 1.0, 3.0, 4.0]);
         assert_eq!(added.max, added.min);
         let typ_only = WaveTable {
