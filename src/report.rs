@@ -3,7 +3,9 @@
 use crate::config::Mode;
 use crate::ibis::model::{Rate, Rates};
 use crate::plot;
-use crate::tables::{COLUMNS, CONSISTENCY_LIMIT, ModelTables, PointRun};
+use crate::tables::{
+    BRACKET_FLOOR, BRACKET_SHARE, COLUMNS, CONSISTENCY_LIMIT, ModelTables, PointRun,
+};
 use anyhow::Result;
 use std::fmt::Write as _;
 
@@ -344,7 +346,7 @@ pub fn report(models: &[&ModelTables], all_runs: &[(Mode, Vec<PointRun>)]) -> St
     }
 
     text.push_str(
-        "\n# Runs behind each column\n\nFor each table and column, every run that sets it somewhere, with the number of voltage spans it sets, their total width and its widest span, in the table's own voltage convention. `sources.csv` lists every span. Each edge's V-T tables come from one run into every fixture, and [Ramp] and C_comp name one run each.\n\n| model | table | column | corner | VDDIO (V) | T (C) | spans | total width (V) | widest span (V) |\n|---|---|---|---|---|---|---|---|---|\n",
+        "\n# Runs behind each column\n\nFor each table and column, every run that sets it somewhere, with the number of voltage spans it sets, their total width and its widest span, in the table's own voltage convention. `sources.csv` lists every span. The typ edges are one run's own. The min and max edges are played back from composite switching, and the runs behind each coefficient's time spans are counted here in seconds. [Ramp] and C_comp name one run each.\n\n| model | table | column | corner | VDDIO (V) | T (C) | spans | total width (V) | widest span (V) |\n|---|---|---|---|---|---|---|---|---|\n",
     );
     for model in models {
         for summary in source_summary(&source_rows(model, runs_of(model))) {
@@ -379,6 +381,35 @@ pub fn report(models: &[&ModelTables], all_runs: &[(Mode, Vec<PointRun>)]) -> St
                     table.swing,
                     table.worst_ratio
                 );
+            }
+        }
+    }
+
+    let _ = writeln!(
+        text,
+        "\n# Min and max columns against their runs\n\nIn each fixture, the min column must cross 20, 50 and 80 % of its swing no earlier than any run of its column, and the max column no later. Each row gives the worst ratio of the early (min) or late (max) time to the bound of {} % of the run's delay or {} ps, with the run and crossing behind it. Zero means the column brackets every run.\n\n| model | table | fixture | column | worst ratio | run | crossing |\n|---|---|---|---|---|---|---|",
+        BRACKET_SHARE * 100.0,
+        BRACKET_FLOOR * 1e12
+    );
+    for model in models {
+        let runs = runs_of(model);
+        for wave in &model.waves {
+            for (which, keyword) in ["Rising Waveform", "Falling Waveform"].iter().enumerate() {
+                for (slot, column) in ["min", "max"].iter().enumerate() {
+                    let bracket = wave.brackets[which][slot];
+                    let label = runs
+                        .get(bracket.run)
+                        .map(PointRun::label)
+                        .unwrap_or_default();
+                    let _ = writeln!(
+                        text,
+                        "| {} | [{keyword}] | {} | {column} | {:.3} | {label} | {:.0} % |",
+                        model.name,
+                        wave.fixture.name(),
+                        bracket.ratio,
+                        bracket.fraction * 100.0
+                    );
+                }
             }
         }
     }

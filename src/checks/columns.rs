@@ -9,7 +9,7 @@ use crate::playback::composite::{
 };
 use crate::playback::{COLUMN_NAMES, Coefficients, drive_of};
 use crate::run::deck::fixtures;
-use crate::run::deck::{Window, capacitance_job, iv_job, waveform_job};
+use crate::run::deck::{Fixture, Window, capacitance_job, iv_job, waveform_job};
 use crate::run::kit::Kit;
 use crate::tables::envelope::SIGN_STEP;
 use crate::tables::iv::{Curve, interpolate};
@@ -492,16 +492,26 @@ pub fn envelope_check(request: &Request, kit: &Kit, build: &Path) -> Result<usiz
                 settings.r_fixture,
                 &window,
             )?;
-            let played = playback_pool.run(&[job])?.remove(0);
-            let fixture_runs = playback_runs(&played, model_fixtures, drive.vddio, &window)?;
+            let fixture_runs = match chosen_runs[..] {
+                [run] => runs[run].fixtures.clone(),
+                _ => {
+                    let played = playback_pool.run(&[job])?.remove(0);
+                    playback_runs(&played, model_fixtures, drive.vddio, &window)?
+                }
+            };
             for (keyword, rising, tables) in [
                 ("[Rising Waveform]", true, &model.rising),
                 ("[Falling Waveform]", false, &model.falling),
             ] {
                 for wave in tables.iter() {
+                    let fixture = if wave.v_fixture == 0.0 {
+                        Fixture::Vssio
+                    } else {
+                        Fixture::Vddio
+                    };
                     let fixture_run = fixture_runs
                         .iter()
-                        .find(|run| run.v_fixture == wave.v_fixture)
+                        .find(|run| run.fixture == fixture)
                         .with_context(|| {
                             format!(
                                 "envelope: {keyword} into {} V has no fixture",

@@ -68,25 +68,34 @@ fn spans_of(time: &[f64], winners: &[usize]) -> Vec<TimeSpan> {
     spans
 }
 
-/// The least or greatest of `values`, the first run on a tie.
-fn extreme(values: impl Iterator<Item = f64>, pick: Pick) -> (usize, f64) {
-    let mut best = (0, f64::NAN);
-    for (index, value) in values.enumerate() {
-        let wins = index == 0
-            || match pick {
-                Pick::Least => value < best.1,
-                Pick::Greatest => value > best.1,
-            };
-        if wins {
-            best = (index, value);
+/// A run keeps a composite coefficient until another is beyond it by this
+/// much, so that runs a few parts in 1e5 apart in a quiet stretch do not
+/// trade it at every grid time.
+pub const SWITCH_SLACK: f64 = 1e-4;
+
+/// The run that `pick` prefers, keeping `incumbent` unless another is beyond
+/// it by more than `SWITCH_SLACK`, and otherwise the first on a tie.
+fn extreme(values: &[f64], pick: Pick, incumbent: Option<usize>) -> usize {
+    let beyond = |value: f64, than: f64, slack: f64| match pick {
+        Pick::Least => value < than - slack,
+        Pick::Greatest => value > than + slack,
+    };
+    let mut best = 0;
+    for (index, &value) in values.iter().enumerate() {
+        if beyond(value, values[best], 0.0) {
+            best = index;
         }
     }
-    best
+    match incumbent {
+        Some(kept) if !beyond(values[best], values[kept], SWITCH_SLACK) => kept,
+        _ => best,
+    }
 }
 
 /// Switching of a min (`slowest`) or max column of one edge. At each time the
 /// min column takes the least turning-on and the greatest turning-off
-/// coefficient over the runs, and the max column the reverse. On a rising
+/// coefficient over the runs, and the max column the reverse, to within
+/// `SWITCH_SLACK`. On a rising
 /// edge the pull-up turns on, on a falling edge the pull-down.
 pub fn composite(runs: &[&Coefficients], rising: bool, slowest: bool) -> Result<Composite> {
     let Some(first) = runs.first() else {
@@ -114,13 +123,15 @@ pub fn composite(runs: &[&Coefficients], rising: bool, slowest: bool) -> Result<
         up: Vec::new(),
         down: Vec::new(),
     };
-    let (mut up_runs, mut down_runs) = (Vec::new(), Vec::new());
+    let (mut up_runs, mut down_runs): (Vec<usize>, Vec<usize>) = (Vec::new(), Vec::new());
     for k in 0..first.time.len() {
-        let (run, value) = extreme(runs.iter().map(|run| run.up[k]), up_pick);
-        coefficients.up.push(value);
+        let ups: Vec<f64> = runs.iter().map(|run| run.up[k]).collect();
+        let run = extreme(&ups, up_pick, up_runs.last().copied());
+        coefficients.up.push(ups[run]);
         up_runs.push(run);
-        let (run, value) = extreme(runs.iter().map(|run| run.down[k]), down_pick);
-        coefficients.down.push(value);
+        let downs: Vec<f64> = runs.iter().map(|run| run.down[k]).collect();
+        let run = extreme(&downs, down_pick, down_runs.last().copied());
+        coefficients.down.push(downs[run]);
         down_runs.push(run);
     }
     Ok(Composite {
@@ -411,6 +422,23 @@ mod tests {
             [(0.0, 0.0, 0), (time[1], time[1], 1), (time[2], time[3], 0)]
         );
         assert_eq!(slow.switching.runs(), [0, 1]);
+    }
+
+    #[test]
+    fn runs_within_the_slack_keep_one_span() {
+        // 1e-5 apart, in both orders, where a quiet coefficient sits near 1
+        let a = coefficients(&[1.0, 1.0 - 1e-5, 1.0, 1.0 - 1e-5], &[0.0; 4]);
+        let b = coefficients(&[1.0 - 1e-5, 1.0, 1.0 - 1e-5, 1.0], &[0.0; 4]);
+        for runs in [[&a, &b], [&b, &a]] {
+            let slow = composite(&runs, true, true).unwrap();
+            assert_eq!(slow.switching.up.len(), 1, "{:?}", slow.switching.up);
+        }
+        // just past the slack the other run takes over
+        let c = coefficients(&[1.0, 1.0 - 1.1e-4, 1.0, 1.0], &[0.0; 4]);
+        let d = coefficients(&[1.0, 1.0, 1.0, 1.0], &[0.0; 4]);
+        let slow = composite(&[&d, &c], true, true).unwrap();
+        assert_eq!(slow.switching.runs(), [0, 1]);
+        assert_eq!(slow.coefficients.up[1], 1.0 - 1.1e-4);
     }
 
     #[test]

@@ -2,8 +2,13 @@
 
 use super::iv::interpolate;
 use super::iv::{Curve, Kind, Reduced, reduce_columns};
-use super::waveform::{Edge, FixtureRun, edges, iv_level, reduce_edges, settle_residual};
-use super::{COLUMNS, ENVELOPE_SCOPE, FixtureTables, ModelTables, PointRun, Sources, model_name};
+use super::waveform::{
+    Edge, FixtureRun, crossings, edge_of, edges, iv_level, reduce_edges, settle_residual,
+};
+use super::{
+    BRACKET_FLOOR, BRACKET_FRACTIONS, BRACKET_SHARE, Bracket, COLUMNS, ENVELOPE_SCOPE,
+    FixtureTables, ModelTables, PointRun, Sources, model_name,
+};
 use crate::config::{Mode, Point, Request};
 use crate::ibis::model::{Ramp, Rates};
 use crate::playback::Coefficients;
@@ -12,7 +17,7 @@ use crate::playback::composite::{
     run_coefficients,
 };
 use crate::run::deck::{Window, fixtures};
-use crate::run::pool::Pool;
+use crate::run::pool::{Job, Pool};
 use anyhow::{Context, Result, bail};
 
 /// Width of the step where the column changes sign between two runs. It
@@ -448,14 +453,32 @@ fn assemble(
         );
         windows.push(window);
     }
-    let played = pool.run(&jobs).with_context(context)?;
+    // A column of one run keeps that run's own waveforms: its playback would
+    // differ from them only by the reduced tables' error on the slow tail
+    let single = [min_runs, max_runs].map(|chosen| match chosen {
+        [run] => Some(*run),
+        _ => None,
+    });
+    let playing: Vec<Job> = jobs
+        .into_iter()
+        .zip(&single)
+        .filter(|(_, single)| single.is_none())
+        .map(|(job, _)| job)
+        .collect();
+    let mut played = pool.run(&playing).with_context(context)?.into_iter();
     let mut column_runs: Vec<Vec<FixtureRun>> = Vec::new();
-    for (index, result) in played.iter().enumerate() {
+    for (index, single) in single.iter().enumerate() {
         let column = index + 1;
-        column_runs.push(
-            playback_runs(result, model_fixtures, vddio[column], &windows[index])
-                .with_context(context)?,
-        );
+        column_runs.push(match single {
+            Some(run) => runs[*run].fixtures.clone(),
+            None => {
+                let result = played
+                    .next()
+                    .expect("one playback for each column of several runs");
+                playback_runs(&result, model_fixtures, vddio[column], &windows[index])
+                    .with_context(context)?
+            }
+        });
     }
 
     // V-T tables
@@ -512,9 +535,45 @@ fn assemble(
             )
             .with_context(context)?;
         }
+        // Min and max columns against every run of their columns in this fixture
+        let mut brackets = [[Bracket::default(); 2]; 2];
+        for (which, rising) in [(0, true), (1, false)] {
+            for (slot, (column, chosen)) in [(1, min_runs), (2, max_runs)].into_iter().enumerate() {
+                let (played, from, to) = edge_of(sources[column], settings, rising);
+                let played_times = crossings(&played, from, to, &BRACKET_FRACTIONS)
+                    .with_context(|| format!("{} column of {}", COLUMNS[column], context()))?;
+                let mut worst = Bracket::default();
+                for &run in chosen {
+                    let fixture_run = &runs[run].fixtures[at];
+                    let (edge, from, to) = edge_of(fixture_run, settings, rising);
+                    let times = crossings(&edge, from, to, &BRACKET_FRACTIONS)
+                        .with_context(|| runs[run].label())?;
+                    for ((&fraction, &own), &column_time) in
+                        BRACKET_FRACTIONS.iter().zip(&times).zip(&played_times)
+                    {
+                        let early = if column == 1 {
+                            own - column_time
+                        } else {
+                            column_time - own
+                        };
+                        let ratio = early.max(0.0) / (BRACKET_SHARE * own).max(BRACKET_FLOOR);
+                        if ratio > worst.ratio || (worst.ratio == 0.0 && worst.fraction == 0.0) {
+                            worst = Bracket {
+                                ratio,
+                                run,
+                                fraction,
+                            };
+                        }
+                    }
+                }
+                brackets[which][slot] = worst;
+            }
+        }
+
         let falling = edge_tables.pop().expect("two edges");
         let rising = edge_tables.pop().expect("two edges");
         waves.push(FixtureTables {
+            brackets,
             fixture,
             v_fixture: vddio.map(|v| fixture.voltage(v)),
             rising,

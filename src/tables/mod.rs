@@ -129,7 +129,25 @@ pub struct FixtureTables {
     /// OUT low and high
     pub iv_low: [f64; 3],
     pub iv_high: [f64; 3],
+    /// How far the min column crosses before its runs and the max column
+    /// after them: rising then falling, min then max
+    pub brackets: [[Bracket; 2]; 2],
 }
+
+/// The worst crossing of a min or max column against one of its runs, over
+/// the bound that the playback bench holds it to.
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct Bracket {
+    pub ratio: f64,
+    pub run: usize,
+    pub fraction: f64,
+}
+
+/// Share of the pad's delay that a played-back crossing may miss by, with
+/// the floor of `BRACKET_FLOOR`. The playback bench holds the same bound.
+pub const BRACKET_SHARE: f64 = 0.075;
+pub const BRACKET_FLOOR: f64 = 2e-12;
+pub const BRACKET_FRACTIONS: [f64; 3] = [0.2, 0.5, 0.8];
 
 impl FixtureTables {
     /// Start and end of each column against its own I-V levels, in % of the
@@ -315,6 +333,7 @@ mod tests {
                 residual: [[0.0; 3]; 2],
                 iv_low: [0.0; 3],
                 iv_high: [2.0; 3],
+                brackets: Default::default(),
             }],
             ramp: Ramp {
                 rising: rate,
