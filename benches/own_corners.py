@@ -1,4 +1,4 @@
-"""The I-V part of the reference bench at the kit corners that signoff cannot express."""
+"""The I-V tables and the playback bench at the kit corners that signoff cannot express."""
 
 import math
 import os
@@ -8,6 +8,7 @@ import subprocess
 import sys
 import tomllib
 
+import playback
 import tables
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -19,6 +20,7 @@ REPORT = os.path.join("build", "report", "own_corners.md")
 LIMIT = 1.0
 TIMEOUT = 3600
 FIGURE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
+BENCHES = ("tables", "playback")
 
 
 class CornerError(Exception):
@@ -197,31 +199,38 @@ def run_corner(corner, command, environment, root, timeout=TIMEOUT):
 
 # Verdict and report
 
+def expected(bench):
+    """Figures a bench must print, and those of them held to the limit."""
+    if bench == "tables":
+        names = [name for table in tables.TABLES for name in (f"{table}_ratio", f"{table}_worst_v")]
+        return names, [f"{table}_ratio" for table in tables.TABLES]
+    return list(playback.NAMES), list(playback.NAMES)
+
+
 def verdict(results):
     failures = []
     for result in results:
-        corner, figures = result["corner"], result["figures"]
+        corner, bench, figures = result["corner"], result["bench"], result["figures"]
         if result["failure"]:
-            failures.append(f"{corner}: the bench {result['failure']}")
+            failures.append(f"{corner}: the {bench} bench {result['failure']}")
             continue
         if not figures:
-            failures.append(f"{corner}: the bench printed no figure")
+            failures.append(f"{corner}: the {bench} bench printed no figure")
             continue
-        for table in tables.TABLES:
-            for name in (f"{table}_ratio", f"{table}_worst_v"):
-                if name not in figures:
-                    failures.append(f"{corner}: the bench printed no {name}")
-            ratio = figures.get(f"{table}_ratio")
-            if ratio is not None and not ratio <= LIMIT:
-                failures.append(f"{corner}: {table}_ratio = {ratio:.4g}, over {LIMIT:g}")
+        names, ratios = expected(bench)
+        for name in names:
+            if name not in figures:
+                failures.append(f"{corner}: the {bench} bench printed no {name}")
+            elif name in ratios and not figures[name] <= LIMIT:
+                failures.append(f"{corner}: {name} = {figures[name]:.4g}, over {LIMIT:g}")
     return failures
 
 
 def report_text(results):
-    lines = ["# I-V tables at the kit corners beyond signoff", "",
-             f"A ratio over {LIMIT:g} fails, as in the spec rows of signoff.", "",
+    lines = ["# I-V tables and playback at the kit corners beyond signoff", "",
+             f"A ratio over {LIMIT:g} fails, as in the spec rows of signoff.", "", "## I-V tables", "",
              "| corner | table | worst ratio | worst voltage |", "| --- | --- | --- | --- |"]
-    for result in results:
+    for result in (result for result in results if result["bench"] == "tables"):
         corner, figures = result["corner"], result["figures"]
         if result["failure"] or not figures:
             lines.append(f"| {corner} | all | {result['failure'] or 'no figure'} | |")
@@ -231,12 +240,28 @@ def report_text(results):
             ratio_text = "missing" if ratio is None else f"{ratio:.4g}"
             voltage_text = "missing" if voltage is None else f"{voltage:.6g} V"
             lines.append(f"| {corner} | {tables.TITLES[table]} | {ratio_text} | {voltage_text} |")
+
+    lines += ["", "## Playback", "", "| corner | figure | worst ratio |", "| --- | --- | --- |"]
+    for result in (result for result in results if result["bench"] == "playback"):
+        corner, figures = result["corner"], result["figures"]
+        if result["failure"] or not figures:
+            lines.append(f"| {corner} | all | {result['failure'] or 'no figure'} |")
+            continue
+        for name in playback.NAMES:
+            ratio = figures.get(name)
+            lines.append(f"| {corner} | {name} | {'missing' if ratio is None else f'{ratio:.4g}'} |")
     return "\n".join(lines) + "\n"
 
 
 # Main
 
-def run(envelope, pdk_root, root, bench=None):
+def commands(envelope):
+    model = os.path.abspath(envelope)
+    return {"tables": [sys.executable, os.path.join(HERE, "tables.py"), "--part", "iv", "--corner-model", model],
+            "playback": [sys.executable, os.path.join(HERE, "playback.py"), "--corner-model", model]}
+
+
+def run(envelope, pdk_root, root, benches=None):
     library = os.path.join(root, pdk_root, LIBRARY)
     signoff_path = os.path.join(root, SIGNOFF_FILE)
     kit = kit_corners(library)
@@ -244,10 +269,9 @@ def run(envelope, pdk_root, root, bench=None):
     corners = own_corners(kit, signoff_corners(config, signoff_path), signoff_path)
     temp, vdd, vddio = typical(config, signoff_path)
     netlist = schematic(config, signoff_path, pdk_root, root)
-    command = bench or [sys.executable, os.path.join(HERE, "tables.py"), "--part", "iv",
-                        "--corner-model", os.path.abspath(envelope)]
+    benches = benches or commands(envelope)
 
-    # One corner at a time, as each bench run already keeps several ngspice processes busy
+    # One bench run at a time, as each already keeps several ngspice processes busy
     results = []
     for corner, process in corners:
         folder = os.path.join(root, OUTPUT, corner)
@@ -260,10 +284,11 @@ def run(envelope, pdk_root, root, bench=None):
             raise CornerError(f"{header}: cannot write the header ({error.strerror})")
         print(f"own_corners: corner {corner}, transistors {process}", file=sys.stderr, flush=True)
         environment = bench_environment(os.environ, corner, process, folder, header, netlist, temp, vdd, vddio)
-        result = run_corner(corner, command, environment, root)
-        for name, value in result["figures"].items():
-            print(f"{corner}: {name} = {value:.6g}", flush=True)
-        results.append(result)
+        for bench in BENCHES:
+            result = dict(run_corner(corner, benches[bench], environment, root), bench=bench)
+            for name, value in result["figures"].items():
+                print(f"{corner}: {name} = {value:.6g}", flush=True)
+            results.append(result)
 
     report = os.path.join(root, REPORT)
     try:
@@ -275,7 +300,7 @@ def run(envelope, pdk_root, root, bench=None):
     return results
 
 
-def main(argv, root=ROOT, bench=None):
+def main(argv, root=ROOT, benches=None):
     if len(argv) != 2 or argv[1].startswith("-"):
         print("usage: own_corners.py ENVELOPE.ibs", file=sys.stderr)
         return 2
@@ -283,7 +308,7 @@ def main(argv, root=ROOT, bench=None):
         pdk_root = os.environ.get("PDK_ROOT", "")
         if not pdk_root:
             raise CornerError("PDK_ROOT is not set")
-        results = run(argv[1], pdk_root, root, bench)
+        results = run(argv[1], pdk_root, root, benches)
     except CornerError as error:
         print(f"own_corners: {error}", file=sys.stderr)
         return 1
@@ -291,7 +316,7 @@ def main(argv, root=ROOT, bench=None):
     failures = verdict(results)
     for failure in failures:
         print(f"own_corners: {failure}", file=sys.stderr)
-    names = " ".join(result["corner"] for result in results)
+    names = " ".join(dict.fromkeys(result["corner"] for result in results))
     if failures:
         print(f"own_corners: FAIL at {names}", file=sys.stderr)
         return 1

@@ -56,11 +56,12 @@ schematic = "$PDK_ROOT/cells.spice"
 """
 
 FIGURES = "".join(f"{table}_ratio = 0.5\n{table}_worst_v = -3.3\n" for table in own_corners.tables.TABLES)
+PLAYBACK_FIGURES = "".join(f"{name} = 0.5\n" for name in own_corners.playback.NAMES)
 
 
-def figures(**changes):
+def figures(text=FIGURES, **changes):
     values = {name: float(value) for name, value in
-              (line.split(" = ") for line in FIGURES.splitlines())}
+              (line.split(" = ") for line in text.splitlines())}
     values.update(changes)
     return values
 
@@ -192,7 +193,12 @@ class Figures(unittest.TestCase):
 
 class Verdict(unittest.TestCase):
     def result(self, corner="hl", failure=None, **changes):
-        return {"corner": corner, "figures": {} if failure else figures(**changes), "failure": failure}
+        return {"corner": corner, "bench": "tables", "figures": {} if failure else figures(**changes),
+                "failure": failure}
+
+    def played(self, corner="hl", failure=None, **changes):
+        values = {} if failure else figures(PLAYBACK_FIGURES, **changes)
+        return {"corner": corner, "bench": "playback", "figures": values, "failure": failure}
 
     def test_limit(self):
         self.assertEqual(own_corners.verdict([self.result(pullup_ratio=1.0)]), [])
@@ -210,22 +216,56 @@ class Verdict(unittest.TestCase):
             with self.subTest(name=name):
                 result = self.result()
                 del result["figures"][name]
-                self.assertEqual(own_corners.verdict([result]), [f"hl: the bench printed no {name}"])
+                self.assertEqual(own_corners.verdict([result]), [f"hl: the tables bench printed no {name}"])
         result = self.result()
         result["figures"] = {}
-        self.assertEqual(own_corners.verdict([result]), ["hl: the bench printed no figure"])
+        self.assertEqual(own_corners.verdict([result]), ["hl: the tables bench printed no figure"])
 
     def test_failed_run(self):
         self.assertEqual(own_corners.verdict([self.result(failure="exited with 1")]),
-                         ["hl: the bench exited with 1"])
+                         ["hl: the tables bench exited with 1"])
+        self.assertEqual(own_corners.verdict([self.played(failure="did not finish in 3600 s")]),
+                         ["hl: the playback bench did not finish in 3600 s"])
+
+    def test_playback_limit(self):
+        for name in own_corners.playback.NAMES:
+            with self.subTest(name=name):
+                self.assertEqual(own_corners.verdict([self.played(**{name: 1.0})]), [])
+                self.assertEqual(own_corners.verdict([self.played(**{name: 1.0001})]), [f"hl: {name} = 1, over 1"])
+                self.assertEqual(own_corners.verdict([self.played(**{name: 1000.0})]),
+                                 [f"hl: {name} = 1000, over 1"])
+
+    def test_playback_fails_in_both_orders(self):
+        good, bad = self.result("hl"), self.played("hl", bracket_min_falling_ratio=1.5)
+        for results in ([good, bad], [bad, good]):
+            with self.subTest(first=results[0]["bench"]):
+                self.assertEqual(own_corners.verdict(results), ["hl: bracket_min_falling_ratio = 1.5, over 1"])
+
+    def test_missing_playback_figures(self):
+        for name in own_corners.playback.NAMES:
+            with self.subTest(name=name):
+                result = self.played()
+                del result["figures"][name]
+                self.assertEqual(own_corners.verdict([result]), [f"hl: the playback bench printed no {name}"])
+        result = self.played()
+        result["figures"] = {}
+        self.assertEqual(own_corners.verdict([result]), ["hl: the playback bench printed no figure"])
 
     def test_report(self):
-        text = own_corners.report_text([self.result("hl", pullup_ratio=1.25), self.result("lh", failure="exited with 1")])
+        text = own_corners.report_text([
+            self.result("hl", pullup_ratio=1.25), self.played("hl", playback_rising_ratio=1.25),
+            self.result("lh", failure="exited with 1"), self.played("lh", failure="exited with 1"),
+        ])
         self.assertIn("| hl | [Pullup] | 1.25 | -3.3 V |", text)
         self.assertIn("| lh | all | exited with 1 | |", text)
+        self.assertIn("| hl | playback_rising_ratio | 1.25 |\n", text)
+        self.assertIn("| lh | all | exited with 1 |\n", text)
         result = self.result()
         del result["figures"]["pulldown_ratio"]
         self.assertIn("| hl | [Pulldown] | missing | -3.3 V |", own_corners.report_text([result]))
+        result = self.played()
+        del result["figures"]["bracket_max_rising_ratio"]
+        self.assertIn("| hl | bracket_max_rising_ratio | missing |", own_corners.report_text([result]))
 
 
 class Runs(Files):
@@ -254,13 +294,15 @@ class Runs(Files):
 
 
 FAKE_BENCH = """import json, os, sys
-corner = os.environ["SIGNOFF_CORNER"]
+corner, bench = os.environ["SIGNOFF_CORNER"], sys.argv[1]
 names = ("HEADER", "NETLIST", "DIR", "CORNER", "PROCESS", "VDD", "TEMP", "VDDIO")
 told = {name: os.environ[f"SIGNOFF_{name}"] for name in names}
-with open(os.path.join(told["DIR"], "told.json"), "w") as handle:
+with open(os.path.join(told["DIR"], f"told_{bench}.json"), "w") as handle:
     json.dump(dict(told, cwd=os.getcwd(), argv=sys.argv[1:]), handle)
-print(os.environ.get(f"FAKE_OUTPUT_{corner.upper()}", ""), end="")
-sys.exit(int(os.environ.get(f"FAKE_CODE_{corner.upper()}", "0")))
+with open(os.environ["FAKE_ORDER"], "a") as handle:
+    handle.write(f"{corner} {bench}\\n")
+print(os.environ.get(f"FAKE_OUTPUT_{corner.upper()}_{bench.upper()}", ""), end="")
+sys.exit(int(os.environ.get(f"FAKE_CODE_{corner.upper()}_{bench.upper()}", "0")))
 """
 
 
@@ -273,14 +315,19 @@ class Main(Files):
                                   os.path.join("pdk", own_corners.LIBRARY))
         self.write("* cells\n", os.path.join("pdk", "cells.spice"))
         self.write(SIGNOFF_TEXT, os.path.join("project", own_corners.SIGNOFF_FILE))
-        self.bench = [sys.executable, self.write(FAKE_BENCH, "bench.py"), "--part", "iv"]
-        self.settings = {"PDK_ROOT": self.pdk, "FAKE_OUTPUT_HL": FIGURES, "FAKE_OUTPUT_LH": FIGURES}
+        fake = self.write(FAKE_BENCH, "bench.py")
+        self.benches = {"tables": [sys.executable, fake, "tables", "--part", "iv"],
+                        "playback": [sys.executable, fake, "playback"]}
+        self.order = os.path.join(self.folder.name, "order.txt")
+        self.settings = {"PDK_ROOT": self.pdk, "FAKE_ORDER": self.order, "FAKE_OUTPUT_HL_TABLES": FIGURES,
+                         "FAKE_OUTPUT_LH_TABLES": FIGURES, "FAKE_OUTPUT_HL_PLAYBACK": PLAYBACK_FIGURES,
+                         "FAKE_OUTPUT_LH_PLAYBACK": PLAYBACK_FIGURES}
 
     def main(self, **settings):
         with mock.patch.dict(os.environ, dict(self.settings, **settings)), \
                 contextlib.redirect_stdout(io.StringIO()) as output, \
                 contextlib.redirect_stderr(io.StringIO()) as messages:
-            code = own_corners.main(["own_corners.py", "model.ibs"], self.root, self.bench)
+            code = own_corners.main(["own_corners.py", "model.ibs"], self.root, self.benches)
         self.messages = messages.getvalue()
         return code, output.getvalue()
 
@@ -293,37 +340,71 @@ class Main(Files):
         self.assertEqual(code, 0, self.messages)
         self.assertIn("hl: pulldown_ratio = 0.5\n", output)
         self.assertIn("lh: power_clamp_worst_v = -3.3\n", output)
+        self.assertIn("hl: bracket_max_falling_ratio = 0.5\n", output)
         self.assertIn("| lh | [POWER Clamp] | 0.5 | -3.3 V |", self.report())
+        self.assertIn("| lh | playback_falling_ratio | 0.5 |", self.report())
         self.assertNotIn("| tt |", self.report())
+        with open(self.order) as handle:
+            self.assertEqual(handle.read().splitlines(), ["lh tables", "lh playback", "hl tables", "hl playback"])
 
         folder = os.path.join(self.root, own_corners.OUTPUT, "hl")
         with open(os.path.join(folder, "header.spice")) as handle:
             self.assertEqual(handle.read(), own_corners.header_text(self.library, "hl", 25, 1.8, 3.3))
-        with open(os.path.join(folder, "told.json")) as handle:
-            told = json.load(handle)
-        self.assertEqual(told, {"HEADER": os.path.join(folder, "header.spice"), "DIR": folder,
-                                "NETLIST": os.path.join(self.pdk, "cells.spice"), "CORNER": "hl", "PROCESS": "tt",
-                                "VDD": "1.8", "TEMP": "25", "VDDIO": "3.3", "cwd": self.root, "argv": ["--part", "iv"]})
+        told = {"HEADER": os.path.join(folder, "header.spice"), "DIR": folder,
+                "NETLIST": os.path.join(self.pdk, "cells.spice"), "CORNER": "hl", "PROCESS": "tt",
+                "VDD": "1.8", "TEMP": "25", "VDDIO": "3.3", "cwd": self.root}
+        for bench, argv in (("tables", ["tables", "--part", "iv"]), ("playback", ["playback"])):
+            with open(os.path.join(folder, f"told_{bench}.json")) as handle:
+                self.assertEqual(json.load(handle), dict(told, argv=argv))
+
+    def test_default_commands(self):
+        envelope = os.path.abspath("model.ibs")
+        commands = own_corners.commands("model.ibs")
+        self.assertEqual(commands["tables"][1:], [os.path.join(own_corners.HERE, "tables.py"), "--part", "iv",
+                                                  "--corner-model", envelope])
+        self.assertEqual(commands["playback"][1:], [os.path.join(own_corners.HERE, "playback.py"),
+                                                    "--corner-model", envelope])
 
     def test_ratio_past_the_limit(self):
-        code, _ = self.main(FAKE_OUTPUT_LH=FIGURES.replace("pullup_ratio = 0.5", "pullup_ratio = 1.001"))
+        code, _ = self.main(FAKE_OUTPUT_LH_TABLES=FIGURES.replace("pullup_ratio = 0.5", "pullup_ratio = 1.001"))
         self.assertEqual(code, 1)
         self.assertIn("lh: pullup_ratio = 1.001, over 1", self.messages)
         self.assertIn("| lh | [Pullup] | 1.001 |", self.report())
 
+    def test_playback_ratio_past_the_limit(self):
+        text = PLAYBACK_FIGURES.replace("bracket_max_falling_ratio = 0.5", "bracket_max_falling_ratio = 1.001")
+        code, _ = self.main(FAKE_OUTPUT_LH_PLAYBACK=text)
+        self.assertEqual(code, 1)
+        self.assertIn("lh: bracket_max_falling_ratio = 1.001, over 1", self.messages)
+        self.assertIn("| lh | bracket_max_falling_ratio | 1.001 |", self.report())
+        code, _ = self.main(FAKE_OUTPUT_LH_PLAYBACK=text.replace("1.001", "1"))
+        self.assertEqual(code, 0, self.messages)
+
     def test_missing_figure(self):
-        code, _ = self.main(FAKE_OUTPUT_HL=FIGURES.replace("gnd_clamp_ratio = 0.5\n", ""))
+        code, _ = self.main(FAKE_OUTPUT_HL_TABLES=FIGURES.replace("gnd_clamp_ratio = 0.5\n", ""))
         self.assertEqual(code, 1)
-        self.assertIn("hl: the bench printed no gnd_clamp_ratio", self.messages)
-        code, _ = self.main(FAKE_OUTPUT_HL="")
+        self.assertIn("hl: the tables bench printed no gnd_clamp_ratio", self.messages)
+        code, _ = self.main(FAKE_OUTPUT_HL_TABLES="")
         self.assertEqual(code, 1)
-        self.assertIn("hl: the bench printed no figure", self.messages)
+        self.assertIn("hl: the tables bench printed no figure", self.messages)
+
+    def test_missing_playback_figure(self):
+        code, _ = self.main(FAKE_OUTPUT_HL_PLAYBACK=PLAYBACK_FIGURES.replace("playback_rising_ratio = 0.5\n", ""))
+        self.assertEqual(code, 1)
+        self.assertIn("hl: the playback bench printed no playback_rising_ratio", self.messages)
+        self.assertIn("| hl | playback_rising_ratio | missing |", self.report())
+        code, _ = self.main(FAKE_OUTPUT_LH_PLAYBACK="")
+        self.assertEqual(code, 1)
+        self.assertIn("lh: the playback bench printed no figure", self.messages)
 
     def test_failing_bench_run(self):
-        code, _ = self.main(FAKE_CODE_HL="1")
+        code, _ = self.main(FAKE_CODE_HL_TABLES="1", FAKE_CODE_LH_PLAYBACK="2")
         self.assertEqual(code, 1)
-        self.assertIn("hl: the bench exited with 1", self.messages)
+        self.assertIn("hl: the tables bench exited with 1", self.messages)
+        self.assertIn("lh: the playback bench exited with 2", self.messages)
+        self.assertNotIn("hl: the playback bench", self.messages)
         self.assertIn("| hl | all | exited with 1 | |", self.report())
+        self.assertIn("| lh | all | exited with 2 |\n", self.report())
 
     def test_nothing_to_run(self):
         self.write(SIGNOFF_TEXT + '\n[[corner]]\nname = "hl"\n[[corner]]\nname = "lh"\n',

@@ -189,8 +189,8 @@ span differs from the plan's Decks table, which still gives the ramp as
      - ``tables::envelope`` unit test of a tie
    * - E6. (found by the build of the default request, after the review) The I-V min column is pointwise over every run, but each edge's waveforms are one run. The falling min run is fs at 3 V and 125 C, the weakest pull-down, whose pull-up is stronger than the envelope's (sf there), so its table starts into 50 ohm to VSSIO at 1.198 V where the min I-V columns give 1.082 V, 10.75 % of the swing. The rising min run into VDDIO is off by 6.30 % the same way.
      - medium
-     - None yet: the issue sets both rules, and on this kit no run is both the weakest pull-up (sf) and the weakest pull-down (fs). Both rows stand on ``signoff/pending`` with their figures. The CI request, at one point, has no such miss.
-     - the consistency rows of ``build/report/tables.md``; ``signoff/pending``
+     - The min and max edges are played back from composite switching with the column's own I-V tables (T1). In the default build those two ends now lie 0.007 % and 0.004 % of the swing from their I-V levels, and every min and max end within 0.058 %.
+     - the consistency rows of ``build/report/tables.md``, which send any end past 2 % to the pending list; the default run in ``doc/results.rst``
    * - Held: the ramp span reaches -top to 2 top on both axes at 3.0 and 3.6 V exactly; the ground clamp hold plus the power clamp add back to the run's own off current; spans map back to the runs given; every column's first and last row is a number; a V-T column of a shorter window holds within its settle limit; each column's settled level is checked against its own I-V tables at its own V_fixture; one run gives both fixtures of an edge's column; C_comp takes the smallest and largest; an empty candidate set, a non-finite crossing and an edge that never crosses stop the build; the exchanged-column fault is caught with min and max at one supply.
      - 
      - 
@@ -355,7 +355,7 @@ cases and where each stands:
    * - T1. No run is latest at every crossing: at 3.3 V and 25 C, rising into VSSIO, ss crosses 50 % last but 80 % first, so a min column with one named run's switching lands 6 to 7 % early against sf in an unlike load.
      - high
      - The switching coefficients are an envelope over the runs of a column, and the report names the run behind each time span.
-     - not built yet (composite columns and the playback bench, ``plan:playback``)
+     - the ``bracket_*`` rows of the ``playback`` bench at every signoff corner and in the hl and lh step, and the bracketing of each column in its fixtures in ``build/report/tables.md``
    * - T2. A V-T row judged at equal times asks far more than the crossing bound, the 80 % anchor jumps across the knee, and solver noise crosses 0 % several times before the edge.
      - high
      - Rows are judged after the best shift within the crossing bound, and every gated figure enters the sampler's score against its own bound. The anchors and the separate knee level were later replaced by voltages on an aligned axis (T6 below).
@@ -370,8 +370,8 @@ cases and where each stands:
      - not built yet (the corner surrogate, ``plan:surrogate``)
    * - T5. ``pad-tables predict`` cannot make composite V-T columns with no run if they need a transistor-level playback.
      - medium
-     - A behavioural deck with no transistor netlist, or a one-node integration in Rust compared once with it.
-     - not built yet (``plan:playback``)
+     - A behavioural deck with no transistor netlist, or a one-node integration in Rust compared once with it. The build uses the behavioural ngspice deck (about a second), and its pieces in ``playback::composite`` take tables and coefficients alone, with no run, so ``predict`` can call them once the corner surrogate gives it min and max columns. No Rust integration was written.
+     - ``tests/playback.rs`` (the same deck gives back a model's own crossings); ``predict`` calling it: not built yet (``plan:surrogate``)
 
 Waveform surrogate
 ------------------
@@ -443,3 +443,44 @@ points left out in a copy, with no ngspice run. Its four cases:
      - low
      - The earlier point is dropped and the end stays.
      - ``surrogate::shape`` test of a sample just short of the end
+
+Playback and composite columns
+------------------------------
+
+The behavioural driver, the composite min and max columns and the wider
+playback bound went to a reviewer who had no part in them, with the CI build
+made by the new code and the transistor runs of the prototype. It played every
+driver of that build into the playback load and ran one ss pad with the
+bench's own deck. Its five cases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1. At 5 % the composite min column fails bracketing: on the falling edge the ss pad crosses 20 % of VDDIO at 6.450 ns and the min column at 6.098 ns, 5.47 % of the delay early (1.09 at 5 %, 0.73 at 7.5 %). The composite is only 0.8 % slower than the ss driver alone, so it cannot cover the driver's own early error, which the wider bound was measured for.
+     - high
+     - The wider bound is stated for bracketing as well, with this figure in its measured reason (``doc/method.rst``, Playback). A row against each corner's own driver was not added.
+     - the ``bracket_min_falling_ratio`` rows at every corner
+   * - P2. The composite lies far outside every run in the fixtures, which the one-sided figures read as zero: the min column's falling edge into VDDIO reaches 80 % of its swing at 12.81 ns against 9.44 ns for the slowest run, because the slowest run's coefficient drives the weakest envelope I-V tables, so the two add.
+     - medium
+     - None yet. The plan defines the min column as both envelopes together. The report gives one side only.
+     - not built yet (a two-sided figure in the report)
+   * - P3. ``[Ramp]`` min and max disagree with their own composite tables: the min falling rate from ff is 0.219 V/ns, the min column's own table into VDDIO 0.151 V/ns, 31 % slower.
+     - medium
+     - None yet. ``[Ramp]`` min and max still come from the slowest and fastest run, as ``doc/method.rst`` says.
+     - not built yet (``[Ramp]`` from the composite tables)
+   * - P4. A column of one run still differed from that run's own edges: in the CI request ff's max column falling into VDDIO reached 80 % at 9.693 ns against 9.442 ns in typ, because the coefficients are solved on the run's dense curves and played on the reduced tables.
+     - low
+     - A column of one run keeps that run's own waveforms. With several runs the reduced tables' error on the slow tail stays.
+     - the CI build's per-corner models, whose min and max columns equal typ
+   * - P5. The runs named behind each time span were mostly noise: 334 spans over 7 runs, 220 of them where the coefficient lies within 1e-3 of 0 or 1.
+     - low
+     - A run keeps a coefficient until another is beyond it by 1e-4. The CI build then names 222 spans.
+     - ``playback::composite`` test of two runs 1e-5 apart in both orders, and one just past the slack
+   * - Held: the composite levels meet their own I-V levels within 0.11 % of the swing, ``pwl()`` extends past the end rows as the solve assumes, the grid resolves the fastest edge to 0.3 ps, the driver's time origin matches the bench's, and the typ drivers' errors in the playback load reproduce the prototype's at all seven corners.
+     -
+     -
+     - the reviewer's runs

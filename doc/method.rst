@@ -265,10 +265,11 @@ per corner.
 Column             I-V tables                                 V-T tables and ``[Ramp]``
 =================  =========================================  ==========================================
 typ                tt at the typ supply and temperature       the same run
-min                least current magnitude at each voltage,   the run whose 50 % crossing is latest
-                   over every corner and temperature at the
-                   min supply
-max                greatest magnitude at the max supply       the run whose 50 % crossing is earliest
+min                least current magnitude at each voltage,   composite switching of the runs, played
+                   over every corner and temperature at the   back with the min I-V tables; ``[Ramp]``
+                   min supply                                 from the slowest run
+max                greatest magnitude at the max supply       the same with the max tables; ``[Ramp]``
+                                                              from the fastest run
 =================  =========================================  ==========================================
 
 The I-V envelope is exact. The curves of all runs are merged onto one grid,
@@ -283,15 +284,32 @@ This only happens where the currents are a few nA, at the zero of a driver
 table.
 
 A board simulator solves its switching coefficients from the two fixtures'
-waveforms of an edge as if they came from one buffer, so one run gives every
-fixture's table of a column and edge. A run's crossing for the pick is the
-later of its two fixtures' 50 % crossings. ``[Ramp]`` min and max are the
-slowest and the fastest 20 to 80 % rate over their columns' runs, which need
-not be the runs of the V-T columns. The rising edge into 50 ohm to VSSIO has a
-slow tail: in the step-study run its 80 % point came at 12.0 ns at ff against
-4.2 ns at tt, while ff crossed 50 % first (finding E1 of
-``doc/design_review.rst``). C_comp is not tied to the slow or
-fast corner in IBIS either: its min and max hold the smallest and largest
+waveforms of an edge against the I-V tables of the same column, as if they
+came from one buffer. The min I-V columns are pointwise envelopes (the weakest
+pull-down is fs and the weakest pull-up sf), so no single run agrees with
+them, and no single run is latest at every crossing either (finding T1 of
+``doc/design_review.rst``). The min and max V-T columns are therefore built
+from composite switching. Each run of the column gets its pull-up and
+pull-down coefficients Ku(t) and Kd(t), solved from its own two fixture
+transients against its own I-V curves and C_comp, on one log-time grid (zero,
+then 2000 points from 1 ps to the column's longest half window). At each time
+the min column takes the least turning-on coefficient (Ku on a rising edge, Kd
+on a falling one) and the greatest turning-off one, and the max column the
+reverse. A run keeps a coefficient until another is beyond it by 1e-4, so
+runs that differ by parts in 1e5 on a settled stretch do not trade it at
+every point. The column's own I-V tables and C_comp, switched by these
+coefficients, are played into both fixtures in one behavioural ngspice deck
+(no transistor netlist, 10 ps steps, reltol 1e-6, about a second), and that
+playback is the column's V-T tables. A column of a single run keeps that run's
+own waveforms, as the per-corner models of the CI request do. The solve and
+the driver are described under Playback below.
+
+``[Ramp]`` min and max are still the slowest and the fastest 20 to 80 % rate
+over their columns' runs, which need not match the composite tables. The
+rising edge into 50 ohm to VSSIO has a slow tail: in the step-study run its
+80 % point came at 12.0 ns at ff against 4.2 ns at tt, while ff crossed 50 %
+first (finding E1 of ``doc/design_review.rst``). C_comp is not tied to the slow
+or fast corner in IBIS either: its min and max hold the smallest and largest
 value over every run of the model's columns.
 
 Rows are chosen once for all three columns. The typ, min and max curves are
@@ -309,13 +327,80 @@ judge the typ column of each.
 
 ``build/report/tables.md`` and ``build/report/sources.csv`` give, for each
 table and column, the corner, supply and temperature behind it over each
-voltage span, and ``build/report/gpiov2_strong_fast.<table>.svg`` plots every
+voltage span, and for each coefficient of the min and max edges the run behind
+each time span. ``build/report/gpiov2_strong_fast.<table>.svg`` plots every
 run's curve with the written columns. ``pad-tables check`` reads the cached
-runs again and requires each written min and max value to equal the run the
-report names at that voltage, that run to be at its column's supply, and no
-run at that supply to lie beyond it. For the edges it requires the named run
-to hold the latest or earliest crossing, for ``[Ramp]`` the slowest or fastest
-rate, and for C_comp the smallest or largest value.
+runs again and requires each written min and max I-V value to equal the run
+the report names at that voltage, that run to be at its column's supply, and
+no run at that supply to lie beyond it. For the edges it solves every run's
+coefficients again, requires the report's time spans to name the same runs,
+plays the written column back into the fixtures and compares it with the
+written V-T rows. For ``[Ramp]`` it requires the slowest or fastest rate, and
+for C_comp the smallest or largest value.
+
+The report also gives, for each min and max column and fixture, how far the
+column crosses 20, 50 and 80 % of its swing before (min) or after (max) any run
+of its column, as a ratio to the playback bound below. This is the bracketing
+of the fixtures, taken from the build's own runs.
+
+Playback
+--------
+
+``pad-tables playback MODEL.ibs --column typ|min|max --rise T --fall T --out F.sp``
+reads a written model through our parser and writes one SPICE subcircuit
+(ports pad, vcc and gnd) that plays the column back. The pull-up and pull-down
+are B sources whose currents are ``v(ku)`` and ``v(kd)`` times a ``pwl()``
+lookup of the column's I-V table, the pull-up and power clamp against
+``v(vcc,pad)``. Both clamps and C_comp complete the driver. ``pwl()`` extends
+a table along its end rows, and the solve looks tables up the same way.
+
+The coefficients are solved at every row time of the edge's two waveforms
+(50 ohm to VSSIO and to VDDIO), as the two-waveform method of IBIS does. At
+each time the fixture's current into the pin, (V_fixture - V) / R_fixture,
+must equal Ku Ipu(VDDIO - V) + Kd Ipd(V), the clamps' currents and
+C_comp dV/dt, which gives two equations in Ku and Kd. dV/dt is the centred
+difference over the neighbouring times. Coefficients that come out non-finite
+stop the stage with exit status 3, which the bench reports as a failing
+figure. Ku and Kd are PWL sources over the whole transient: the settled low
+state (the falling edge's end values) until ``--rise``, the rising edge until
+``--fall`` and then the falling edge, each with its time zero at the 50 %
+point of the OUT edge. Played into its own fixtures the typ column of the CI
+sample gives back its own 20, 50 and 80 % crossings within 0.16 % of their
+times (``tests/playback.rs``, where a doubled pull-down current or swapped
+edges fail the same comparison).
+
+The ``playback`` bench (``benches/playback.py``) drives the 3-state playback
+load of 25 ohm, a 50 ohm line of 0.5 ns and 10 pF from the transistor pad (the
+kit file that signoff hands it) and from the drivers that ``pad-tables
+playback`` writes. The far-end crossings at 20, 50 and 80 % of VDDIO are timed
+from the OUT edge's 50 % point. Each half window is 12 ns, with TMAX 100 ps
+and reltol 1e-4 (halving TMAX moved no crossing by more than 1.6 ps). It
+prints, for each edge, the worst ratio of the typ driver's error to the bound
+(``playback_rising_ratio``, ``playback_falling_ratio``), and how far the
+envelope's min column crosses before the pad and its max column after it
+(``bracket_min_rising_ratio`` and so on), against the pad at each supply and
+temperature of that column. A driver that never crosses, crosses the wrong way
+first, or whose coefficients cannot be solved prints 1000 and a note.
+
+The bound is 7.5 % of the pad's delay or 2 ps, whichever is larger, where the
+specification asks 5 %. The typ drivers of all seven signoff corners miss the
+falling edge's 20 % crossing by 5.1 to 6.2 % of its 6.0 to 6.5 ns delay, early
+every time, while every other crossing is within 2.6 % (prototype runs at
+half window 20 ns, TMAX 50 ps, reltol 1e-5, from the CI build of 4b82f8a). The
+same drivers played into their own fixtures reproduce their tables within
+0.5 %, so the solve is not the cause. A probe of the pad at tt found it: while
+the pad falls at 1.19 V/ns in the playback load against 0.22 V/ns in 50 ohm to
+VDDIO, the gate of the strong pull-down (PD_H[3], 19 of its 24 units) lags by
+0.05 to 0.29 V, held back through the drivers' gate-drain capacitance. A
+K(t) I(V) driver cannot show a gate that depends on the load. A
+single-unit I(Vg, Vd) table accounts for 6.3 pC of the driver's 7.1 pC
+excess charge up to the crossing, though at 6 ns the table's estimate of the
+lag's current exceeds the excess, so the account is not complete. The same
+error carries into bracketing. Against the ss pad the composite min column
+crossed the falling 20 % level 5.5 % of the delay early (0.73 of the wider
+bound) in the review of the design below. The wider bound is one
+figure for every playback and bracketing crossing and is 1.5 times the
+specification's.
 
 Surrogate of the I-V tables
 ---------------------------

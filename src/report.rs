@@ -124,7 +124,8 @@ pub struct SourceRow {
 
 /// The run behind every column of a model: spans in volts for I-V tables,
 /// spans in seconds for the switching of the min and max edges, whole tables
-/// for the typ edges, [Ramp] and C_comp.
+/// for the typ edges, typ [Ramp] and C_comp. [Ramp] min and max come from
+/// their own columns' edges.
 pub fn source_rows(model: &ModelTables, runs: &[PointRun]) -> Vec<SourceRow> {
     let row = |table: String, column: &'static str, from: String, to: String, run: usize| {
         let run = &runs[run];
@@ -186,23 +187,14 @@ pub fn source_rows(model: &ModelTables, runs: &[PointRun]) -> Vec<SourceRow> {
             }
         }
     }
-    for (keyword, sources) in ["[Ramp] dV/dt_r", "[Ramp] dV/dt_f"]
-        .iter()
-        .zip(&model.sources.ramp)
-    {
-        for (column, run) in [
-            ("typ", model.sources.typ),
-            ("min", sources[0]),
-            ("max", sources[1]),
-        ] {
-            rows.push(row(
-                keyword.to_string(),
-                column,
-                "NA".into(),
-                "NA".into(),
-                run,
-            ));
-        }
+    for keyword in ["[Ramp] dV/dt_r", "[Ramp] dV/dt_f"] {
+        rows.push(row(
+            keyword.to_string(),
+            "typ",
+            "NA".into(),
+            "NA".into(),
+            model.sources.typ,
+        ));
     }
     for (column, run) in [
         ("typ", model.sources.typ),
@@ -387,7 +379,7 @@ pub fn report(models: &[&ModelTables], all_runs: &[(Mode, Vec<PointRun>)]) -> St
 
     let _ = writeln!(
         text,
-        "\n# Min and max columns against their runs\n\nIn each fixture, the min column must cross 20, 50 and 80 % of its swing no earlier than any run of its column, and the max column no later. Each row gives the worst ratio of the early (min) or late (max) time to the bound of {} % of the run's delay or {} ps, with the run and crossing behind it. Zero means the column brackets every run.\n\n| model | table | fixture | column | worst ratio | run | crossing |\n|---|---|---|---|---|---|---|",
+        "\n# Min and max columns against their runs\n\nIn each fixture, the min column must cross 20, 50 and 80 % of its swing no earlier than any run of its column, and the max column no later. Each row gives the worst ratio of the early (min) or late (max) time to the bound of {} % of the run's delay or {} ps, with the run and crossing behind it. Zero means the column brackets every run. The last column gives, over the same bound, how far the column crosses beyond the farthest run (later than the latest for min, earlier than the earliest for max): the composite takes the slowest coefficients and the weakest tables together, so it can lie well outside every run.\n\n| model | table | fixture | column | worst ratio | run | crossing | beyond the farthest run |\n|---|---|---|---|---|---|---|---|",
         BRACKET_SHARE * 100.0,
         BRACKET_FLOOR * 1e12
     );
@@ -403,11 +395,12 @@ pub fn report(models: &[&ModelTables], all_runs: &[(Mode, Vec<PointRun>)]) -> St
                         .unwrap_or_default();
                     let _ = writeln!(
                         text,
-                        "| {} | [{keyword}] | {} | {column} | {:.3} | {label} | {:.0} % |",
+                        "| {} | [{keyword}] | {} | {column} | {:.3} | {label} | {:.0} % | {:.3} |",
                         model.name,
                         wave.fixture.name(),
                         bracket.ratio,
-                        bracket.fraction * 100.0
+                        bracket.fraction * 100.0,
+                        bracket.beyond
                     );
                 }
             }

@@ -1,8 +1,8 @@
 // pad-tables predict from a training file, with no ngspice on the path
 
+use pad_tables::checks::levels::levels;
 use pad_tables::config::{Point, Request, SurrogateSettings};
 use pad_tables::ibis::parse;
-use pad_tables::checks::levels::levels;
 use pad_tables::surrogate::represent::{Axis, encode};
 use pad_tables::surrogate::shape::Shape;
 use pad_tables::surrogate::{Sample, training_text};
@@ -43,7 +43,10 @@ fn table(kind: Kind, point: Point, axis: &Axis) -> Curve {
 /// to a knee that moves with supply and temperature, then a slow tail.
 /// The edges into the fixture that the driver fights settle with no knee.
 fn share(t: f64, point: Point, slot: usize) -> f64 {
-    let delay = 1e-9 * (3.3 / point.vddio) * (1.0 + 0.002 * (point.temp - 25.0)) * (1.0 + 0.2 * slot as f64);
+    let delay = 1e-9
+        * (3.3 / point.vddio)
+        * (1.0 + 0.002 * (point.temp - 25.0))
+        * (1.0 + 0.2 * slot as f64);
     let knee = if slot % 3 == 0 {
         0.8 - 0.05 * (point.vddio - 3.3) + 0.0005 * (point.temp - 25.0)
     } else {
@@ -67,9 +70,7 @@ fn edges(point: Point) -> Vec<Vec<f64>> {
     (0..4)
         .map(|slot| {
             let values: Vec<f64> = time.iter().map(|&t| share(t, point, slot)).collect();
-            Shape::encode(&time, &values, 0.0, 1.0)
-                .unwrap()
-                .to_vector()
+            Shape::encode(&time, &values, 0.0, 1.0).unwrap().to_vector()
         })
         .collect()
 }
@@ -156,11 +157,18 @@ fn predict_writes_a_model_with_no_ngspice_and_flags_extrapolation() {
     let mut moved = model.clone();
     let swing = rows[1].iv - rows[0].iv;
     moved.rising[0].rows[0].voltage.typ += 0.03 * swing;
-    let worst = levels(&moved).unwrap().iter().map(|row| row.share).fold(0.0, f64::max);
+    let worst = levels(&moved)
+        .unwrap()
+        .iter()
+        .map(|row| row.share)
+        .fold(0.0, f64::max);
     assert!(worst > 2.0 && worst < 3.5, "{worst}");
 
     // The 50 % crossing of the edge with a knee, against the synthetic edge
-    let point = Point { vddio: 3.3, temp: 21.25 };
+    let point = Point {
+        vddio: 3.3,
+        temp: 21.25,
+    };
     let wave = &model.rising[0];
     let (from, to) = (rows[0].iv, rows[1].iv);
     let crossing = wave
@@ -183,7 +191,10 @@ fn predict_writes_a_model_with_no_ngspice_and_flags_extrapolation() {
             high = middle;
         }
     }
-    assert!((crossing - low).abs() < 0.05 * low, "{crossing} against {low}");
+    assert!(
+        (crossing - low).abs() < 0.05 * low,
+        "{crossing} against {low}"
+    );
 
     // below the range and the kit's temperatures, given as the usual -55
     let outside = folder.path().join("outside.ibs");

@@ -14,7 +14,7 @@ use crate::run::kit::Kit;
 use crate::tables::envelope::SIGN_STEP;
 use crate::tables::iv::{Curve, interpolate};
 use crate::tables::waveform::{Edge, FixtureRun, edge_at, edge_of, fixture_runs};
-use crate::tables::{PointRun, model_name, runs_of};
+use crate::tables::{PointRun, model_name, ramp_of, runs_of};
 use anyhow::{Context, Result, bail};
 use std::fs;
 use std::path::Path;
@@ -521,49 +521,24 @@ pub fn envelope_check(request: &Request, kit: &Kit, build: &Path) -> Result<usiz
                     check_wave(request, keyword, name, wave, fixture_run, rising)?;
                 }
             }
-            checked += 1;
-        }
 
-        // [Ramp]: the slowest and the fastest rate of each edge
-        let ramp = model.ramp.as_ref().context("[Ramp] is not written")?;
-        for (keyword, rising, rates) in [
-            ("[Ramp] dV/dt_r", true, &ramp.rising),
-            ("[Ramp] dV/dt_f", false, &ramp.falling),
-        ] {
-            let slopes = runs
-                .iter()
-                .map(|run| {
-                    let (rate, _) = run.ramp(&request.waveform, rising)?;
-                    Ok(rate.dv / rate.dt)
-                })
-                .collect::<Result<Vec<f64>>>()?;
-            for (column, greatest, written) in [("min", false, rates.min), ("max", true, rates.max)]
-            {
-                let written =
-                    written.with_context(|| format!("envelope: {keyword} has no {column}"))?;
-                let picks = named(keyword, column)?;
-                let [(_, run)] = picks[..] else {
+            // [Ramp] of the same column's own edges
+            let ramp = model.ramp.as_ref().context("[Ramp] is not written")?;
+            for (keyword, rising, rates) in [
+                ("[Ramp] dV/dt_r", true, &ramp.rising),
+                ("[Ramp] dV/dt_f", false, &ramp.falling),
+            ] {
+                let written = if column == 1 { rates.min } else { rates.max }
+                    .with_context(|| format!("envelope: {keyword} has no {name}"))?;
+                let (own, _) = ramp_of(&fixture_runs, settings, rising)?;
+                let (slope, expected) = (written.dv / written.dt, own.dv / own.dt);
+                if (slope - expected).abs() > RELATIVE_SLACK * expected.abs() {
                     bail!(
-                        "envelope: {keyword} {column} names {} runs, not one",
-                        picks.len()
-                    )
-                };
-                let slope = written.dv / written.dt;
-                if (slopes[run] - slope).abs() > RELATIVE_SLACK * slope.abs() {
-                    bail!(
-                        "envelope: {keyword} {column} is {slope} V/s, the run named gives {} V/s",
-                        slopes[run]
+                        "envelope: {keyword} {name} is {slope} V/s, its column's own edge gives {expected} V/s"
                     );
                 }
-                check_pick(
-                    &format!("envelope: {keyword} {column}"),
-                    run,
-                    &slopes,
-                    &candidates[if column == "min" { 0 } else { 1 }],
-                    greatest,
-                )?;
-                checked += 1;
             }
+            checked += 1;
         }
 
         // C_comp over every run of the columns

@@ -7,7 +7,7 @@ use super::waveform::{
 };
 use super::{
     BRACKET_FLOOR, BRACKET_FRACTIONS, BRACKET_SHARE, Bracket, COLUMNS, ENVELOPE_SCOPE,
-    FixtureTables, ModelTables, PointRun, Sources, model_name,
+    FixtureTables, ModelTables, PointRun, Sources, model_name, ramp_of,
 };
 use crate::config::{Mode, Point, Request};
 use crate::ibis::model::{Ramp, Rates};
@@ -542,30 +542,15 @@ fn assemble(
                 let (played, from, to) = edge_of(sources[column], settings, rising);
                 let played_times = crossings(&played, from, to, &BRACKET_FRACTIONS)
                     .with_context(|| format!("{} column of {}", COLUMNS[column], context()))?;
-                let mut worst = Bracket::default();
+                let mut run_times = Vec::new();
                 for &run in chosen {
                     let fixture_run = &runs[run].fixtures[at];
                     let (edge, from, to) = edge_of(fixture_run, settings, rising);
                     let times = crossings(&edge, from, to, &BRACKET_FRACTIONS)
                         .with_context(|| runs[run].label())?;
-                    for ((&fraction, &own), &column_time) in
-                        BRACKET_FRACTIONS.iter().zip(&times).zip(&played_times)
-                    {
-                        let early = if column == 1 {
-                            own - column_time
-                        } else {
-                            column_time - own
-                        };
-                        let ratio = early.max(0.0) / (BRACKET_SHARE * own).max(BRACKET_FLOOR);
-                        if ratio > worst.ratio || (worst.ratio == 0.0 && worst.fraction == 0.0) {
-                            worst = Bracket {
-                                ratio,
-                                run,
-                                fraction,
-                            };
-                        }
-                    }
+                    run_times.push((run, times));
                 }
+                let worst = bracket(&played_times, &run_times, column == 1);
                 brackets[which][slot] = worst;
             }
         }
@@ -585,30 +570,23 @@ fn assemble(
         });
     }
 
-    // [Ramp]: rising into VSSIO and falling into VDDIO; min and max are the
-    // slowest and fastest rate over their columns' runs, as IBIS reads them
+    // [Ramp]: rising into VSSIO and falling into VDDIO, each column from its
+    // own edges, so min and max agree with their composite tables
     let mut ramp_rates = Vec::new();
     let mut ramp_times = [[[0.0; 2]; 3]; 2];
-    let mut ramp_sources = [[0; 2]; 2];
     for which in 0..2 {
         let rising = which == 0;
-        let mut slopes = vec![f64::NAN; runs.len()];
-        let mut rates = vec![None; runs.len()];
-        for &source in std::iter::once(&typ).chain(min_runs).chain(max_runs) {
-            let (rate, times) = runs[source].ramp(settings, rising)?;
-            slopes[source] = rate.dv / rate.dt;
-            rates[source] = Some((rate, times));
-        }
-        let slowest = extreme(&slopes, min_runs, Pick::Least).context("[Ramp] min")?;
-        let fastest = extreme(&slopes, max_runs, Pick::Greatest).context("[Ramp] max")?;
-        let column = |source: usize| rates[source].expect("rate of every run of a column");
+        let (typ_rate, typ_times) = runs[typ].ramp(settings, rising)?;
+        let (min_rate, min_times) = ramp_of(&column_runs[0], settings, rising)
+            .with_context(|| format!("[Ramp] min of {}", context()))?;
+        let (max_rate, max_times) = ramp_of(&column_runs[1], settings, rising)
+            .with_context(|| format!("[Ramp] max of {}", context()))?;
         ramp_rates.push(Rates {
-            typ: column(typ).0,
-            min: Some(column(slowest).0),
-            max: Some(column(fastest).0),
+            typ: typ_rate,
+            min: Some(min_rate),
+            max: Some(max_rate),
         });
-        ramp_times[which] = [column(typ).1, column(slowest).1, column(fastest).1];
-        ramp_sources[which] = [slowest, fastest];
+        ramp_times[which] = [typ_times, min_times, max_times];
     }
     let ramp = Ramp {
         rising: ramp_rates[0],
@@ -631,10 +609,43 @@ fn assemble(
             typ,
             iv: iv_sources,
             edges: switching,
-            ramp: ramp_sources,
             c_comp: [least, greatest],
         },
     })
+}
+
+/// How far a min (`slowest`) column crosses before any run, or a max column
+/// after any, at each of `BRACKET_FRACTIONS`, and how far it lies beyond the
+/// farthest run, each over the bracket bound. `runs` hold each run's index
+/// and crossing times; the first run named wins a tie.
+pub fn bracket(column: &[f64], runs: &[(usize, Vec<f64>)], slowest: bool) -> Bracket {
+    let bound = |time: f64| (BRACKET_SHARE * time).max(BRACKET_FLOOR);
+    let mut worst: Option<Bracket> = None;
+    let mut farthest = vec![f64::NAN; column.len()];
+    for (run, times) in runs {
+        for (k, (&own, &played)) in times.iter().zip(column).enumerate() {
+            let far = farthest[k];
+            if far.is_nan() || (slowest && own > far) || (!slowest && own < far) {
+                farthest[k] = own;
+            }
+            let early = if slowest { own - played } else { played - own };
+            let ratio = early.max(0.0) / bound(own);
+            if worst.is_none_or(|kept| ratio > kept.ratio) {
+                worst = Some(Bracket {
+                    ratio,
+                    run: *run,
+                    fraction: BRACKET_FRACTIONS.get(k).copied().unwrap_or(f64::NAN),
+                    beyond: 0.0,
+                });
+            }
+        }
+    }
+    let mut worst = worst.unwrap_or_default();
+    for (&far, &played) in farthest.iter().zip(column) {
+        let beyond = if slowest { played - far } else { far - played };
+        worst.beyond = worst.beyond.max(beyond.max(0.0) / bound(far));
+    }
+    worst
 }
 
 /// One column of every table, as typ-only tables.
@@ -737,6 +748,34 @@ mod tests {
             assert_eq!(greatest.spans.len(), 1);
             assert_eq!(order[greatest.spans[0].run], 2);
         }
+    }
+
+    #[test]
+    fn bracket_by_hand_in_both_orders() {
+        // runs crossing at 2 and 4 ns, the min column at 3.7 and 4.5 ns: the 4 ns
+        // run crosses 0.3 ns after the column against a bound of 0.3 ns, and the
+        // column lies 0.5 ns beyond it, a ratio of 1.667
+        let a = (7, vec![2e-9]);
+        let b = (9, vec![4e-9]);
+        for runs in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+            let early = bracket(&[3.7e-9], &runs, true);
+            assert!((early.ratio - 1.0).abs() < 1e-9, "{early:?}");
+            assert_eq!(early.run, 9);
+            assert_eq!(early.beyond, 0.0);
+            let late = bracket(&[4.5e-9], &runs, true);
+            assert_eq!(late.ratio, 0.0);
+            assert!((late.beyond - 0.5 / 0.3).abs() < 1e-9, "{late:?}");
+
+            // the max column against the earliest run
+            let fast = bracket(&[2.2e-9], &runs, false);
+            assert!((fast.ratio - 0.2 / 0.15).abs() < 1e-9);
+            assert_eq!(fast.run, 7);
+        }
+
+        // just inside and past the bound, and the 2 ps floor
+        let run = vec![(0, vec![20e-12])];
+        assert!(bracket(&[18.01e-12], &run, true).ratio < 1.0);
+        assert!(bracket(&[17.99e-12], &run, true).ratio > 1.0);
     }
 
     #[test]
@@ -880,10 +919,6 @@ mod tests {
                 assert!(sources.min.runs().iter().all(|&run| at(run).1 == 3.0));
                 assert!(sources.max.runs().iter().all(|&run| at(run).1 == 3.6));
                 assert!(!sources.min.up.is_empty() && !sources.max.down.is_empty());
-            }
-            for ramp in &model.sources.ramp {
-                assert_eq!(at(ramp[0]), ("ss", 3.0, 125.0));
-                assert_eq!(at(ramp[1]), ("ff", 3.6, -40.0));
             }
             let rising = &model.ramp.rising;
             let slope = |rate: Rate| rate.dv / rate.dt;

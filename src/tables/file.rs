@@ -79,8 +79,8 @@ pub fn ibis_file(
              largest current magnitude at each voltage. Each edge is played into its \
              fixtures with the column's own I-V tables and C_comp, switched at each time by \
              the least turning-on and the greatest turning-off coefficient over the runs \
-             (min) or the reverse (max). [Ramp] takes the slowest and the fastest rate and \
-             C_comp the smallest and the largest value.",
+             (min) or the reverse (max). [Ramp] min and max are the rates of those \
+             edges, and C_comp takes the smallest and the largest value.",
             if model.scope == ENVELOPE_SCOPE {
                 "every corner of the library".to_string()
             } else {
@@ -88,11 +88,7 @@ pub fn ibis_file(
             }
         ),
     ];
-    for ((edge, picks), ramp) in ["Rising", "Falling"]
-        .iter()
-        .zip(&model.sources.edges)
-        .zip(&model.sources.ramp)
-    {
+    for (edge, picks) in ["Rising", "Falling"].iter().zip(&model.sources.edges) {
         let named = |switching: &Switching| {
             switching
                 .runs()
@@ -102,11 +98,9 @@ pub fn ibis_file(
                 .join(", ")
         };
         notes.push(format!(
-            "{edge} edges: min switching from {}, max from {}; [Ramp] min from {}, max from {}.",
+            "{edge} edges: min switching from {}, max from {}.",
             named(&picks.min),
-            named(&picks.max),
-            run_labels[ramp[0]],
-            run_labels[ramp[1]]
+            named(&picks.max)
         ));
     }
     notes.push(edge_note(request));

@@ -56,26 +56,34 @@ impl PointRun {
         Ok(latest)
     }
 
-    /// The [Ramp] rate of an edge and its 20 and 80 % crossings: rising into
-    /// VSSIO and falling into VDDIO, or the only fixture a Model_type has.
+    /// The [Ramp] rate of an edge and its 20 and 80 % crossings.
     pub fn ramp(&self, settings: &WaveformSettings, rising: bool) -> Result<(Rate, [f64; 2])> {
-        let wanted = if rising {
-            Fixture::Vssio
-        } else {
-            Fixture::Vddio
-        };
-        let fixture = self
-            .fixtures
-            .iter()
-            .find(|run| run.fixture == wanted)
-            .or(self.fixtures.first())
-            .with_context(|| format!("{} has no waveform fixture", self.label()))?;
-        let (edge, from, to) = edge_of(fixture, settings, rising);
-        let times = crossings(&edge, from, to, &[0.2, 0.8])?;
-        let rate =
-            ramp_rate(&edge, from, to).with_context(|| format!("[Ramp] of {}", self.label()))?;
-        Ok((rate, [times[0], times[1]]))
+        ramp_of(&self.fixtures, settings, rising)
+            .with_context(|| format!("[Ramp] of {}", self.label()))
     }
+}
+
+/// The [Ramp] rate of an edge and its 20 and 80 % crossings: rising into
+/// VSSIO and falling into VDDIO, or the only fixture a Model_type has.
+pub fn ramp_of(
+    fixtures: &[FixtureRun],
+    settings: &WaveformSettings,
+    rising: bool,
+) -> Result<(Rate, [f64; 2])> {
+    let wanted = if rising {
+        Fixture::Vssio
+    } else {
+        Fixture::Vddio
+    };
+    let fixture = fixtures
+        .iter()
+        .find(|run| run.fixture == wanted)
+        .or(fixtures.first())
+        .context("no waveform fixture")?;
+    let (edge, from, to) = edge_of(fixture, settings, rising);
+    let times = crossings(&edge, from, to, &[0.2, 0.8])?;
+    let rate = ramp_rate(&edge, from, to)?;
+    Ok((rate, [times[0], times[1]]))
 }
 
 /// The runs behind every column of a model. Indices point into the build's runs.
@@ -86,8 +94,6 @@ pub struct Sources {
     pub iv: Vec<[Vec<Span>; 2]>,
     /// Composite switching of the min and max columns, rising then falling
     pub edges: [EdgeSources; 2],
-    /// Runs of the slowest and fastest [Ramp] rate, rising then falling
-    pub ramp: [[usize; 2]; 2],
     /// Runs of the least and greatest C_comp
     pub c_comp: [usize; 2],
 }
@@ -141,6 +147,9 @@ pub struct Bracket {
     pub ratio: f64,
     pub run: usize,
     pub fraction: f64,
+    /// How far the column crosses beyond the farthest run (later than the
+    /// latest for min, earlier than the earliest for max), over the same bound
+    pub beyond: f64,
 }
 
 /// Share of the pad's delay that a played-back crossing may miss by, with
@@ -346,7 +355,6 @@ mod tests {
                 typ: 0,
                 iv: Vec::new(),
                 edges: Default::default(),
-                ramp: [[0, 0]; 2],
                 c_comp: [0, 0],
             },
         }
