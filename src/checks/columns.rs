@@ -4,10 +4,8 @@ use crate::build::{ibis_path, pool, report_dir, runs_path};
 use crate::config::{Mode, Request, mode};
 use crate::ibis::model::{IvTable, Model, Waveform};
 use crate::ibis::parser;
-use crate::playback::composite::{
-    column_grid, composite, fixture_job, fixture_runs as playback_runs, run_coefficients,
-};
-use crate::playback::{COLUMN_NAMES, Coefficients, drive_of};
+use crate::playback::composite::{column_playback, fixture_runs as playback_runs, run_edges};
+use crate::playback::{COLUMN_NAMES, drive_of};
 use crate::run::deck::fixtures;
 use crate::run::deck::{Fixture, Window, capacitance_job, iv_job, waveform_job};
 use crate::run::kit::Kit;
@@ -434,23 +432,26 @@ pub fn envelope_check(request: &Request, kit: &Kit, build: &Path) -> Result<usiz
         for (column, slowest) in [(1, true), (2, false)] {
             let name = COLUMN_NAMES[column];
             let chosen_runs = &candidates[column - 1];
-            let chosen: Vec<&PointRun> = chosen_runs.iter().map(|&run| &runs[run]).collect();
-            let grid = column_grid(&chosen, settings);
-            let solved = chosen
+            let chosen = chosen_runs
                 .iter()
-                .map(|run| run_coefficients(run, settings, &grid))
+                .map(|&run| run_edges(&runs[run], settings))
                 .collect::<Result<Vec<_>>>()?;
-            let mut switching = Vec::new();
-            for (which, keyword, rising) in [
-                (0, "[Rising Waveform]", true),
-                (1, "[Falling Waveform]", false),
-            ] {
-                let each: Vec<&Coefficients> = solved.iter().map(|pair| &pair[which]).collect();
-                let combined = composite(&each, rising, slowest)?;
-                for (driver, spans) in [
-                    ("Ku", &combined.switching.up),
-                    ("Kd", &combined.switching.down),
-                ] {
+            let drive = drive_of(model, column)?;
+            let playback = column_playback(
+                &format!("check-{}-{name}", model.name),
+                &drive,
+                &chosen,
+                slowest,
+                model_fixtures,
+                settings.r_fixture,
+                settings.lead,
+                settings.edge,
+            )?;
+            for (keyword, switching) in ["[Rising Waveform]", "[Falling Waveform]"]
+                .iter()
+                .zip(&playback.switching)
+            {
+                for (driver, spans) in [("Ku", &switching.up), ("Kd", &switching.down)] {
                     let table = format!("{keyword} {driver}");
                     let expected: Vec<(f64, f64, usize)> = spans
                         .iter()
@@ -474,24 +475,9 @@ pub fn envelope_check(request: &Request, kit: &Kit, build: &Path) -> Result<usiz
                         );
                     }
                 }
-                switching.push(combined.coefficients);
             }
-            let falling = switching.pop().expect("two edges");
-            let rising = switching.pop().expect("two edges");
-            let window = Window {
-                lead: settings.lead,
-                edge: settings.edge,
-                half: grid[grid.len() - 1],
-            };
-            let drive = drive_of(model, column)?;
-            let job = fixture_job(
-                &format!("check-{}-{name}", model.name),
-                &drive,
-                &[rising, falling],
-                model_fixtures,
-                settings.r_fixture,
-                &window,
-            )?;
+            let window = playback.window;
+            let job = playback.job;
             let fixture_runs = match chosen_runs[..] {
                 [run] => runs[run].fixtures.clone(),
                 _ => {

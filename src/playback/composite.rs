@@ -212,21 +212,36 @@ fn fixture_edge(
     }
 }
 
-/// The half window of a run's transients.
-pub fn half_window(run: &PointRun, settings: &WaveformSettings) -> f64 {
-    run.fixtures
-        .iter()
-        .map(|fixture| Window::of_run(settings, fixture).half)
-        .fold(0.0, f64::max)
+/// What a composite needs of one run: its own tables and supply, and both
+/// edges into both fixtures (rising, then falling).
+#[derive(Debug, Clone, PartialEq)]
+pub struct RunEdges {
+    pub drive: Drive,
+    pub edges: [[FixtureEdge; 2]; 2],
 }
 
-/// A run's Ku and Kd of both edges on `grid`, solved from its own two fixture
-/// transients against its own dense I-V tables and C_comp.
-pub fn run_coefficients(
-    run: &PointRun,
-    settings: &WaveformSettings,
-    grid: &[f64],
-) -> Result<[Coefficients; 2]> {
+impl RunEdges {
+    /// Last time of any of its edges.
+    pub fn end(&self) -> f64 {
+        self.edges
+            .iter()
+            .flatten()
+            .filter_map(|edge| edge.time.last().copied())
+            .fold(0.0, f64::max)
+    }
+
+    /// Ku and Kd of both edges on `grid`.
+    pub fn coefficients(&self, grid: &[f64]) -> Result<[Coefficients; 2]> {
+        let [rising, falling] = &self.edges;
+        Ok([
+            solve(&self.drive, [&rising[0], &rising[1]], grid)?,
+            solve(&self.drive, [&falling[0], &falling[1]], grid)?,
+        ])
+    }
+}
+
+/// A characterised run as its own dense I-V tables and fixture transients.
+pub fn run_edges(run: &PointRun, settings: &WaveformSettings) -> Result<RunEdges> {
     let drive = run_drive(run)?;
     let [first, second] = &run.fixtures[..] else {
         bail!(
@@ -244,20 +259,77 @@ pub fn run_coefficients(
     };
     let (first_up, first_down) = split(first);
     let (second_up, second_down) = split(second);
-    let context = || format!("switching coefficients of {}", run.label());
-    Ok([
-        solve(&drive, [&first_up, &second_up], grid).with_context(context)?,
-        solve(&drive, [&first_down, &second_down], grid).with_context(context)?,
-    ])
+    Ok(RunEdges {
+        drive,
+        edges: [[first_up, second_up], [first_down, second_down]],
+    })
 }
 
-/// The log-time grid of a column: up to the longest half window of its runs.
-pub fn column_grid(runs: &[&PointRun], settings: &WaveformSettings) -> Vec<f64> {
-    let end = runs
+/// A min (`slowest`) or max column ready to play: its composite switching
+/// over `runs` (indices into `runs` in the spans) and the behavioural deck
+/// that plays `drive`, the column's own tables, into the fixtures. It needs
+/// tables and edges alone, with no run, so `predict` can call it with
+/// predicted ones.
+pub struct ColumnPlayback {
+    pub job: Job,
+    pub window: Window,
+    pub switching: [Switching; 2],
+}
+
+#[allow(clippy::too_many_arguments)]
+pub fn column_playback(
+    name: &str,
+    drive: &Drive,
+    runs: &[RunEdges],
+    slowest: bool,
+    fixtures: &[Fixture],
+    r_fixture: f64,
+    lead: f64,
+    edge: f64,
+) -> Result<ColumnPlayback> {
+    let end = runs.iter().map(RunEdges::end).fold(0.0, f64::max);
+    if !(end > 0.0) {
+        bail!("column {name} has no run with an edge");
+    }
+    let grid = log_grid(end);
+    let solved = runs
         .iter()
-        .map(|run| half_window(run, settings))
-        .fold(0.0, f64::max);
-    log_grid(end)
+        .enumerate()
+        .map(|(index, run)| {
+            run.coefficients(&grid)
+                .with_context(|| format!("switching coefficients of run {index} of {name}"))
+        })
+        .collect::<Result<Vec<_>>>()?;
+    let mut coefficients = Vec::new();
+    let mut switching = Vec::new();
+    for (which, rising) in [(0, true), (1, false)] {
+        let each: Vec<&Coefficients> = solved.iter().map(|pair| &pair[which]).collect();
+        let combined = composite(&each, rising, slowest)?;
+        coefficients.push(combined.coefficients);
+        switching.push(combined.switching);
+    }
+    let window = Window {
+        lead,
+        edge,
+        half: end,
+    };
+    let falling = coefficients.pop().expect("two edges");
+    let rising = coefficients.pop().expect("two edges");
+    let job = fixture_job(
+        name,
+        drive,
+        &[rising, falling],
+        fixtures,
+        r_fixture,
+        &window,
+    )?;
+    let falling = switching.pop().expect("two edges");
+    let rising = switching.pop().expect("two edges");
+    Ok(ColumnPlayback {
+        job,
+        window,
+        switching: [rising, falling],
+    })
 }
 
 // Playback into the fixtures

@@ -349,7 +349,7 @@ fn spice(value: f64) -> String {
 
 fn pwl_rows(text: &mut String, rows: &[(f64, f64)]) {
     for chunk in rows.chunks(6) {
-        text.push_str("+");
+        text.push('+');
         for (x, y) in chunk {
             let _ = write!(text, " {}, {},", spice(*x), spice(*y));
         }

@@ -11,10 +11,8 @@ use super::{
 };
 use crate::config::{Mode, Point, Request};
 use crate::ibis::model::{Ramp, Rates};
-use crate::playback::Coefficients;
 use crate::playback::composite::{
-    Switching, column_drive, column_grid, composite, fixture_job, fixture_runs as playback_runs,
-    run_coefficients,
+    Switching, column_drive, column_playback, fixture_runs as playback_runs, run_edges,
 };
 use crate::run::deck::{Window, fixtures};
 use crate::run::pool::{Job, Pool};
@@ -404,54 +402,36 @@ fn assemble(
     let mut windows = Vec::new();
     let mut switching = [EdgeSources::default(), EdgeSources::default()];
     for (column, column_runs) in [(1, min_runs), (2, max_runs)] {
-        let chosen: Vec<&PointRun> = column_runs.iter().map(|&run| &runs[run]).collect();
-        let grid = column_grid(&chosen, settings);
-        let solved = chosen
+        let chosen = column_runs
             .iter()
-            .map(|run| run_coefficients(run, settings, &grid))
+            .map(|&run| run_edges(&runs[run], settings))
             .collect::<Result<Vec<_>>>()
             .with_context(context)?;
-        let mut edges = Vec::new();
-        for (which, rising) in [(0, true), (1, false)] {
-            let each: Vec<&Coefficients> = solved.iter().map(|pair| &pair[which]).collect();
-            let mut combined = composite(&each, rising, column == 1).with_context(context)?;
-            for span in combined
-                .switching
-                .up
-                .iter_mut()
-                .chain(combined.switching.down.iter_mut())
-            {
-                span.run = column_runs[span.run];
-            }
-            let sources = &mut switching[which];
-            if column == 1 {
-                sources.min = combined.switching;
-            } else {
-                sources.max = combined.switching;
-            }
-            edges.push(combined.coefficients);
-        }
-        let falling = edges.pop().expect("two edges");
-        let rising = edges.pop().expect("two edges");
         let drive =
             column_drive(&tables, column, vddio[column], c_comp[column]).with_context(context)?;
-        let window = Window {
-            lead: settings.lead,
-            edge: settings.edge,
-            half: grid[grid.len() - 1],
-        };
-        jobs.push(
-            fixture_job(
-                &format!("{name}-{}", COLUMNS[column]),
-                &drive,
-                &[rising, falling],
-                model_fixtures,
-                settings.r_fixture,
-                &window,
-            )
-            .with_context(context)?,
-        );
-        windows.push(window);
+        let playback = column_playback(
+            &format!("{name}-{}", COLUMNS[column]),
+            &drive,
+            &chosen,
+            column == 1,
+            model_fixtures,
+            settings.r_fixture,
+            settings.lead,
+            settings.edge,
+        )
+        .with_context(context)?;
+        for (which, mut combined) in playback.switching.into_iter().enumerate() {
+            for span in combined.up.iter_mut().chain(combined.down.iter_mut()) {
+                span.run = column_runs[span.run];
+            }
+            if column == 1 {
+                switching[which].min = combined;
+            } else {
+                switching[which].max = combined;
+            }
+        }
+        jobs.push(playback.job);
+        windows.push(playback.window);
     }
     // A column of one run keeps that run's own waveforms: its playback would
     // differ from them only by the reduced tables' error on the slow tail
