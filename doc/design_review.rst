@@ -466,12 +466,12 @@ bench's own deck. Its five cases:
      - the ``bracket_min_falling_ratio`` rows at every corner
    * - P2. The composite lies far outside every run in the fixtures, which the one-sided figures read as zero: the min column's falling edge into VDDIO reaches 80 % of its swing at 12.81 ns against 9.44 ns for the slowest run, because the slowest run's coefficient drives the weakest envelope I-V tables, so the two add.
      - medium
-     - None yet. The plan defines the min column as both envelopes together. The report gives one side only.
-     - not built yet (a two-sided figure in the report)
+     - The plan defines the min column as both envelopes together, so the composite stays. The report now gives the other side too, as how far the column crosses beyond the farthest run. In the CI build the min column falling into VDDIO lies 4.66 bounds beyond its latest run. No limit is set on it.
+     - the bracketing table of ``build/report/tables.md``, and ``tables::envelope`` test of both sides by hand
    * - P3. ``[Ramp]`` min and max disagree with their own composite tables: the min falling rate from ff is 0.219 V/ns, the min column's own table into VDDIO 0.151 V/ns, 31 % slower.
      - medium
-     - None yet. ``[Ramp]`` min and max still come from the slowest and fastest run, as ``doc/method.rst`` says.
-     - not built yet (``[Ramp]`` from the composite tables)
+     - ``[Ramp]`` min and max are taken from the column's own played-back edges.
+     - ``pad-tables check``, which plays each column back and requires its written ``[Ramp]`` to match
    * - P4. A column of one run still differed from that run's own edges: in the CI request ff's max column falling into VDDIO reached 80 % at 9.693 ns against 9.442 ns in typ, because the coefficients are solved on the run's dense curves and played on the reduced tables.
      - low
      - A column of one run keeps that run's own waveforms. With several runs the reduced tables' error on the slow tail stays.

@@ -266,10 +266,9 @@ Column             I-V tables                                 V-T tables and ``[
 =================  =========================================  ==========================================
 typ                tt at the typ supply and temperature       the same run
 min                least current magnitude at each voltage,   composite switching of the runs, played
-                   over every corner and temperature at the   back with the min I-V tables; ``[Ramp]``
-                   min supply                                 from the slowest run
-max                greatest magnitude at the max supply       the same with the max tables; ``[Ramp]``
-                                                              from the fastest run
+                   over every corner and temperature at the   back with the min I-V tables, and
+                   min supply                                 ``[Ramp]`` from those edges
+max                greatest magnitude at the max supply       the same with the max tables
 =================  =========================================  ==========================================
 
 The I-V envelope is exact. The curves of all runs are merged onto one grid,
@@ -304,13 +303,14 @@ playback is the column's V-T tables. A column of a single run keeps that run's
 own waveforms, as the per-corner models of the CI request do. The solve and
 the driver are described under Playback below.
 
-``[Ramp]`` min and max are still the slowest and the fastest 20 to 80 % rate
-over their columns' runs, which need not match the composite tables. The
-rising edge into 50 ohm to VSSIO has a slow tail: in the step-study run its
-80 % point came at 12.0 ns at ff against 4.2 ns at tt, while ff crossed 50 %
-first (finding E1 of ``doc/design_review.rst``). C_comp is not tied to the slow
-or fast corner in IBIS either: its min and max hold the smallest and largest
-value over every run of the model's columns.
+``[Ramp]`` min and max are the 20 to 80 % rates of the min and max edges
+themselves, rising into 50 ohm to VSSIO and falling into 50 ohm to VDDIO, so
+they agree with their own tables. The rising edge into 50 ohm to VSSIO has a
+slow tail: in the step-study run its 80 % point came at 12.0 ns at ff against
+4.2 ns at tt, while ff crossed 50 % first (finding E1 of
+``doc/design_review.rst``). C_comp is not tied to the slow or fast corner in
+IBIS either: its min and max hold the smallest and largest value over every
+run of the model's columns.
 
 Rows are chosen once for all three columns. The typ, min and max curves are
 merged onto one grid, and an interval gains its midpoint while any column
@@ -335,13 +335,16 @@ the report names at that voltage, that run to be at its column's supply, and
 no run at that supply to lie beyond it. For the edges it solves every run's
 coefficients again, requires the report's time spans to name the same runs,
 plays the written column back into the fixtures and compares it with the
-written V-T rows. For ``[Ramp]`` it requires the slowest or fastest rate, and
-for C_comp the smallest or largest value.
+written V-T rows and ``[Ramp]``. For C_comp it requires the smallest or
+largest value.
 
 The report also gives, for each min and max column and fixture, how far the
 column crosses 20, 50 and 80 % of its swing before (min) or after (max) any run
 of its column, as a ratio to the playback bound below. This is the bracketing
-of the fixtures, taken from the build's own runs.
+of the fixtures, taken from the build's own runs. Beside it stands how far the
+column crosses beyond the farthest run, because the composite pairs the
+slowest switching with the weakest tables and can lie well outside every run
+(finding P2).
 
 Playback
 --------

@@ -62,10 +62,11 @@ Table                   min column (VDDIO 3.0 V)                           max c
 ``[Pullup]``            sf 125 C from 0.94 to 7.2 V, ss below -0.99 V      fs -40 C from 1.27 to 7.2 V, ff below -0.67 V
 ``[GND Clamp]``         hh 125 C below -1.45 V, fs 125 and 25 C to -0.23 V  ll -40 C below -0.95 V, sf -40 C to -0.78 V
 ``[POWER Clamp]``       hh 125 C below -1.31 V, sf 125 and 25 C to -0.28 V  ll -40 C below -0.69 V, fs 125 C to -0.03 V
-``[Rising Waveform]``   sf 125 C                                           ff -40 C
-``[Falling Waveform]``  fs 125 C                                           ff -40 C
-``[Ramp]`` dV/dt_r      sf 125 C                                           fs -40 C
-``[Ramp]`` dV/dt_f      hh 125 C                                           ff -40 C
+``[Rising Waveform]``   composite: pull-up Ku from ss 125 C over 1.2 to    composite: Ku from ff -40 C to 2 ns, fs -40 C
+                        3 ns, ff 125 C near 5 ns, sf 125 C on the tail     at 3 ns
+``[Falling Waveform]``  composite: pull-down Kd from ss 125 C to 5 ns,     composite: Kd from ff -40 C over 1.2 to 5 ns
+                        fs 125 C on the tail
+``[Ramp]``              from the min column's own edges                    from the max column's own edges
 C_comp                  ss 3.6 V 125 C (567.3 fF)                          ff 3.0 V -40 C (591.7 fF)
 ======================  =================================================  =================================================
 
@@ -78,27 +79,40 @@ leakage of a few nA, the winner changes tens of times between runs (44 spans
 of fs in the ground clamp's min column alone). The typ column is tt at 3.3 V
 and 25 C with C_comp 579.6 fF.
 
-The V-T columns follow the drive tables: the latest rising edge is the
-weakest pull-up (sf) and the latest falling edge the weakest pull-down (fs).
-No run is weakest in both, so each of these edges starts from the level of a
-pull-up or pull-down that is stronger than the min I-V column's. The falling
-min table into VSSIO starts 10.75 % of the swing from the min I-V columns'
-level and the rising min table into VDDIO 6.30 %, against the 2 % limit, and
-both stand on ``signoff/pending`` (finding E6 of ``doc/design_review.rst``).
-Every other column's ends lie within 0.24 %.
+The V-T columns are composite (``doc/method.rst``, Corners and the envelope).
+The table gives the run behind the turning-on coefficient at a few times of
+the edge, from ``build/report/sources.csv`` of the default build with the
+code of commit 73a9c9b. Mid-edge the slowest switching is ss at 125 C, and
+on the slow tail sf (rising) and fs (falling), the runs whose drivers are
+weakest there. Before this change each edge's min table was one run's
+(sf for the rising edge, fs for the falling one), whose pull-up or pull-down
+was stronger than the min I-V column's, so the falling min table into VSSIO
+started 10.75 % of the swing from the min I-V columns' level and the rising
+min table into VDDIO 6.30 % (finding E6 of ``doc/design_review.rst``). Played
+back with the column's own tables these ends now lie 0.007 % and 0.004 %
+away, and every end of every min and max column within 0.058 %, so both rows
+have left ``signoff/pending``.
 
-``[Ramp]`` shows the slow tail of the edge into 50 ohm to VSSIO: the rising
-min rate (sf, 125 C) runs from 3.15 ns to 31.9 ns, against 2.26 ns to 4.20 ns
-for typ, so dV/dt_r min is 0.650 V over 28.7 ns. The fastest rising rate is
-fs at 3.6 V and -40 C, not ff, whose 50 % crossing is the earliest.
+In the fixtures each min column crosses 20, 50 and 80 % of its swing no
+earlier than any of its 27 runs by more than 0.027 of the playback bound
+(falling into VDDIO, fs at 125 C, 50 %), and each max column no later by
+more than 0.000. The composite also lies beyond its farthest run, at most
+2.23 bounds later than the latest run for the min column's falling edge into
+VDDIO, because it pairs the slowest switching with the weakest tables
+(finding P2).
 
-``pad-tables check`` then read the cached runs again and found all 18 min and
-max columns of the envelope file equal to the runs the report names for them.
+``[Ramp]`` follows the composite edges. The rising min rate runs from
+3.27 ns to 31.8 ns (0.649 V over 28.6 ns), against 2.26 ns to 4.20 ns for
+typ, because the min column's rising edge into VSSIO keeps the slow tail.
+
+``pad-tables check`` then read the cached runs again and found all 12 min and
+max columns of the envelope file (eight I-V columns, the two edges' columns
+with their ``[Ramp]``, and C_comp) equal to the runs and the playback that the
+report names for them.
 The CI request (every corner at 3.3 V and 25 C, ``configs/ci.toml``) gives the
 same corners for the drive tables as the default within their working range
-(fs and sf for the pull-down, sf and fs for the pull-up), hh and ll for the
-clamps' high-current ends, ss and ff for both edges, and sf and fs for the
-rising ``[Ramp]`` (build of commit ac42125).
+(fs and sf for the pull-down, sf and fs for the pull-up) and hh and ll for
+the clamps' high-current ends (build of commit ac42125).
 
 Surrogate of the I-V tables
 ---------------------------

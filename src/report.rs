@@ -258,6 +258,17 @@ fn source_summary(rows: &[SourceRow]) -> Vec<String> {
         for share in shares {
             let (total, widest) = if share.total.is_nan() {
                 ("NA".to_string(), "whole table".to_string())
+            } else if table.contains("Waveform] K") {
+                // time spans of a switching coefficient, in seconds
+                let time = |text: &str| {
+                    text.parse::<f64>()
+                        .map(|value| format!("{value:.4e} s"))
+                        .unwrap_or_else(|_| text.to_string())
+                };
+                (
+                    format!("{:.4e} s", share.total),
+                    format!("{} to {}", time(share.widest.1), time(share.widest.2)),
+                )
             } else {
                 (
                     format!("{:.4}", share.total),
@@ -338,7 +349,7 @@ pub fn report(models: &[&ModelTables], all_runs: &[(Mode, Vec<PointRun>)]) -> St
     }
 
     text.push_str(
-        "\n# Runs behind each column\n\nFor each table and column, every run that sets it somewhere, with the number of voltage spans it sets, their total width and its widest span, in the table's own voltage convention. `sources.csv` lists every span. The typ edges are one run's own. The min and max edges are played back from composite switching, and the runs behind each coefficient's time spans are counted here in seconds. [Ramp] and C_comp name one run each.\n\n| model | table | column | corner | VDDIO (V) | T (C) | spans | total width (V) | widest span (V) |\n|---|---|---|---|---|---|---|---|---|\n",
+        "\n# Runs behind each column\n\nFor each table and column, every run that sets it somewhere, with the number of spans it sets, their total width and its widest span, in the table's own voltage convention or, for the switching coefficients, in seconds. `sources.csv` lists every span. The typ edges are one run's own. The min and max edges are played back from composite switching, and the runs behind each coefficient's time spans are counted here in seconds. [Ramp] and C_comp name one run each.\n\n| model | table | column | corner | VDDIO (V) | T (C) | spans | total width | widest span |\n|---|---|---|---|---|---|---|---|---|\n",
     );
     for model in models {
         for summary in source_summary(&source_rows(model, runs_of(model))) {

@@ -5,6 +5,7 @@ use super::{Coefficients, Drive, FixtureEdge, IvSet, driver, log_grid, solve};
 use crate::config::WaveformSettings;
 use crate::run::deck::{Fixture, Window, number};
 use crate::run::pool::{Job, RunResult};
+use crate::surrogate::shape::value_at;
 use crate::tables::PointRun;
 use crate::tables::envelope::Pick;
 use crate::tables::iv::{Curve, Kind, Reduced};
@@ -427,7 +428,7 @@ pub fn fixture_runs(
             let pad = columns
                 .get(&output_name(fixture))
                 .with_context(|| format!("run {} has no {}", result.name, output_name(fixture)))?;
-            let high = super::sample(time, pad, window.fall_zero());
+            let high = value_at(time, pad, window.fall_zero());
             Ok(FixtureRun {
                 fixture,
                 v_fixture: fixture.voltage(vddio),

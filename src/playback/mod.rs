@@ -4,6 +4,7 @@
 pub mod composite;
 
 use crate::ibis::model::{IvTable, Model, Waveform};
+use crate::surrogate::shape::value_at;
 use anyhow::{Context, Result, bail};
 use std::fmt::Write as _;
 
@@ -77,20 +78,6 @@ pub fn lookup(rows: &[(f64, f64)], x: f64) -> f64 {
         .clamp(1, rows.len() - 1);
     let ((x0, y0), (x1, y1)) = (rows[upper - 1], rows[upper]);
     y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-}
-
-/// Value of a sampled edge at `at`, held at its end values beyond them.
-pub fn sample(time: &[f64], value: &[f64], at: f64) -> f64 {
-    let last = time.len() - 1;
-    if at <= time[0] {
-        return value[0];
-    }
-    if at >= time[last] {
-        return value[last];
-    }
-    let upper = time.partition_point(|&t| t < at);
-    let (t0, t1) = (time[upper - 1], time[upper]);
-    value[upper - 1] + (value[upper] - value[upper - 1]) * (at - t0) / (t1 - t0)
 }
 
 /// Every row time of the edges, once each.
@@ -195,9 +182,9 @@ pub fn solve(drive: &Drive, edges: [&FixtureEdge; 2], grid: &[f64]) -> Result<Co
         let (before, after) = (grid[k.saturating_sub(1)], grid[(k + 1).min(last)]);
         let mut system = [[0.0; 3]; 2];
         for (row, edge) in edges.iter().enumerate() {
-            let pad = sample(&edge.time, &edge.voltage, at);
-            let slope = (sample(&edge.time, &edge.voltage, after)
-                - sample(&edge.time, &edge.voltage, before))
+            let pad = value_at(&edge.time, &edge.voltage, at);
+            let slope = (value_at(&edge.time, &edge.voltage, after)
+                - value_at(&edge.time, &edge.voltage, before))
                 / (after - before);
             let (pullup, pulldown) = drive.drivers(pad);
             system[row] = [

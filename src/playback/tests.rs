@@ -121,8 +121,8 @@ fn lookup_extends_the_end_rows_as_ngspice_does() {
     assert_eq!(lookup(&rows, -1.0), -1.0);
     assert_eq!(lookup(&rows, 1.5), 2.0);
     assert_eq!(lookup(&rows, 3.0), 5.0);
-    assert_eq!(sample(&[0.0, 1.0], &[2.0, 4.0], 5.0), 4.0);
-    assert_eq!(sample(&[0.0, 1.0], &[2.0, 4.0], 0.25), 2.5);
+    assert_eq!(value_at(&[0.0, 1.0], &[2.0, 4.0], 5.0), 4.0);
+    assert_eq!(value_at(&[0.0, 1.0], &[2.0, 4.0], 0.25), 2.5);
 }
 
 #[test]

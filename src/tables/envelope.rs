@@ -10,7 +10,7 @@ use super::{
     FixtureTables, ModelTables, PointRun, Sources, model_name, ramp_of,
 };
 use crate::config::{Mode, Point, Request};
-use crate::ibis::model::{Ramp, Rates};
+use crate::ibis::model::{Ramp, Rate, Rates};
 use crate::playback::composite::{
     Switching, column_drive, column_playback, fixture_runs as playback_runs, run_edges,
 };
@@ -520,8 +520,15 @@ fn assemble(
         for (which, rising) in [(0, true), (1, false)] {
             for (slot, (column, chosen)) in [(1, min_runs), (2, max_runs)].into_iter().enumerate() {
                 let (played, from, to) = edge_of(sources[column], settings, rising);
-                let played_times = crossings(&played, from, to, &BRACKET_FRACTIONS)
-                    .with_context(|| format!("{} column of {}", COLUMNS[column], context()))?;
+                // A played-back column that never crosses is a miss of the model
+                // (`model_misses` lists it), so the build goes on and writes it
+                let Ok(played_times) = crossings(&played, from, to, &BRACKET_FRACTIONS) else {
+                    brackets[which][slot] = Bracket {
+                        ratio: f64::INFINITY,
+                        ..Bracket::default()
+                    };
+                    continue;
+                };
                 let mut run_times = Vec::new();
                 for &run in chosen {
                     let fixture_run = &runs[run].fixtures[at];
@@ -557,16 +564,16 @@ fn assemble(
     for which in 0..2 {
         let rising = which == 0;
         let (typ_rate, typ_times) = runs[typ].ramp(settings, rising)?;
-        let (min_rate, min_times) = ramp_of(&column_runs[0], settings, rising)
-            .with_context(|| format!("[Ramp] min of {}", context()))?;
-        let (max_rate, max_times) = ramp_of(&column_runs[1], settings, rising)
-            .with_context(|| format!("[Ramp] max of {}", context()))?;
+        // A column whose edge does not cross 20 and 80 % gets NA, and
+        // `model_misses` lists it
+        let [min, max] = [0, 1].map(|at| ramp_of(&column_runs[at], settings, rising).ok());
         ramp_rates.push(Rates {
             typ: typ_rate,
-            min: Some(min_rate),
-            max: Some(max_rate),
+            min: min.map(|rate| rate.0),
+            max: max.map(|rate| rate.0),
         });
-        ramp_times[which] = [typ_times, min_times, max_times];
+        let times = |rate: Option<(Rate, [f64; 2])>| rate.map_or([f64::NAN; 2], |rate| rate.1);
+        ramp_times[which] = [typ_times, times(min), times(max)];
     }
     let ramp = Ramp {
         rising: ramp_rates[0],

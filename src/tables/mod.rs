@@ -284,12 +284,35 @@ pub fn model_misses(model: &ModelTables) -> Vec<String> {
                 ));
             }
         }
+        for (which, edge) in ["Rising", "Falling"].iter().enumerate() {
+            for (slot, column) in ["min", "max"].iter().enumerate() {
+                if !wave.brackets[which][slot].ratio.is_finite() {
+                    misses.push(format!(
+                        "model:playback:{name}/{edge}_{}_{column}  the {column} column of the [{edge} Waveform] played back into the {} fixture does not cross 20, 50 and 80 % of its swing",
+                        wave.fixture.name(),
+                        wave.fixture.name(),
+                    ));
+                }
+            }
+        }
         for (column, edge, end, written, iv, mismatch) in wave.consistency() {
             if mismatch > CONSISTENCY_LIMIT {
                 misses.push(format!(
                     "model:consistency:{name}/{edge}_{}_{column}_{end}  [{edge} Waveform] {column} into the {} fixture {end}s at {written} V, its I-V tables give {iv} V: {mismatch:.2} % of the swing",
                     wave.fixture.name(),
                     wave.fixture.name(),
+                ));
+            }
+        }
+    }
+    for (edge, rates) in [
+        ("rising", &model.ramp.rising),
+        ("falling", &model.ramp.falling),
+    ] {
+        for (column, rate) in [("min", rates.min), ("max", rates.max)] {
+            if rate.is_none() {
+                misses.push(format!(
+                    "model:ramp:{name}/{edge}_{column}  [Ramp] {column} of the {edge} edge is NA: its played-back edge does not cross 20 and 80 % of its swing"
                 ));
             }
         }
@@ -319,10 +342,11 @@ mod tests {
     /// A model whose rising table into VSSIO ends `end` V off the I-V level of
     /// 2 V, on a 2 V swing.
     fn model(end: f64) -> ModelTables {
+        let typical = Rate { dv: 1.2, dt: 1e-9 };
         let rate = Rates {
-            typ: Rate { dv: 1.2, dt: 1e-9 },
-            min: None,
-            max: None,
+            typ: typical,
+            min: Some(typical),
+            max: Some(typical),
         };
         let mut rising = table(&[(0.0, 0.0), (1e-9, 2.0)]);
         rising.rows[1].1 += end;
@@ -387,6 +411,18 @@ mod tests {
         // its own level 2 mV lower puts the row 41.9 mV off
         high_max.waves[0].iv_high[2] -= 0.002;
         assert_eq!(model_misses(&high_max).len(), 1);
+
+        // a played-back column that never crosses, and a [Ramp] column left NA
+        let mut unplayed = model(0.0);
+        unplayed.waves[0].brackets[1][0].ratio = f64::INFINITY;
+        let misses = model_misses(&unplayed);
+        assert_eq!(misses.len(), 1, "{misses:?}");
+        assert!(misses[0].starts_with("model:playback:gpiov2_strong_fast_tt/Falling_vssio_min "));
+        let mut no_ramp = model(0.0);
+        no_ramp.ramp.rising.max = None;
+        let misses = model_misses(&no_ramp);
+        assert_eq!(misses.len(), 1, "{misses:?}");
+        assert!(misses[0].starts_with("model:ramp:gpiov2_strong_fast_tt/rising_max "));
 
         // a V-T table that misses its transient at the row limit is listed too
         let mut missing = model(0.0);

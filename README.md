@@ -12,7 +12,9 @@ SLOW 0): the four I-V tables, two rising and two falling waveforms into
 and 25 C. The min and max columns are the envelope over every process corner
 of the kit's `libs.tech/combined/sky130.lib.spice` (today nine) at VDDIO 3.0 V
 and 3.6 V, each at 125, 25 and -40 C, and the build report names the corner
-and temperature behind each extreme. What is still to come stands in
+and temperature behind each extreme. Their waveforms come from the envelope of
+the runs' switching coefficients, played back with the column's own I-V
+tables, so each column agrees with its own tables. What is still to come stands in
 `signoff/pending`. The method is in `doc/method.rst` and measured figures in
 `doc/results.rst`.
 
@@ -52,6 +54,12 @@ it writes the request's typ, min and max columns at tt. A point outside the
 trained range is flagged as model extrapolation in the file's `[Notes]`. The
 corners beyond tt are not predicted yet.
 
+`pad-tables playback MODEL.ibs --column typ --rise T --fall T --out F.sp`
+writes one column of a written model as a behavioural SPICE subcircuit (ports
+pad, vcc and gnd), with its edges' input 50 % points at T seconds. The
+`playback` bench of signoff (`benches/playback.py`) drives a 25 ohm, 50 ohm
+0.5 ns line and 10 pF load from it and from the transistor pad at each corner.
+
 `pad-tables step-study REQUEST` runs the waveform deck at tt, ss and ff with
 a ladder of time steps and reports which setting holds the crossing times
 (`doc/results.rst` has the run behind today's setting).
@@ -59,8 +67,8 @@ a ladder of time steps and reports which setting holds the crossing times
 `bash .ci/run` installs what the project needs, runs `scripts/test`, builds
 `configs/ci.toml` (every corner at the one point 3.3 V and 25 C, so CI's min
 and max columns span the corners alone), runs the peer parser, runs the
-reference bench at the kit corners that signoff cannot express (hl and lh,
-`benches/own_corners.py`) and signs off. `samples/gpiov2_strong_fast.ibs` is
+reference and playback benches at the kit corners that signoff cannot express
+(hl and lh, `benches/own_corners.py`) and signs off. `samples/gpiov2_strong_fast.ibs` is
 the default request's model and `samples/ci/gpiov2_strong_fast.ibs` the CI
 request's, which signoff compares with the one CI builds.
 
