@@ -467,7 +467,7 @@ bench's own deck. Its five cases:
    * - P2. The composite lies far outside every run in the fixtures, which the one-sided figures read as zero: the min column's falling edge into VDDIO reaches 80 % of its swing at 12.81 ns against 9.44 ns for the slowest run, because the slowest run's coefficient drives the weakest envelope I-V tables, so the two add.
      - medium
      - The plan defines the min column as both envelopes together, so the composite stays. The report now gives the other side too, as how far the column crosses beyond the farthest run. In the CI build the min column falling into VDDIO lies 4.66 bounds beyond its latest run. No limit is set on it.
-     - the bracketing table of ``build/report/tables.md``, and ``tables::envelope`` test of both sides by hand
+     - the bracketing table of ``build/report/tables.md``, and the ``tables::envelope`` test of both sides, whose figures are worked out in its comment
    * - P3. ``[Ramp]`` min and max disagree with their own composite tables: the min falling rate from ff is 0.219 V/ns, the min column's own table into VDDIO 0.151 V/ns, 31 % slower.
      - medium
      - ``[Ramp]`` min and max are taken from the column's own played-back edges.

@@ -282,6 +282,72 @@ for ``pad-tables predict`` to fit the 51 points and write the whole model at
 on one worker (its I-V, waveform and C_comp decks). The README's default
 build of a clean clone ran on the other seven cores at the time.
 
+Playback
+--------
+
+The ``playback`` bench plays each corner's typ column and the envelope's min
+and max columns into 25 ohm, a 50 ohm line of 0.5 ns and 10 pF, against the
+transistor pad (``doc/method.rst``, Playback). In the clean-clone CI run of
+commit 7efef0e its figures were these, worst over the 20, 50 and 80 %
+crossings, as ratios to 7.5 % of the pad's delay or 2 ps. The hl and lh rows
+come from ``benches/own_corners.py`` in the same run.
+
+======  ==============  ==============  ===============  ===============  ===============  ===============  =========
+Corner  typ rising      typ falling     min rising       min falling      max rising       max falling      bench
+======  ==============  ==============  ===============  ===============  ===============  ===============  =========
+tt      0.087           0.743           0                0                0                0                57 s
+ss      0.091           0.826           0                0.723            0                0                31 s
+ff      0.164           0.669           0                0                0                0                25 s
+sf      0.269           0.715           0.084            0                0                0                26 s
+fs      0.069           0.778           0                0.060            0                0                24 s
+ll      0.090           0.729           0                0                0                0                24 s
+hh      0.094           0.742           0                0                0                0                27 s
+hl      0.094           0.742           0                0                0                0
+lh      0.090           0.729           0                0                0                0
+======  ==============  ==============  ===============  ===============  ===============  ===============  =========
+
+Every typ figure is set by the falling edge's 20 % crossing, where the driver
+is 5.2 to 6.2 % of the pad's delay early (at tt the pad crosses at 6.056 ns
+and the driver at 5.719 ns). That is the gate lag of the strong pull-down
+that the wider bound was measured for. The next worst crossing is the rising
+80 % at sf, 2.0 % of its delay. The hl and lh rows equal hh and ll to four
+digits, because the pad's netlist has no capacitor device that the cap
+corners move. The min column's closest approach is ss on the falling 20 %
+crossing (0.723), which is the same gate lag in the ss pad. In each bench
+run one transistor transient and three driver transients ran, the transistor
+one about 25 to 30 s on one core (57 s at tt, where signoff ran it beside
+the ``tables`` bench).
+
+The planted faults on these rows were caught in the same run. With rising
+and falling swapped in the writer (``swapped_edges_playback``) no driver
+crossed in its own direction, and every figure read 1000. With the min and
+max columns exchanged (``min_max_exchanged_bracketing``) the min column
+crossed the falling 20 % level 1.512 bounds before the tt pad.
+
+For the default request each corner's bench also ran the transistor pad at
+the min and max columns' own supplies and temperatures (3.0 V and 3.6 V, at
+125, 25 and -40 C), seven transients a corner, on the default build made
+with the code of commit f1fa56c.
+
+======  ==============  ==============  ===============  ===============  ===============  ===============
+Corner  typ rising      typ falling     min rising       min falling      max rising       max falling
+======  ==============  ==============  ===============  ===============  ===============  ===============
+tt      0.097           0.733           0                0                0                0
+ss      0.098           0.819           0                0.451            0                0
+ff      0.177           0.668           0                0                0                0
+sf      0.271           0.714           0.209            0                0                0
+fs      0.080           0.782           0                0.772            0                0
+ll      0.100           0.725           0                0                0                0
+hh      0.110           0.736           0                0                0                0
+hl      0.110           0.736           0                0                0                0
+lh      0.100           0.725           0                0                0                0
+======  ==============  ==============  ===============  ===============  ===============  ===============
+
+Each corner took 102 to 145 s with five transients at a time, on a busy
+machine. The closest bracketing is fs, where the min column at 3.0 V crosses
+the falling 20 % level 0.772 bounds before the fs pad at 3.0 V and 125 C.
+No max column crossed after any pad.
+
 Time-step study
 ---------------
 
@@ -379,6 +445,47 @@ processor time (``time signoff sim signoff/gpiov2.toml tables --corner tt``).
 
 CI time
 -------
+
+Playback adds its bench at seven corners, its own-corner runs at hl and lh
+and two planted faults. At commit 7efef0e a clean clone ran ``bash .ci/run``
+on cores 0 and 1 with an empty HOME and nothing else on the machine, in
+53 min 46 s. That run ended SIGNOFF FAIL, because the composite columns of
+that commit stopped the build of the two ``pullup_ground_reference`` faults
+(a column whose playback never crossed was an error, and is now a listed miss
+of the model). Those two faults took 79 and 57 s there, against about 120 s
+each when their builds run through (05c1c14), so a passing run of that code
+would take about 55 to 56 minutes. Every spec row passed, 44 of 44. The
+steps took:
+
+===============================================================  ========
+Step                                                             7efef0e
+===============================================================  ========
+release build, peer parser's virtualenv, ``scripts/test``        364 s
+``pad-tables build configs/ci.toml``, ``check``, ``predict``
+and ``parse``                                                    1509 s
+``benches/own_corners.py`` at hl and lh                          114 s
+signoff: spec rows                                               522 s
+signoff: twelve planted faults                                   711 s
+whole run                                                        53 min
+                                                                 46 s
+===============================================================  ========
+
+At commit 18471fa, where that column is a listed miss, a clean clone ran
+``bash .ci/run`` the same way while the README's default build of another
+clean clone ran on the other six cores. It ended SIGNOFF PASS with 44 of 44
+spec rows and 12 of 12 planted faults, in 68 min 27 s: 374 s of tests,
+1825 s of build, 171 s of own corners, 706 s of spec rows and 1024 s of
+faults. Each step took 20 to 50 % longer than in the quiet run above, so
+that figure is not the CI time.
+
+Against the run at 05c1c14 the playback bench's share is about 35 s of the
+spec step (seven corners of one transistor transient each, 24 to 57 s a
+corner, beside the other benches two at a time), 57 s of the own-corners step
+and 166 s of faults (``swapped_edges_playback`` 86 s and
+``min_max_exchanged_bracketing`` 80 s, two at a time). The tests step took 51 s
+more, for the ngspice runs of the new tests. The build step was 138 s shorter
+than at 05c1c14, within this machine's spread from run to run: its composite
+playback decks take about a second each.
 
 The waveform surrogate made CI longer than our own mark. At commit 05c1c14 a
 clean clone ran ``bash .ci/run`` on cores 0 and 1 with an empty HOME and
