@@ -326,8 +326,10 @@ crossed the falling 20 % level 1.512 bounds before the tt pad.
 
 For the default request each corner's bench also ran the transistor pad at
 the min and max columns' own supplies and temperatures (3.0 V and 3.6 V, at
-125, 25 and -40 C), seven transients a corner, on the default build made
-with the code of commit f1fa56c.
+125, 25 and -40 C), seven transients a corner. It ran on the default build
+made with the code of commit 73a9c9b, whose envelope file equals
+``samples/gpiov2_strong_fast.ibs`` and the one the README's build of 18471fa
+wrote.
 
 ======  ==============  ==============  ===============  ===============  ===============  ===============
 Corner  typ rising      typ falling     min rising       min falling      max rising       max falling
@@ -338,13 +340,13 @@ ff      0.177           0.668           0                0                0     
 sf      0.271           0.714           0.209            0                0                0
 fs      0.080           0.782           0                0.772            0                0
 ll      0.100           0.725           0                0                0                0
-hh      0.110           0.736           0                0                0                0
-hl      0.110           0.736           0                0                0                0
+hh      0.109           0.736           0                0                0                0
+hl      0.109           0.736           0                0                0                0
 lh      0.100           0.725           0                0                0                0
 ======  ==============  ==============  ===============  ===============  ===============  ===============
 
-Each corner took 102 to 145 s with five transients at a time, on a busy
-machine. The closest bracketing is fs, where the min column at 3.0 V crosses
+Each corner took 122 to 169 s on two cores (``taskset -c 0,1``), one corner
+at a time. The closest bracketing is fs, where the min column at 3.0 V crosses
 the falling 20 % level 0.772 bounds before the fs pad at 3.0 V and 125 C.
 No max column crossed after any pad.
 
