@@ -200,7 +200,7 @@ pub fn column_drive(tables: &[Reduced], column: usize, vddio: f64, c_comp: f64) 
     })
 }
 
-fn fixture_edge(
+fn edge_into(
     run: &FixtureRun,
     edge: &crate::tables::waveform::Edge,
     r_fixture: f64,
@@ -254,8 +254,8 @@ pub fn run_edges(run: &PointRun, settings: &WaveformSettings) -> Result<RunEdges
     let split = |fixture: &FixtureRun| {
         let (up, down) = edges(fixture, &Window::of_run(settings, fixture));
         (
-            fixture_edge(fixture, &up, settings.r_fixture),
-            fixture_edge(fixture, &down, settings.r_fixture),
+            edge_into(fixture, &up, settings.r_fixture),
+            edge_into(fixture, &down, settings.r_fixture),
         )
     };
     let (first_up, first_down) = split(first);

@@ -39,23 +39,6 @@ impl PointRun {
         )
     }
 
-    /// Later of the 50 % crossings of an edge over the run's fixtures.
-    pub fn edge_crossing(&self, settings: &WaveformSettings, rising: bool) -> Result<f64> {
-        let mut latest = f64::NEG_INFINITY;
-        for fixture in &self.fixtures {
-            let (edge, from, to) = edge_of(fixture, settings, rising);
-            let time = crossings(&edge, from, to, &[0.5]).with_context(|| {
-                format!(
-                    "{} into the {} fixture",
-                    self.label(),
-                    fixture.fixture.name()
-                )
-            })?[0];
-            latest = latest.max(time);
-        }
-        Ok(latest)
-    }
-
     /// The [Ramp] rate of an edge and its 20 and 80 % crossings.
     pub fn ramp(&self, settings: &WaveformSettings, rising: bool) -> Result<(Rate, [f64; 2])> {
         ramp_of(&self.fixtures, settings, rising)
