@@ -5,15 +5,47 @@ The pad is simulated as the kit ships it, less one device model, with the kit's
 combined model library and ngspice settings. Each deck loads the library once
 with one ``.lib`` section, so a deck serves one corner and one drive mode and
 visits its supply and temperature points in a ``.control`` loop (``alter`` on
-the VDDIO source, ``option temp``). The run folder's ``.spiceinit`` holds the
-kit's ``set ngbehavior=hsa`` and ``set ng_nomodcheck``, and
+the VDDIO source, ``option temp``). At each point it runs the I-V ramps, the
+transients into the fixtures and the C_comp step, so the 13 s load of the
+library and the pad is paid once a deck. The run folder's ``.spiceinit`` holds
+the kit's ``set ngbehavior=hsa`` and ``set ng_nomodcheck``, and
 ``set num_threads=1``.
+
+One deck for every analysis
+---------------------------
+
+The three analyses differ only in what drives PAD. ``templates/pad.sp``
+drives it from one B-source through the current sense ``vsense``::
+
+    bpad padx 0 v = v(pad_base) + v(pad_span) * v(ramp) + v(pad_step) * (v(stepin) - 0.5) - v(pad_r) * i(vsense)
+
+Each analysis sets the four weights with ``alter`` before it runs, from its
+own block of the template.
+
+=================  ================  ================  ========  =============  =====================
+Analysis           ``pad_base``      ``pad_span``      step      ``pad_r``      reltol
+=================  ================  ================  ========  =============  =====================
+I-V ramps          ramp start        ramp width        0         0              1e-3 (ngspice's own)
+transients         V_fixture         0                 0         R_fixture      the request's (1e-5)
+C_comp step        VDDIO / 2         0                 0.1 V     0              1e-3
+=================  ================  ================  ========  =============  =====================
+
+With ``pad_r`` at R_fixture the source is V_fixture less R_fixture times the
+pad current, which is the fixture's resistor to V_fixture. OUT and the step
+source get their ``pwl`` from each block (``alter @vout[pwl]``), and a source
+that an analysis does not use is held constant, so no corner of its ``pwl``
+adds a breakpoint to another analysis. The ramps and the C_comp step run at
+ngspice's own reltol and trtol, as they did in decks of their own.
+
+A deck that runs only some analyses leaves the other blocks out: the window
+doubling runs the transients alone, and ``pad-tables build --tables iv``
+the ramps alone.
 
 Pin bias
 --------
 
 Every pin of ``sky130_fd_io__top_gpiov2`` is tied as below in
-``templates/iv.sp``.
+``templates/pad.sp``.
 
 ========================================================================  ==============================================
 Pins                                                                      Bias
@@ -227,8 +259,8 @@ IBIS checkers warn on it.
 C_comp
 ------
 
-``templates/capacitance.sp`` holds the driver off (OE_N at VCCD) and steps
-PAD by 0.1 V across VDDIO / 2 in 100 ps. C_comp is the charge into PAD over
+The C_comp step (``templates/pad_capacitance.sp``) holds the driver off
+(OE_N at VCCD) and steps PAD by 0.1 V across VDDIO / 2 in 100 ps. C_comp is the charge into PAD over
 the step and the 5 ns after it, less the DC current along the step (a line
 between the currents before and after), divided by the step. A test in
 ``tests/pad.rs`` compares it at tt, 3.3 V and 25 C with a small-signal
@@ -255,9 +287,9 @@ min and max, as ``[Voltage Range]`` and ``[Temperature Range]`` do. The min
 column of ``[Temperature Range]`` is the slow one, so for this CMOS pad it
 holds the highest temperature (125 C by default, and -40 C in the max column).
 
-Each corner gets one I-V deck, one waveform deck and one C_comp deck, and each
-deck visits seven points in its ``.control`` loop: the typ point, and the min
-and max supplies at each of the three temperatures. A point that two columns
+Each corner gets one deck, which visits seven points in its ``.control``
+loop: the typ point, and the min and max supplies at each of the three
+temperatures. A point that two columns
 share runs once, so a request with typ, min and max all equal runs one point
 per corner.
 
@@ -520,12 +552,16 @@ distance from every unseen point.
 Surrogate of the V-T tables, [Ramp] and C_comp
 ----------------------------------------------
 
-Every training point runs the waveform and C_comp decks as well as its I-V
-ramps, in the same round. Each point gets its own waveform and C_comp deck,
-the same deck that a build of that point alone writes, so the CI request's
-envelope point (3.3 V, 25 C, the centre of its first grid) shares them with
-the build. A waveform deck that has not settled runs again with a doubled
-window, as in the build, and the point keeps its half window.
+Every training point runs the transients and the C_comp step as well as its
+I-V ramps, in one deck of its own. A training point that is also a point of
+the request takes its transients and C_comp from the build's tt deck, read
+back from the cache, and needs its ramps alone, since a training ramp spans
+more than the build's. All such points of a round ramp in one deck. So the
+CI request's envelope point (3.3 V, 25 C, the centre of its first grid)
+shares its transients and C_comp with the build. The first round's decks run
+in the same batch as the corners' decks, so no worker waits for the last
+corner. A point whose transients have not settled runs them again with a
+doubled window, as in the build, and keeps its half window.
 
 An edge is held as a share of its swing between the run's two DC levels, on
 time from the OUT edge's 50 % point. Its time axis is aligned by the mean log

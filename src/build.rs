@@ -3,17 +3,28 @@
 use crate::config::{Mode, Point, Request, mode};
 use crate::ibis::writer;
 use crate::report::{iv_plot, report, runs_csv, sources_csv, tables_csv, waveforms_csv};
-use crate::run::deck::{Fixture, Window, capacitance_job, iv_job, waveform_job};
+use crate::run::deck::{Fixture, Window, corner_job, iv_job, waveform_job};
 use crate::run::kit::Kit;
 use crate::run::pool::{Job, Pool, RunResult, write_atomic};
-use crate::tables::envelope::{corner_model, envelope_model};
-use crate::tables::file::ibis_file;
+use crate::tables::envelope::{corner_iv_tables, corner_model, envelope_model};
+use crate::tables::file::{ibis_file, iv_file};
 use crate::tables::iv::Kind;
 use crate::tables::waveform::{FixtureRun, fixture_runs, worst_residual};
-use crate::tables::{ModelTables, PointRun, model_misses, runs_of};
+use crate::tables::{
+    ModelTables, PointRun, iv_misses, model_misses, model_name, ramp_runs_of, runs_of,
+};
 use anyhow::{Context, Result, bail};
 use std::fs;
 use std::path::{Path, PathBuf};
+
+/// The tables that a build characterises.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, clap::ValueEnum)]
+pub enum Tables {
+    /// Every table of a model
+    All,
+    /// The I-V tables alone, for the named corners
+    Iv,
+}
 
 pub struct Outputs {
     pub files: Vec<PathBuf>,
@@ -59,7 +70,11 @@ pub fn pool(request: &Request, build: &Path, workers: usize) -> Result<Pool> {
 
 /// Runs the request and writes every passing model. With `only` the build
 /// characterises those corners alone and writes their own models; the
-/// envelope needs every corner, so it is then left out.
+/// envelope needs every corner, so it is then left out. `Tables::Iv` runs
+/// the ramps alone and writes each named corner's I-V tables. The jobs
+/// `beside` run in the same batch as the first mode's decks, to keep every
+/// worker busy, and their results are left in the cache.
+#[allow(clippy::too_many_arguments)]
 pub fn build(
     request: &Request,
     request_label: &str,
@@ -67,7 +82,12 @@ pub fn build(
     build: &Path,
     workers: usize,
     only: &[String],
+    tables: Tables,
+    beside: &[Job],
 ) -> Result<Outputs> {
+    if tables == Tables::Iv && only.is_empty() {
+        bail!("--tables iv needs --corners, as the envelope is made from every table");
+    }
     for corner in only {
         kit.check_corner(corner)?;
         if !kit.corners.contains(corner) {
@@ -89,9 +109,21 @@ pub fn build(
     let mut misses = Vec::new();
     let mut models = Vec::new();
     let mut all_runs = Vec::new();
-    for name in &request.modes {
+    if tables == Tables::Iv {
+        return build_iv(
+            request,
+            request_label,
+            kit,
+            build,
+            &pool,
+            &corners,
+            &netlist,
+        );
+    }
+    for (index, name) in request.modes.iter().enumerate() {
         let mode = mode(name)?;
-        let runs = characterise(request, kit, &pool, &corners, &mode, &netlist)?;
+        let beside = if index == 0 { beside } else { &[] };
+        let runs = characterise(request, kit, &pool, &corners, &mode, &netlist, beside)?;
 
         // Models
         let mut built = Vec::new();
@@ -149,8 +181,54 @@ pub fn build(
     Ok(Outputs { files, misses })
 }
 
-/// Every corner's decks, with the points of the request looped inside each.
-/// Runs are returned corner by corner, points in request order.
+/// Each corner's I-V tables alone, from decks that run the ramps alone.
+fn build_iv(
+    request: &Request,
+    request_label: &str,
+    kit: &Kit,
+    build: &Path,
+    pool: &Pool,
+    corners: &[String],
+    netlist: &Path,
+) -> Result<Outputs> {
+    let points = request.points();
+    let mut files = Vec::new();
+    let mut misses = Vec::new();
+    for name in &request.modes {
+        let mode = mode(name)?;
+        let jobs = corners
+            .iter()
+            .map(|corner| iv_job(kit, request, corner, &mode, &points, netlist))
+            .collect::<Result<Vec<_>>>()?;
+        let runs = ramp_runs_of(request, corners, &mode, &pool.run(&jobs)?)?;
+        for corner in corners {
+            let tables = corner_iv_tables(request, &mode, &runs, corner)?;
+            let model = model_name(&mode, Some(corner));
+            misses.extend(iv_misses(&model, &tables));
+            let file = iv_file(
+                request,
+                request_label,
+                pool.version(),
+                &mode,
+                corner,
+                &tables,
+            );
+            let path = ibis_path(build, &model);
+            let text = writer::try_write(&file).with_context(|| format!("model {model}"))?;
+            write_atomic(&path, text.as_bytes())?;
+            files.push(path);
+        }
+    }
+    write_atomic(
+        &report_dir(build).join("pending.txt"),
+        (misses.join("\n") + "\n").as_bytes(),
+    )?;
+    Ok(Outputs { files, misses })
+}
+
+/// One deck a corner, with the points of the request looped inside it,
+/// run with the jobs `beside`. Runs are returned corner by corner, points in
+/// request order.
 pub fn characterise(
     request: &Request,
     kit: &Kit,
@@ -158,45 +236,21 @@ pub fn characterise(
     corners: &[String],
     mode: &Mode,
     netlist: &Path,
+    beside: &[Job],
 ) -> Result<Vec<PointRun>> {
     let points = request.points();
-
-    // Transients first, as they run longest
     let window = Window::new(&request.waveform, 0);
-    let mut jobs = Vec::new();
-    for corner in corners {
-        jobs.push(waveform_job(
-            kit, request, corner, mode, &points, &window, netlist,
-        )?);
-    }
-    for corner in corners {
-        jobs.push(iv_job(kit, request, corner, mode, &points, netlist)?);
-    }
-    for corner in corners {
-        jobs.push(capacitance_job(
-            kit, request, corner, mode, &points, netlist,
-        )?);
-    }
-    let results = pool.run(&jobs)?;
-    let count = corners.len();
+    let mut jobs = corners
+        .iter()
+        .map(|corner| corner_job(kit, request, corner, mode, &points, &window, netlist))
+        .collect::<Result<Vec<_>>>()?;
+    jobs.extend_from_slice(beside);
+    let mut results = pool.run(&jobs)?;
+    results.truncate(corners.len());
     let waves = settled_waveforms(
-        request,
-        kit,
-        pool,
-        corners,
-        mode,
-        &points,
-        netlist,
-        &results[..count],
+        request, kit, pool, corners, mode, &points, netlist, &results,
     )?;
-    runs_of(
-        request,
-        corners,
-        mode,
-        &results[count..2 * count],
-        &results[2 * count..],
-        waves,
-    )
+    runs_of(request, corners, mode, &results, waves)
 }
 
 #[allow(clippy::too_many_arguments)]

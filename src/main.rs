@@ -30,6 +30,9 @@ enum Command {
         /// Characterise only these corners and write their own models, without the envelope
         #[arg(long, value_delimiter = ',')]
         corners: Vec<String>,
+        /// Every table, or the I-V tables alone of the corners named with --corners
+        #[arg(long, value_enum, default_value = "all")]
+        tables: build::Tables,
     },
     /// Parse every written model, write it again and compare with the built tables
     Check {
@@ -88,6 +91,7 @@ fn run(cli: Cli) -> Result<()> {
             build: folder,
             workers,
             corners,
+            tables,
         } => {
             let request = Request::load(path.as_deref())?;
             let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
@@ -97,7 +101,16 @@ fn run(cli: Cli) -> Result<()> {
                 .map(Path::display)
                 .map(|p| p.to_string())
                 .unwrap_or_default();
-            let outputs = build::build(&request, &label, &kit, &folder, workers, &corners)?;
+            // The surrogate's first round runs beside the corners' decks
+            let beside = if corners.is_empty() {
+                let netlist = kit.write_prepared(&folder)?;
+                surrogate::first_round_jobs(&request, &kit, &netlist)?
+            } else {
+                Vec::new()
+            };
+            let outputs = build::build(
+                &request, &label, &kit, &folder, workers, &corners, tables, &beside,
+            )?;
             for file in &outputs.files {
                 println!("wrote {}", file.display());
             }

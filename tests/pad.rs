@@ -1,8 +1,10 @@
 // Kit, netlist preparation and deck bias against the pad itself
 
+use pad_tables::build::Tables;
 use pad_tables::config::{DEFAULT_REQUEST, Point, Request, mode};
 use pad_tables::run::deck::{
-    RampSpan, capacitance_job, deck_inputs, iv_deck, iv_job, iv_outputs, pad_span,
+    Analyses, RampSpan, Window, capacitance_job, deck_inputs, iv_deck, iv_job, iv_outputs,
+    pad_deck, pad_span,
 };
 use pad_tables::run::kit::{Kit, prepare_netlist};
 use pad_tables::run::pool::{Job, Pool, SPICEINIT};
@@ -187,6 +189,7 @@ fn driver_off_pad_current_is_below_1ua_and_bias_matches_a_separate_deck() {
     let strong = mode("strong_fast").unwrap();
 
     // Product deck with the ramp held at PAD = VDDIO / 2
+    let span = RampSpan::of_sweep(&request, pad_span(3.3, request.vddio.top()));
     let deck = iv_deck(
         &kit,
         &request,
@@ -196,10 +199,7 @@ fn driver_off_pad_current_is_below_1ua_and_bias_matches_a_separate_deck() {
             vddio: 3.3,
             temp: 25.0,
         }],
-        &[RampSpan::of_sweep(
-            &request,
-            pad_span(3.3, request.vddio.top()),
-        )],
+        &[span],
     )
     .unwrap();
     let head = deck.split(".control").next().unwrap();
@@ -211,9 +211,14 @@ fn driver_off_pad_current_is_below_1ua_and_bias_matches_a_separate_deck() {
         "../../netlist/sky130_fd_io__top_gpiov2.spice",
         &netlist.display().to_string(),
     );
-    let control = ".control\noption temp = 25\nop\nprint i(vsense)\nalter voe_n dc = 0\nop\nprint i(vsense)\n\
-                   alter vout dc = 1.8\nop\nprint i(vsense)\n.endc\n.end\n";
-    let product = printed(&run_deck("pad-op-product", &(head + control)), "i(vsense)");
+    let control = format!(
+        ".control\noption temp = 25\nalter vpad_base dc = {:e}\nalter vpad_span dc = {:e}\n\
+         op\nprint i(vsense)\nalter voe_n dc = 0\nop\nprint i(vsense)\n\
+         alter vout dc = 1.8\nop\nprint i(vsense)\n.endc\n.end\n",
+        span.start,
+        span.stop - span.start
+    );
+    let product = printed(&run_deck("pad-op-product", &(head + &control)), "i(vsense)");
     assert_eq!(product.len(), 3, "{product:?}");
     assert!(
         product[0].abs() < 1e-6,
@@ -443,4 +448,138 @@ fn simulated_tables_survive_the_surrogate_round_trip() {
             kind.keyword()
         );
     }
+}
+
+/// Lines of a deck's control block from the `option reltol` before each
+/// analysis, with the analysis's output file.
+fn reltol_of_each_output(deck: &str) -> Vec<(String, String)> {
+    let mut reltol = String::new();
+    let mut found = Vec::new();
+    for line in deck.lines() {
+        if let Some(value) = line.strip_prefix("option reltol = ") {
+            reltol = value.to_string();
+        }
+        if let Some(rest) = line.strip_prefix("wrdata ") {
+            let file = rest.split_whitespace().next().unwrap().to_string();
+            found.push((file, reltol.clone()));
+        }
+    }
+    found
+}
+
+#[test]
+fn one_deck_runs_every_analysis_at_each_point_with_its_own_settings() {
+    let kit = kit();
+    let request = Request::parse(DEFAULT_REQUEST).unwrap();
+    let strong = mode("strong_fast").unwrap();
+    let points = [
+        Point {
+            vddio: 3.3,
+            temp: 25.0,
+        },
+        Point {
+            vddio: 3.0,
+            temp: 125.0,
+        },
+    ];
+    let window = Window::new(&request.waveform, 1);
+    let analyses = Analyses::all(&request, &points, &window);
+    let deck = pad_deck(&kit, &request, "tt", &strong, &points, &analyses).unwrap();
+
+    // Every output once, in the order the deck writes them
+    let written = reltol_of_each_output(&deck);
+    let files: Vec<&str> = written.iter().map(|(file, _)| file.as_str()).collect();
+    assert_eq!(
+        files,
+        analyses.outputs(&strong, points.len()).unwrap(),
+        "{deck}"
+    );
+    assert_eq!(files.len(), 2 * (3 + 4 + 1));
+
+    // The transients at the request's reltol, the ramps and the step at ngspice's own
+    for (file, reltol) in &written {
+        let expected =
+            if file.starts_with("wave_") || file.contains("_vss") || file.contains("_vdd") {
+                format!("{:e}", request.waveform.reltol)
+            } else {
+                "1e-3".to_string()
+            };
+        assert_eq!(reltol, &expected, "{file}");
+    }
+
+    // Only the C_comp step moves the step source, and each point its own supply
+    let steps: Vec<&str> = deck
+        .lines()
+        .filter(|line| line.starts_with("alter @vstep[pwl]"))
+        .collect();
+    assert_eq!(steps.len(), 2 * (1 + 2 + 1));
+    let moving: Vec<&&str> = steps
+        .iter()
+        .filter(|line| **line != "alter @vstep[pwl] = [ 0 0 1 0 ]")
+        .collect();
+    assert_eq!(moving.len(), 2, "{moving:?}");
+    assert!(deck.contains("alter vvddio dc = 3e0") && deck.contains("option temp = 1.25e2"));
+    let stop = format!("tran 8e-10 {:e} 0 8e-10", window.stop());
+    assert_eq!(
+        deck.matches(&stop).count(),
+        4,
+        "doubled window in every transient"
+    );
+}
+
+#[test]
+fn a_deck_without_analyses_or_with_bad_ramps_is_refused() {
+    let kit = kit();
+    let request = Request::parse(DEFAULT_REQUEST).unwrap();
+    let strong = mode("strong_fast").unwrap();
+    let point = Point {
+        vddio: 3.3,
+        temp: 25.0,
+    };
+    let span = RampSpan::of_sweep(&request, pad_span(3.3, request.vddio.top()));
+    assert!(
+        pad_deck(
+            &kit,
+            &request,
+            "tt",
+            &strong,
+            &[point],
+            &Analyses::default()
+        )
+        .is_err()
+    );
+    assert!(pad_deck(&kit, &request, "tt", &strong, &[], &Analyses::capacitance()).is_err());
+    assert!(iv_deck(&kit, &request, "tt", &strong, &[point, point], &[span]).is_err());
+    let descending = RampSpan {
+        start: span.stop,
+        stop: span.start,
+        ..span
+    };
+    assert!(iv_deck(&kit, &request, "tt", &strong, &[point], &[descending]).is_err());
+    assert!(
+        pad_deck(
+            &kit,
+            &request,
+            "nokit",
+            &strong,
+            &[point],
+            &Analyses::capacitance()
+        )
+        .is_err()
+    );
+}
+
+#[test]
+fn ramps_alone_need_named_corners() {
+    let kit = kit();
+    let request = Request::parse(DEFAULT_REQUEST).unwrap();
+    let build = Path::new(env!("CARGO_TARGET_TMPDIR")).join("pad-ramps-alone");
+    let error = pad_tables::build::build(&request, "", &kit, &build, 1, &[], Tables::Iv, &[])
+        .err()
+        .expect("an envelope of the I-V tables alone is refused");
+    assert!(error.to_string().contains("--corners"), "{error}");
+    let wrong = ["nokit".to_string()];
+    assert!(
+        pad_tables::build::build(&request, "", &kit, &build, 1, &wrong, Tables::Iv, &[]).is_err()
+    );
 }

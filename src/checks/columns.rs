@@ -7,7 +7,7 @@ use crate::ibis::parser;
 use crate::playback::composite::{column_playback, fixture_runs as playback_runs, run_edges};
 use crate::playback::{COLUMN_NAMES, drive_of};
 use crate::run::deck::fixtures;
-use crate::run::deck::{Fixture, Window, capacitance_job, iv_job, waveform_job};
+use crate::run::deck::{Fixture, Window, corner_job, waveform_job};
 use crate::run::kit::Kit;
 use crate::tables::envelope::SIGN_STEP;
 use crate::tables::iv::{Curve, interpolate};
@@ -260,11 +260,21 @@ fn cached_runs(request: &Request, kit: &Kit, build: &Path, mode: &Mode) -> Resul
     let netlist = build.join("netlist").join(crate::run::kit::PREPARED_NAME);
     let pool = pool(request, build, 1)?;
     let names: Vec<String> = corners.iter().map(|(name, _)| name.clone()).collect();
+    let window = Window::new(&request.waveform, 0);
+    let jobs = names
+        .iter()
+        .map(|corner| corner_job(kit, request, corner, mode, &points, &window, &netlist))
+        .collect::<Result<Vec<_>>>()?;
+    let results = pool.cached(&jobs)?;
     let mut waves = Vec::new();
-    for (corner, doublings) in &corners {
+    for ((corner, doublings), first) in corners.iter().zip(&results) {
         let window = Window::new(&request.waveform, *doublings);
-        let job = waveform_job(kit, request, corner, mode, &points, &window, &netlist)?;
-        let result = pool.cached(&[job])?.remove(0);
+        let result = if *doublings == 0 {
+            first.clone()
+        } else {
+            let job = waveform_job(kit, request, corner, mode, &points, &window, &netlist)?;
+            pool.cached(&[job])?.remove(0)
+        };
         let runs = points
             .iter()
             .enumerate()
@@ -272,22 +282,7 @@ fn cached_runs(request: &Request, kit: &Kit, build: &Path, mode: &Mode) -> Resul
             .collect::<Result<Vec<_>>>()?;
         waves.push((*doublings, runs));
     }
-    let iv = names
-        .iter()
-        .map(|corner| iv_job(kit, request, corner, mode, &points, &netlist))
-        .collect::<Result<Vec<_>>>()?;
-    let capacitance = names
-        .iter()
-        .map(|corner| capacitance_job(kit, request, corner, mode, &points, &netlist))
-        .collect::<Result<Vec<_>>>()?;
-    runs_of(
-        request,
-        &names,
-        mode,
-        &pool.cached(&iv)?,
-        &pool.cached(&capacitance)?,
-        waves,
-    )
+    runs_of(request, &names, mode, &results, waves)
 }
 
 fn table_of<'a>(model: &'a Model, keyword: &str) -> Result<&'a IvTable> {

@@ -7,12 +7,15 @@ use anyhow::{Result, bail};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-pub const IV_TEMPLATE: &str = include_str!("../../templates/iv.sp");
-pub const IV_POINT_TEMPLATE: &str = include_str!("../../templates/iv_point.sp");
-pub const WAVEFORM_TEMPLATE: &str = include_str!("../../templates/waveform.sp");
-pub const WAVEFORM_POINT_TEMPLATE: &str = include_str!("../../templates/waveform_point.sp");
-pub const CAPACITANCE_TEMPLATE: &str = include_str!("../../templates/capacitance.sp");
-pub const CAPACITANCE_POINT_TEMPLATE: &str = include_str!("../../templates/capacitance_point.sp");
+pub const PAD_TEMPLATE: &str = include_str!("../../templates/pad.sp");
+pub const RAMPS_TEMPLATE: &str = include_str!("../../templates/pad_ramps.sp");
+pub const WAVEFORM_TEMPLATE: &str = include_str!("../../templates/pad_waveform.sp");
+pub const CAPACITANCE_TEMPLATE: &str = include_str!("../../templates/pad_capacitance.sp");
+
+/// ngspice's own reltol and trtol, which the ramps and the C_comp step have
+/// always run at; the transients set the request's.
+pub const DEFAULT_RELTOL: f64 = 1e-3;
+pub const DEFAULT_TRTOL: f64 = 7.0;
 
 /// Replaces every `{{name}}`; a missing value or a name left over is an error.
 pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
@@ -126,59 +129,6 @@ impl RampSpan {
     }
 }
 
-/// The I-V deck of one corner and mode, looping over `points`, each ramping
-/// PAD over its own span.
-pub fn iv_deck(
-    kit: &Kit,
-    request: &Request,
-    corner: &str,
-    mode: &Mode,
-    points: &[Point],
-    spans: &[RampSpan],
-) -> Result<String> {
-    if spans.len() != points.len() || spans.is_empty() {
-        bail!("{} points but {} ramp spans", points.len(), spans.len());
-    }
-    if let Some(span) = spans.iter().find(|span| {
-        !(span.start.is_finite() && span.stop.is_finite() && span.start < span.stop)
-            || span.points < 2
-    }) {
-        bail!(
-            "ramp from {} to {} V in {} points does not ascend",
-            span.start,
-            span.stop,
-            span.points
-        );
-    }
-    let mut values = header_values(kit, request, corner, mode, points)?;
-    let sweep = &request.sweep;
-
-    let mut blocks = String::new();
-    for (index, (point, span)) in points.iter().zip(spans).enumerate() {
-        let step = sweep.ramp_time / (span.points - 1) as f64;
-        let values = BTreeMap::from([
-            ("ramp_start", number(span.start)),
-            ("ramp_stop", number(span.stop)),
-            ("index", index.to_string()),
-            ("vddio", number(point.vddio)),
-            ("temp", number(point.temp)),
-            ("vccd", number(request.vccd)),
-            ("step", number(step)),
-            ("ramp_time", number(sweep.ramp_time)),
-        ]);
-        blocks.push_str(&render(IV_POINT_TEMPLATE, &values)?);
-        blocks.push('\n');
-    }
-
-    values.extend([
-        ("ramp_time", number(sweep.ramp_time)),
-        ("ramp_start", number(spans[0].start)),
-        ("ramp_stop", number(spans[0].stop)),
-        ("points", blocks),
-    ]);
-    render(IV_TEMPLATE, &values)
-}
-
 // Fixtures and transient window
 
 /// R_fixture from PAD to VSSIO or to VDDIO.
@@ -246,7 +196,7 @@ impl Window {
     }
 }
 
-// Waveform and C_comp decks
+// Pad decks
 
 pub fn waveform_outputs(index: usize, fixtures: &[Fixture]) -> Vec<String> {
     fixtures
@@ -264,81 +214,212 @@ pub fn capacitance_output(index: usize) -> String {
     format!("cap_{index}.txt")
 }
 
-/// Both edges into every fixture of the mode, looping over `points`.
-pub fn waveform_deck(
+/// What a pad deck runs at each of its points: the PAD ramps of the I-V
+/// tables, both edges into every fixture of the mode, and the C_comp step.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Analyses {
+    /// One ramp span a point
+    pub ramps: Option<Vec<RampSpan>>,
+    pub window: Option<Window>,
+    pub capacitance: bool,
+}
+
+impl Analyses {
+    /// The ramps alone.
+    pub fn ramps(spans: Vec<RampSpan>) -> Self {
+        Analyses {
+            ramps: Some(spans),
+            ..Analyses::default()
+        }
+    }
+
+    /// The transients alone.
+    pub fn waveforms(window: &Window) -> Self {
+        Analyses {
+            window: Some(*window),
+            ..Analyses::default()
+        }
+    }
+
+    /// The C_comp step alone.
+    pub fn capacitance() -> Self {
+        Analyses {
+            capacitance: true,
+            ..Analyses::default()
+        }
+    }
+
+    /// Every analysis, with the request's ramp at each point.
+    pub fn all(request: &Request, points: &[Point], window: &Window) -> Self {
+        Analyses {
+            ramps: Some(sweep_spans(request, points)),
+            window: Some(*window),
+            capacitance: true,
+        }
+    }
+
+    /// Files that a deck of `points` points writes.
+    pub fn outputs(&self, mode: &Mode, points: usize) -> Result<Vec<String>> {
+        let fixtures = match self.window {
+            Some(_) => fixtures(mode.model_type)?,
+            None => &[],
+        };
+        let mut outputs = Vec::new();
+        for index in 0..points {
+            if self.ramps.is_some() {
+                outputs.extend(iv_outputs(index));
+            }
+            outputs.extend(waveform_outputs(index, fixtures));
+            if self.capacitance {
+                outputs.push(capacitance_output(index));
+            }
+        }
+        Ok(outputs)
+    }
+}
+
+/// The request's ramp of each point.
+pub fn sweep_spans(request: &Request, points: &[Point]) -> Vec<RampSpan> {
+    points
+        .iter()
+        .map(|point| RampSpan::of_sweep(request, pad_span(point.vddio, request.vddio.top())))
+        .collect()
+}
+
+fn check_spans(points: &[Point], spans: &[RampSpan]) -> Result<()> {
+    if spans.len() != points.len() || spans.is_empty() {
+        bail!("{} points but {} ramp spans", points.len(), spans.len());
+    }
+    if let Some(span) = spans.iter().find(|span| {
+        !(span.start.is_finite() && span.stop.is_finite() && span.start < span.stop)
+            || span.points < 2
+    }) {
+        bail!(
+            "ramp from {} to {} V in {} points does not ascend",
+            span.start,
+            span.stop,
+            span.points
+        );
+    }
+    Ok(())
+}
+
+/// One deck of one corner and mode that loads the library and the pad once
+/// and runs `analyses` at each of `points` in turn.
+pub fn pad_deck(
     kit: &Kit,
     request: &Request,
     corner: &str,
     mode: &Mode,
     points: &[Point],
-    window: &Window,
+    analyses: &Analyses,
 ) -> Result<String> {
-    let settings = &request.waveform;
+    let mut values = header_values(kit, request, corner, mode, points)?;
+    if let Some(spans) = &analyses.ramps {
+        check_spans(points, spans)?;
+    }
+    if *analyses == Analyses::default() {
+        bail!("a deck needs at least one analysis");
+    }
+    let tolerances =
+        |reltol: f64, trtol: f64| [("reltol", number(reltol)), ("trtol", number(trtol))];
+    let defaults = tolerances(DEFAULT_RELTOL, DEFAULT_TRTOL);
+
     let mut blocks = String::new();
     for (index, point) in points.iter().enumerate() {
-        for fixture in fixtures(mode.model_type)? {
-            let values = BTreeMap::from([
-                ("index", index.to_string()),
-                ("fixture", fixture.name().to_string()),
-                ("vddio", number(point.vddio)),
-                ("temp", number(point.temp)),
-                ("v_fixture", number(fixture.voltage(point.vddio))),
-                ("vccd", number(request.vccd)),
+        let common = [
+            ("index", index.to_string()),
+            ("vddio", number(point.vddio)),
+            ("temp", number(point.temp)),
+            ("vccd", number(request.vccd)),
+        ];
+
+        // Ramps
+        if let Some(spans) = &analyses.ramps {
+            let span = spans[index];
+            let mut values = BTreeMap::from(common.clone());
+            values.extend(defaults.clone());
+            values.extend([
+                ("ramp_start", number(span.start)),
+                ("ramp_stop", number(span.stop)),
+                ("ramp_width", number(span.stop - span.start)),
+                (
+                    "step",
+                    number(request.sweep.ramp_time / (span.points - 1) as f64),
+                ),
+                ("ramp_time", number(request.sweep.ramp_time)),
+            ]);
+            blocks.push_str(&render(RAMPS_TEMPLATE, &values)?);
+            blocks.push('\n');
+        }
+
+        // Transients
+        if let Some(window) = &analyses.window {
+            let settings = &request.waveform;
+            for fixture in fixtures(mode.model_type)? {
+                let mut values = BTreeMap::from(common.clone());
+                values.extend(tolerances(settings.reltol, settings.trtol));
+                values.extend([
+                    ("fixture", fixture.name().to_string()),
+                    ("v_fixture", number(fixture.voltage(point.vddio))),
+                    ("r_fixture", number(settings.r_fixture)),
+                    ("rise_start", number(window.lead)),
+                    ("rise_end", number(window.lead + window.edge)),
+                    ("fall_start", number(window.lead + window.half)),
+                    ("fall_end", number(window.lead + window.half + window.edge)),
+                    ("step", number(settings.tmax)),
+                    ("stop", number(window.stop())),
+                    ("tmax", number(settings.tmax)),
+                ]);
+                blocks.push_str(&render(WAVEFORM_TEMPLATE, &values)?);
+                blocks.push('\n');
+            }
+        }
+
+        // C_comp step
+        if analyses.capacitance {
+            let settings = &request.capacitance;
+            let lead = settings.edge;
+            let mut values = BTreeMap::from(common.clone());
+            values.extend(defaults.clone());
+            values.extend([
+                ("half_vddio", number(0.5 * point.vddio)),
+                ("step_size", number(settings.step)),
+                ("step_start", number(lead)),
+                ("step_end", number(lead + settings.edge)),
                 ("step", number(settings.tmax)),
-                ("stop", number(window.stop())),
+                ("stop", number(lead + settings.edge + settings.window)),
                 ("tmax", number(settings.tmax)),
             ]);
-            blocks.push_str(&render(WAVEFORM_POINT_TEMPLATE, &values)?);
+            blocks.push_str(&render(CAPACITANCE_TEMPLATE, &values)?);
             blocks.push('\n');
         }
     }
 
-    let mut values = header_values(kit, request, corner, mode, points)?;
     values.extend([
-        ("r_fixture", number(settings.r_fixture)),
-        ("rise_start", number(window.lead)),
-        ("rise_end", number(window.lead + window.edge)),
-        ("fall_start", number(window.lead + window.half)),
-        ("fall_end", number(window.lead + window.half + window.edge)),
-        ("reltol", number(settings.reltol)),
-        ("trtol", number(settings.trtol)),
+        ("ramp_time", number(request.sweep.ramp_time)),
         ("points", blocks),
     ]);
-    render(WAVEFORM_TEMPLATE, &values)
+    render(PAD_TEMPLATE, &values)
 }
 
-/// The driver-off PAD step around VDDIO / 2, looping over `points`.
-pub fn capacitance_deck(
+/// The ramps alone, each point over its own span.
+pub fn iv_deck(
     kit: &Kit,
     request: &Request,
     corner: &str,
     mode: &Mode,
     points: &[Point],
+    spans: &[RampSpan],
 ) -> Result<String> {
-    let settings = &request.capacitance;
-    let lead = settings.edge;
-    let mut blocks = String::new();
-    for (index, point) in points.iter().enumerate() {
-        let values = BTreeMap::from([
-            ("index", index.to_string()),
-            ("vddio", number(point.vddio)),
-            ("temp", number(point.temp)),
-            ("step", number(settings.tmax)),
-            ("stop", number(lead + settings.edge + settings.window)),
-            ("tmax", number(settings.tmax)),
-        ]);
-        blocks.push_str(&render(CAPACITANCE_POINT_TEMPLATE, &values)?);
-        blocks.push('\n');
-    }
-
-    let mut values = header_values(kit, request, corner, mode, points)?;
-    values.extend([
-        ("step_size", number(settings.step)),
-        ("step_start", number(lead)),
-        ("step_end", number(lead + settings.edge)),
-        ("points", blocks),
-    ]);
-    render(CAPACITANCE_TEMPLATE, &values)
+    pad_deck(
+        kit,
+        request,
+        corner,
+        mode,
+        points,
+        &Analyses::ramps(spans.to_vec()),
+    )
 }
 
 // Pool jobs
@@ -350,7 +431,43 @@ pub fn deck_inputs(kit: &Kit, corner: &str, netlist: &Path) -> Result<Vec<PathBu
     Ok(inputs)
 }
 
-/// The I-V deck of one corner and mode as a pool job.
+/// A pad deck as a pool job.
+#[allow(clippy::too_many_arguments)]
+pub fn pad_job(
+    name: &str,
+    kit: &Kit,
+    request: &Request,
+    corner: &str,
+    mode: &Mode,
+    points: &[Point],
+    analyses: &Analyses,
+    netlist: &Path,
+) -> Result<Job> {
+    Ok(Job {
+        name: format!("{name}-{corner}-{}", mode.name),
+        deck: pad_deck(kit, request, corner, mode, points, analyses)?,
+        inputs: deck_inputs(kit, corner, netlist)?,
+        outputs: analyses.outputs(mode, points.len())?,
+    })
+}
+
+/// Every analysis of one corner and mode at the request's ramps.
+pub fn corner_job(
+    kit: &Kit,
+    request: &Request,
+    corner: &str,
+    mode: &Mode,
+    points: &[Point],
+    window: &Window,
+    netlist: &Path,
+) -> Result<Job> {
+    let analyses = Analyses::all(request, points, window);
+    pad_job(
+        "pad", kit, request, corner, mode, points, &analyses, netlist,
+    )
+}
+
+/// The request's ramps alone.
 pub fn iv_job(
     kit: &Kit,
     request: &Request,
@@ -359,27 +476,11 @@ pub fn iv_job(
     points: &[Point],
     netlist: &Path,
 ) -> Result<Job> {
-    Ok(Job {
-        name: format!("iv-{corner}-{}", mode.name),
-        deck: iv_deck(
-            kit,
-            request,
-            corner,
-            mode,
-            points,
-            &points
-                .iter()
-                .map(|point| {
-                    RampSpan::of_sweep(request, pad_span(point.vddio, request.vddio.top()))
-                })
-                .collect::<Vec<_>>(),
-        )?,
-        inputs: deck_inputs(kit, corner, netlist)?,
-        outputs: (0..points.len()).flat_map(iv_outputs).collect(),
-    })
+    let analyses = Analyses::ramps(sweep_spans(request, points));
+    pad_job("iv", kit, request, corner, mode, points, &analyses, netlist)
 }
 
-/// The waveform deck of one corner and mode as a pool job.
+/// The transients alone, as the window doubling runs them again.
 pub fn waveform_job(
     kit: &Kit,
     request: &Request,
@@ -389,18 +490,13 @@ pub fn waveform_job(
     window: &Window,
     netlist: &Path,
 ) -> Result<Job> {
-    let fixtures = fixtures(mode.model_type)?;
-    Ok(Job {
-        name: format!("waveform-{corner}-{}", mode.name),
-        deck: waveform_deck(kit, request, corner, mode, points, window)?,
-        inputs: deck_inputs(kit, corner, netlist)?,
-        outputs: (0..points.len())
-            .flat_map(|index| waveform_outputs(index, fixtures))
-            .collect(),
-    })
+    let analyses = Analyses::waveforms(window);
+    pad_job(
+        "waveform", kit, request, corner, mode, points, &analyses, netlist,
+    )
 }
 
-/// The C_comp deck of one corner and mode as a pool job.
+/// The C_comp step alone.
 pub fn capacitance_job(
     kit: &Kit,
     request: &Request,
@@ -409,12 +505,17 @@ pub fn capacitance_job(
     points: &[Point],
     netlist: &Path,
 ) -> Result<Job> {
-    Ok(Job {
-        name: format!("capacitance-{corner}-{}", mode.name),
-        deck: capacitance_deck(kit, request, corner, mode, points)?,
-        inputs: deck_inputs(kit, corner, netlist)?,
-        outputs: (0..points.len()).map(capacitance_output).collect(),
-    })
+    let analyses = Analyses::capacitance();
+    pad_job(
+        "capacitance",
+        kit,
+        request,
+        corner,
+        mode,
+        points,
+        &analyses,
+        netlist,
+    )
 }
 
 #[cfg(test)]
@@ -450,7 +551,12 @@ mod tests {
 
     #[test]
     fn templates_have_no_stray_placeholders() {
-        for template in [IV_TEMPLATE, IV_POINT_TEMPLATE] {
+        for template in [
+            PAD_TEMPLATE,
+            RAMPS_TEMPLATE,
+            WAVEFORM_TEMPLATE,
+            CAPACITANCE_TEMPLATE,
+        ] {
             let names: Vec<&str> = template
                 .split("{{")
                 .skip(1)

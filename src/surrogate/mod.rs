@@ -4,18 +4,17 @@ pub mod fit;
 pub mod represent;
 pub mod shape;
 
-use crate::build::{pool, report_dir, settle};
+use crate::build::{characterise, pool, report_dir, settle};
 use crate::checks::levels::levels;
 pub use crate::config::NEIGHBOURHOOD;
 use crate::config::{Mode, Point, Request, SurrogateSettings, Sweep, mode};
 use crate::ibis::model::{Ramp, Rates, Tmm};
 use crate::ibis::writer;
 use crate::run::deck::{
-    Fixture, RampSpan, Window, capacitance_job, capacitance_output, deck_inputs, fixtures, iv_deck,
-    iv_outputs, waveform_job,
+    Analyses, Fixture, RampSpan, Window, capacitance_output, fixtures, pad_job, waveform_job,
 };
 use crate::run::kit::Kit;
-use crate::run::pool::{Job, Pool, RunResult, write_atomic};
+use crate::run::pool::{Job, Pool, write_atomic};
 use crate::tables::envelope::column_of;
 use crate::tables::file::{bare_model, edge_note, file_shell, iv_table};
 use crate::tables::iv::ramps_of;
@@ -595,10 +594,95 @@ pub fn ramp_span(settings: &SurrogateSettings, axis: &Axis, vddio: f64) -> Resul
     RampSpan::stepped(span, settings.ramp_step)
 }
 
-/// The decks of one round at tt: I-V decks split over the pool's workers,
-/// each point ramped over its own span, and a waveform and a C_comp deck
-/// for each point. Those two are the decks that a build of the point alone
-/// writes, so the CI request's envelope point shares them with the build.
+/// The decks of one round at tt, and how its points map onto them.
+struct RoundJobs {
+    jobs: Vec<Job>,
+    /// Points with a deck of their own, in deck order
+    fresh: Vec<usize>,
+    /// Points of the request, whose ramps share the last deck
+    shared: Vec<usize>,
+    spans: Vec<RampSpan>,
+}
+
+/// A new point gets one deck with its ramps, both edges into every fixture
+/// and the C_comp step. A point of the request itself (the CI request's
+/// envelope point is its grid centre) takes its waveforms and C_comp from
+/// the build's tt deck, and all such points of a round ramp in one deck of
+/// their own.
+fn round_jobs(
+    request: &Request,
+    kit: &Kit,
+    mode: &Mode,
+    netlist: &Path,
+    points: &[Point],
+    round: usize,
+) -> Result<RoundJobs> {
+    let settings = &request.surrogate;
+    let axis = Axis::for_range(settings.vddio[1])?;
+    let spans = points
+        .iter()
+        .map(|point| ramp_span(settings, &axis, point.vddio))
+        .collect::<Result<Vec<_>>>()?;
+    let requested = request.points();
+    let (shared, fresh): (Vec<usize>, Vec<usize>) =
+        (0..points.len()).partition(|&index| requested.contains(&points[index]));
+
+    let window = Window::new(&request.waveform, 0);
+    let mut jobs = Vec::new();
+    for &index in &fresh {
+        let analyses = Analyses {
+            ramps: Some(vec![spans[index]]),
+            window: Some(window),
+            capacitance: true,
+        };
+        jobs.push(pad_job(
+            &format!("surrogate-round{round}-{index}"),
+            kit,
+            request,
+            CORNER,
+            mode,
+            &points[index..=index],
+            &analyses,
+            netlist,
+        )?);
+    }
+    if !shared.is_empty() {
+        let group: Vec<Point> = shared.iter().map(|&index| points[index]).collect();
+        let analyses = Analyses::ramps(shared.iter().map(|&index| spans[index]).collect());
+        jobs.push(pad_job(
+            &format!("surrogate-round{round}-shared"),
+            kit,
+            request,
+            CORNER,
+            mode,
+            &group,
+            &analyses,
+            netlist,
+        )?);
+    }
+    Ok(RoundJobs {
+        jobs,
+        fresh,
+        shared,
+        spans,
+    })
+}
+
+/// The first round's decks. A build runs them beside its corners' decks,
+/// so no worker waits for the last corner while the training could start.
+pub fn first_round_jobs(request: &Request, kit: &Kit, netlist: &Path) -> Result<Vec<Job>> {
+    let mode = mode(&request.modes[0])?;
+    Ok(round_jobs(request, kit, &mode, netlist, &first_points(request), 0)?.jobs)
+}
+
+fn first_points(request: &Request) -> Vec<Point> {
+    SurrogateSettings::first_grid()
+        .into_iter()
+        .map(|x| request.surrogate.point(x))
+        .collect()
+}
+
+/// Runs one round's decks and reads every point's sample.
 fn simulate(
     request: &Request,
     kit: &Kit,
@@ -608,114 +692,116 @@ fn simulate(
     points: &[Point],
     round: usize,
 ) -> Result<Vec<Sample>> {
-    let settings = &request.surrogate;
-    let axis = Axis::for_range(settings.vddio[1])?;
-    let chunk = points.len().div_ceil(pool.workers.max(1)).max(1);
-    let groups: Vec<&[Point]> = points.chunks(chunk).collect();
-    let alone: Vec<Vec<Point>> = points.iter().map(|&point| vec![point]).collect();
-
-    // Transients first, as they run longest
-    let window = Window::new(&request.waveform, 0);
-    let mut jobs = Vec::new();
-    for point in &alone {
-        jobs.push(waveform_job(
-            kit, request, CORNER, mode, point, &window, netlist,
-        )?);
-    }
-    for (index, group) in groups.iter().enumerate() {
-        jobs.push(Job {
-            name: format!("surrogate-{CORNER}-{}-round{round}-{index}", mode.name),
-            deck: iv_deck(
-                kit,
-                request,
-                CORNER,
-                mode,
-                group,
-                &group
-                    .iter()
-                    .map(|point| ramp_span(settings, &axis, point.vddio))
-                    .collect::<Result<Vec<_>>>()?,
-            )?,
-            inputs: deck_inputs(kit, CORNER, netlist)?,
-            outputs: (0..group.len()).flat_map(iv_outputs).collect(),
-        });
-    }
-    for point in &alone {
-        jobs.push(capacitance_job(kit, request, CORNER, mode, point, netlist)?);
-    }
+    let RoundJobs {
+        jobs,
+        fresh,
+        shared,
+        spans,
+    } = round_jobs(request, kit, mode, netlist, points, round)?;
+    let axis = Axis::for_range(request.surrogate.vddio[1])?;
     let results = pool.run(&jobs)?;
-    let (waves, rest) = results.split_at(points.len());
-    let (iv, capacitances): (&[RunResult], &[RunResult]) = rest.split_at(groups.len());
+    let alone: Vec<Vec<Point>> = fresh.iter().map(|&index| vec![points[index]]).collect();
     let settled = settle(
         request,
         pool,
         mode,
         &alone,
-        waves,
-        |index| {
+        &results[..fresh.len()],
+        |at| {
             format!(
                 "{CORNER}, {} V, {} C",
-                points[index].vddio, points[index].temp
+                alone[at][0].vddio, alone[at][0].temp
             )
         },
-        |index, window| waveform_job(kit, request, CORNER, mode, &alone[index], window, netlist),
+        |at, window| waveform_job(kit, request, CORNER, mode, &alone[at], window, netlist),
     )?;
+    let built = if shared.is_empty() {
+        Vec::new()
+    } else {
+        characterise(
+            request,
+            kit,
+            pool,
+            &[CORNER.to_string()],
+            mode,
+            netlist,
+            &[],
+        )?
+    };
 
     let slots = edge_slots(mode)?;
     let mut samples = Vec::new();
-    for (group, result) in groups.iter().zip(iv) {
-        for (at, point) in group.iter().enumerate() {
-            let context = || format!("{CORNER} at {} V, {} C", point.vddio, point.temp);
-            let index = samples.len();
-            let ramps = ramps_of(
-                result,
-                at,
-                point.vddio,
-                ramp_span(settings, &axis, point.vddio)?,
-            )?;
-            let tables = Kind::ALL
-                .iter()
-                .map(|&kind| {
-                    let (from, to) = axis.voltage_span(kind, point.vddio);
-                    let curve = clip(&dense_curve(&ramps, kind), kind, from, to)?;
-                    encode(&curve, kind, point.vddio, &axis)
-                })
-                .collect::<Result<Vec<_>>>()
-                .with_context(|| format!("tables of {}", context()))?;
+    for (index, point) in points.iter().enumerate() {
+        let context = || format!("{CORNER} at {} V, {} C", point.vddio, point.temp);
 
-            let (doublings, runs) = &settled[index];
-            let edges = slots
-                .iter()
-                .map(|&(fixture, rising)| {
-                    let run = runs[0]
+        // Each point's deck and its place in it
+        let (ramps_run, at, fixtures, doublings, c_comp) =
+            match fresh.iter().position(|&other| other == index) {
+                Some(at) => {
+                    let (doublings, runs) = &settled[at];
+                    let output = capacitance_output(0);
+                    let columns = results[at]
+                        .files
+                        .get(&output)
+                        .with_context(|| format!("run {} has no {output}", results[at].name))?;
+                    let c_comp = round_digits(
+                        capacitance(columns, request.capacitance.edge)
+                            .with_context(|| format!("C_comp of {}", context()))?,
+                    );
+                    (&results[at], 0, &runs[0], *doublings, c_comp)
+                }
+                None => {
+                    let at = shared
                         .iter()
-                        .find(|run| run.fixture == fixture)
-                        .with_context(|| format!("no {} fixture", fixture.name()))?;
-                    let (edge, from, to) = edge_of(run, &request.waveform, rising);
-                    Ok(Shape::encode(&edge.time, &edge.voltage, from, to)
-                        .with_context(|| slot_name((fixture, rising)))?
-                        .to_vector())
-                })
-                .collect::<Result<Vec<_>>>()
-                .with_context(|| format!("edges of {}", context()))?;
+                        .position(|&other| other == index)
+                        .context("a training point is neither new nor shared")?;
+                    let run = built
+                        .iter()
+                        .find(|run| run.point == *point)
+                        .with_context(|| format!("the build has no run of {}", context()))?;
+                    (
+                        &results[fresh.len()],
+                        at,
+                        &run.fixtures,
+                        run.doublings,
+                        run.c_comp,
+                    )
+                }
+            };
 
-            let output = capacitance_output(0);
-            let columns = capacitances[index]
-                .files
-                .get(&output)
-                .with_context(|| format!("run {} has no {output}", capacitances[index].name))?;
-            let c_comp = round_digits(
-                capacitance(columns, request.capacitance.edge)
-                    .with_context(|| format!("C_comp of {}", context()))?,
-            );
-            samples.push(Sample {
-                point: *point,
-                tables,
-                edges,
-                c_comp,
-                half: Window::new(&request.waveform, *doublings).half,
-            });
-        }
+        let ramps = ramps_of(ramps_run, at, point.vddio, spans[index])?;
+        let tables = Kind::ALL
+            .iter()
+            .map(|&kind| {
+                let (from, to) = axis.voltage_span(kind, point.vddio);
+                let curve = clip(&dense_curve(&ramps, kind), kind, from, to)?;
+                encode(&curve, kind, point.vddio, &axis)
+            })
+            .collect::<Result<Vec<_>>>()
+            .with_context(|| format!("tables of {}", context()))?;
+
+        let edges = slots
+            .iter()
+            .map(|&(fixture, rising)| {
+                let run = fixtures
+                    .iter()
+                    .find(|run| run.fixture == fixture)
+                    .with_context(|| format!("no {} fixture", fixture.name()))?;
+                let (edge, from, to) = edge_of(run, &request.waveform, rising);
+                Ok(Shape::encode(&edge.time, &edge.voltage, from, to)
+                    .with_context(|| slot_name((fixture, rising)))?
+                    .to_vector())
+            })
+            .collect::<Result<Vec<_>>>()
+            .with_context(|| format!("edges of {}", context()))?;
+
+        samples.push(Sample {
+            point: *point,
+            tables,
+            edges,
+            c_comp,
+            half: Window::new(&request.waveform, doublings).half,
+        });
     }
     Ok(samples)
 }
@@ -730,10 +816,7 @@ pub fn train(request: &Request, kit: &Kit, build: &Path, workers: usize) -> Resu
     let netlist = kit.write_prepared(build)?;
     let pool = pool(request, build, workers)?;
 
-    let first: Vec<Point> = SurrogateSettings::first_grid()
-        .into_iter()
-        .map(|x| settings.point(x))
-        .collect();
+    let first = first_points(request);
     let mut samples = simulate(request, kit, &pool, &mode, &netlist, &first, 0)?;
     let candidates = candidates(settings);
     if candidates.is_empty() {

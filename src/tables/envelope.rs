@@ -350,6 +350,52 @@ pub fn corner_model(
     )
 }
 
+/// The I-V tables of a model, each column reduced to its rows, and the
+/// runs behind each span of the min and max columns.
+type IvTables = (Vec<Reduced>, Vec<[Vec<Span>; 2]>);
+
+fn iv_tables(
+    request: &Request,
+    runs: &[PointRun],
+    typ: usize,
+    min_runs: &[usize],
+    max_runs: &[usize],
+    name: &str,
+) -> Result<IvTables> {
+    let mut tables = Vec::new();
+    let mut sources = Vec::new();
+    for (index, &kind) in Kind::ALL.iter().enumerate() {
+        let context = || format!("[{}] of model {name}", kind.keyword());
+        let curves: Vec<&Curve> = runs.iter().map(|run| &run.curves[index]).collect();
+        let columns = iv_columns(&curves, typ, min_runs, max_runs).with_context(context)?;
+        tables.push(
+            reduce_columns(
+                [&columns.typ, &columns.min.curve, &columns.max.curve],
+                kind,
+                request.vddio.values(),
+                &request.sweep,
+            )
+            .with_context(context)?,
+        );
+        sources.push([columns.min.spans, columns.max.spans]);
+    }
+    Ok((tables, sources))
+}
+
+/// The I-V tables alone of one corner's own model, from runs whose decks
+/// ran the ramps alone.
+pub fn corner_iv_tables(
+    request: &Request,
+    mode: &Mode,
+    runs: &[PointRun],
+    corner: &str,
+) -> Result<Vec<Reduced>> {
+    let typ = run_at(runs, corner, request.points()[0])?;
+    let [min_runs, max_runs] = column_runs(request, runs, &[corner]);
+    let name = model_name(mode, Some(corner));
+    Ok(iv_tables(request, runs, typ, &min_runs, &max_runs, &name)?.0)
+}
+
 #[allow(clippy::too_many_arguments)]
 fn assemble(
     request: &Request,
@@ -366,24 +412,7 @@ fn assemble(
     let vddio = request.vddio.values();
     let settings = &request.waveform;
 
-    // I-V tables
-    let mut tables = Vec::new();
-    let mut iv_sources = Vec::new();
-    for (index, &kind) in Kind::ALL.iter().enumerate() {
-        let curves: Vec<&Curve> = runs.iter().map(|run| &run.curves[index]).collect();
-        let columns = iv_columns(&curves, typ, min_runs, max_runs)
-            .with_context(|| format!("[{}] of {}", kind.keyword(), context()))?;
-        tables.push(
-            reduce_columns(
-                [&columns.typ, &columns.min.curve, &columns.max.curve],
-                kind,
-                vddio,
-                &request.sweep,
-            )
-            .with_context(|| format!("[{}] of {}", kind.keyword(), context()))?,
-        );
-        iv_sources.push([columns.min.spans, columns.max.spans]);
-    }
+    let (tables, iv_sources) = iv_tables(request, runs, typ, min_runs, max_runs, &name)?;
 
     // C_comp: the smallest and largest over every run of the model's columns
     let values: Vec<f64> = runs.iter().map(|run| run.c_comp).collect();

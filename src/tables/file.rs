@@ -1,7 +1,7 @@
 // The IBIS file of a model's tables
 
 use super::iv::{Kind, Reduced};
-use super::{ENVELOPE_SCOPE, ModelTables};
+use super::{ENVELOPE_SCOPE, ModelTables, model_name};
 use crate::config::{Mode, Request};
 use crate::ibis::model::{Component, IbisFile, IvRow, IvTable, Model, Package, Pin, Tmm};
 use crate::playback::composite::Switching;
@@ -48,20 +48,7 @@ pub fn ibis_file(
     };
     let [typ_v, min_v, max_v] = model.vddio;
     let typ_t = model.temp[0];
-    let mut temperatures: Vec<String> = Vec::new();
-    for temp in [model.temp[1], model.temp[0], model.temp[2]] {
-        if !temperatures.contains(&temp.to_string()) {
-            temperatures.push(temp.to_string());
-        }
-    }
-    let temperatures = match temperatures.len() {
-        1 => temperatures[0].clone(),
-        _ => format!(
-            "{} and {}",
-            temperatures[..temperatures.len() - 1].join(", "),
-            temperatures[temperatures.len() - 1]
-        ),
-    };
+    let temperatures = temperature_text(model.temp);
     let mut notes = vec![
         "Generated file, do not edit.".to_string(),
         format!(
@@ -140,6 +127,82 @@ pub fn ibis_file(
         &command,
         version,
         &format!("{}.ibs", model.name),
+        notes,
+        file_model,
+    )
+}
+
+/// The distinct temperatures of the typ, min and max columns, min first.
+fn temperature_text(temp: [f64; 3]) -> String {
+    let mut temperatures: Vec<String> = Vec::new();
+    for value in [temp[1], temp[0], temp[2]] {
+        if !temperatures.contains(&value.to_string()) {
+            temperatures.push(value.to_string());
+        }
+    }
+    match temperatures.len() {
+        1 => temperatures[0].clone(),
+        _ => format!(
+            "{} and {}",
+            temperatures[..temperatures.len() - 1].join(", "),
+            temperatures[temperatures.len() - 1]
+        ),
+    }
+}
+
+/// A file of one corner's I-V tables alone, which `pad-tables build
+/// --tables iv` writes for work on those tables. It has no V-T tables,
+/// [Ramp] or C_comp, so it is not a whole model of the pad.
+pub fn iv_file(
+    request: &Request,
+    request_label: &str,
+    version: &str,
+    mode: &Mode,
+    corner: &str,
+    tables: &[Reduced],
+) -> IbisFile {
+    let [typ_v, min_v, max_v] = request.vddio.values();
+    let typ_t = request.temperature.typ;
+    let temperatures = temperature_text(request.temperature.values());
+    let command = if request_label.is_empty() {
+        "pad-tables build --tables iv".to_string()
+    } else {
+        format!("pad-tables build {request_label} --tables iv")
+    };
+    let notes = vec![
+        "Generated file, do not edit.".to_string(),
+        format!(
+            "I-V tables alone of corner {corner}: the V-T tables, [Ramp] and C_comp \
+             were not characterised, so this is not a whole model of the pad."
+        ),
+        format!(
+            "Typ column: VDDIO {typ_v} V, VCCD {} V, {typ_t} C. Min and max columns: \
+             VDDIO {min_v} V (min) and {max_v} V (max), each at {temperatures} C, the \
+             smallest and the largest current magnitude at each voltage.",
+            request.vccd
+        ),
+    ];
+    let three = |values: [f64; 3]| Tmm {
+        typ: values[0],
+        min: Some(values[1]),
+        max: Some(values[2]),
+    };
+    let file_model = Model {
+        pulldown: find(tables, Kind::Pulldown),
+        pullup: find(tables, Kind::Pullup),
+        gnd_clamp: find(tables, Kind::GndClamp),
+        power_clamp: find(tables, Kind::PowerClamp),
+        ..bare_model(
+            mode,
+            three(request.vddio.values()),
+            three(request.temperature.values()),
+        )
+    };
+    file_shell(
+        request,
+        &command,
+        version,
+        &format!("{}.ibs", model_name(mode, Some(corner))),
         notes,
         file_model,
     )

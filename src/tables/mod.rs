@@ -189,17 +189,16 @@ pub fn model_name(mode: &Mode, corner: Option<&str>) -> String {
 /// Scope of the model over every corner.
 pub const ENVELOPE_SCOPE: &str = "every corner";
 
-/// Point runs from the finished decks of every corner.
+/// Point runs from the finished deck of every corner, which holds its ramps
+/// and C_comp steps, and from its settled waveforms.
 pub fn runs_of(
     request: &Request,
     corners: &[String],
     mode: &Mode,
-    iv: &[RunResult],
-    capacitance_runs: &[RunResult],
+    results: &[RunResult],
     waves: Vec<(usize, Vec<Vec<FixtureRun>>)>,
 ) -> Result<Vec<PointRun>> {
     let points = request.points();
-    let top = request.vddio.top();
     let mut runs = Vec::new();
     for (index, corner) in corners.iter().enumerate() {
         let (doublings, fixtures_of) = &waves[index];
@@ -210,21 +209,12 @@ pub fn runs_of(
                     mode.model, point.vddio, point.temp
                 )
             };
-            let span = RampSpan::of_sweep(request, pad_span(point.vddio, top));
-            let ramps = ramps_of(&iv[index], at, point.vddio, span).with_context(context)?;
-            let curves = Kind::ALL
-                .iter()
-                .map(|&kind| {
-                    let (from, to) = table_span(kind, top);
-                    clip(&dense_curve(&ramps, kind), kind, from, to)
-                })
-                .collect::<Result<Vec<_>>>()
-                .with_context(context)?;
+            let curves = curves_at(request, &results[index], at, *point).with_context(context)?;
             let output = capacitance_output(at);
-            let columns = capacitance_runs[index]
+            let columns = results[index]
                 .files
                 .get(&output)
-                .with_context(|| format!("run {} has no {output}", capacitance_runs[index].name))?;
+                .with_context(|| format!("run {} has no {output}", results[index].name))?;
             let c_comp = round_digits(
                 capacitance(columns, request.capacitance.edge)
                     .with_context(|| format!("C_comp of {}", context()))?,
@@ -242,19 +232,75 @@ pub fn runs_of(
     Ok(runs)
 }
 
-/// limit and for settled levels that disagree with the I-V tables.
+/// Point runs from decks that ran the ramps alone. They have no fixture
+/// runs, and their C_comp is NaN.
+pub fn ramp_runs_of(
+    request: &Request,
+    corners: &[String],
+    mode: &Mode,
+    results: &[RunResult],
+) -> Result<Vec<PointRun>> {
+    let points = request.points();
+    let mut runs = Vec::new();
+    for (index, corner) in corners.iter().enumerate() {
+        for (at, point) in points.iter().enumerate() {
+            let curves = curves_at(request, &results[index], at, *point).with_context(|| {
+                format!(
+                    "{} at {corner}, {} V, {} C",
+                    mode.model, point.vddio, point.temp
+                )
+            })?;
+            runs.push(PointRun {
+                corner: corner.clone(),
+                point: *point,
+                curves,
+                fixtures: Vec::new(),
+                c_comp: f64::NAN,
+                doublings: 0,
+            });
+        }
+    }
+    Ok(runs)
+}
+
+/// I-V tables that miss their 4x denser ramp at the row limit.
+pub fn iv_misses(name: &str, tables: &[Reduced]) -> Vec<String> {
+    tables
+        .iter()
+        .filter(|table| table.misses())
+        .map(|table| {
+            format!(
+                "model:table:{name}/{}  [{}] misses its 4x denser ramp by {:.2} tolerances at {} rows",
+                table.kind.keyword().replace(' ', "_"),
+                table.kind.keyword(),
+                table.worst_ratio,
+                table.rows.len()
+            )
+        })
+        .collect()
+}
+
+/// Dense curves of point `at` of a deck with the request's ramps, cut to
+/// the table spans.
+fn curves_at(request: &Request, result: &RunResult, at: usize, point: Point) -> Result<Vec<Curve>> {
+    let top = request.vddio.top();
+    let span = RampSpan::of_sweep(request, pad_span(point.vddio, top));
+    let ramps = ramps_of(result, at, point.vddio, span)?;
+    Kind::ALL
+        .iter()
+        .map(|&kind| {
+            let (from, to) = table_span(kind, top);
+            clip(&dense_curve(&ramps, kind), kind, from, to)
+        })
+        .collect()
+}
+
+/// Misses of a model: tables that miss their simulation at the row limit,
+/// columns whose playback does not cross, settled levels that disagree with
+/// the I-V tables and [Ramp] rates that are NA.
 pub fn model_misses(model: &ModelTables) -> Vec<String> {
     let name = &model.name;
-    let mut misses = Vec::new();
-    for table in model.tables.iter().filter(|table| table.misses()) {
-        misses.push(format!(
-            "model:table:{name}/{}  [{}] misses its 4x denser ramp by {:.2} tolerances at {} rows",
-            table.kind.keyword().replace(' ', "_"),
-            table.kind.keyword(),
-            table.worst_ratio,
-            table.rows.len()
-        ));
-    }
+    let mut misses = iv_misses(name, &model.tables);
     for wave in &model.waves {
         for (edge, table) in [("Rising", &wave.rising), ("Falling", &wave.falling)] {
             if table.misses() {
@@ -302,9 +348,6 @@ pub fn model_misses(model: &ModelTables) -> Vec<String> {
     }
     misses
 }
-
-/// Runs the waveform decks again with a doubled window until every edge of
-/// every point has settled, at most `doublings` times. Returns each corner's
 
 #[cfg(test)]
 mod tests {

@@ -1,4 +1,4 @@
-* pad-tables waveforms of {{cell}}, mode {{mode}}, corner {{corner}}
+* pad-tables runs of {{cell}}, mode {{mode}}, corner {{corner}}
 .lib "{{library}}" {{corner}}
 .include "{{netlist}}"
 
@@ -7,15 +7,22 @@ vvddio vddio 0 {{vddio}}
 vvccd vccd 0 {{vccd}}
 vvss vss 0 0
 
-* fixture, R_fixture from PAD to V_fixture
-vfixture fixture 0 0
-rfixture fixture padx {{r_fixture}}
+* PAD source. Each analysis sets its level, the weights of the ramp and the
+* step, and a series resistance (R_fixture in the transients, 0 otherwise),
+* so the ramps, the fixtures and the C_comp step share one load of the deck.
+vramp ramp 0 pwl(0 0 {{ramp_time}} 1)
+vstep stepin 0 pwl(0 0 1 0)
+vpad_base pad_base 0 0
+vpad_span pad_span 0 0
+vpad_step pad_step 0 0
+vpad_r pad_r 0 0
+bpad padx 0 v = v(pad_base) + v(pad_span) * v(ramp) + v(pad_step) * (v(stepin) - 0.5) - v(pad_r) * i(vsense)
 vsense padx pad 0
 
-* OUT rises, then falls after half the window. The dc value serves the op
-* of the settled high level and the pwl the transient.
-voe_n oe_n 0 0
-vout out 0 dc 0 pwl(0 0 {{rise_start}} 0 {{rise_end}} {{vccd}} {{fall_start}} {{vccd}} {{fall_end}} 0)
+* mode and data. The dc value of OUT serves the op of the settled high
+* level, and each analysis sets its pwl.
+voe_n oe_n 0 {{vccd}}
+vout out 0 dc 0 pwl(0 0 1 0)
 vdm2 dm2 0 {{dm2}}
 vdm1 dm1 0 {{dm1}}
 vdm0 dm0 0 {{dm0}}
@@ -39,8 +46,6 @@ rtie_hi tie_hi_esd vss 1g
 rtie_lo tie_lo_esd vss 1g
 ramux_a amuxbus_a vss 1g
 ramux_b amuxbus_b vss 1g
-
-.options reltol={{reltol}} trtol={{trtol}}
 
 .control
 set wr_singlescale

@@ -29,10 +29,14 @@ main job on the built-in default request, the second passes the tests:
 The build writes `build/ibis/gpiov2_strong_fast.ibs` (the envelope) and one
 model per corner next to it (`gpiov2_strong_fast_ss.ibs` and so on), the
 report in `build/report/` and keeps every ngspice result in `build/cache/`, so
-a second build reuses them. The default request runs 27 decks of seven points
-each and then trains the surrogate (up to 51 points at tt, written to
+a second build reuses them. The default request runs nine decks of seven
+points each, one a corner with the I-V ramps, the transients and the C_comp
+step in each, and then trains the surrogate (up to 51 points at tt, written to
 `build/surrogate/`); `doc/results.rst` gives both times. `--corners tt,ss` characterises only
-those corners and writes only their own models, for work on one corner. `scripts/test` makes the peer parser's virtualenv in
+those corners and writes only their own models, for work on one corner, and
+with `--tables iv` it runs the ramps alone and writes the I-V tables alone of
+those corners (a file with no V-T tables, `[Ramp]` or C_comp, so not a whole
+model). `scripts/test` makes the peer parser's virtualenv in
 `build/venv` (or reuses one that imports the pinned pyibis-ami) and then runs
 `cargo test --release --locked`. When the virtualenv cannot be made, every test
 still runs and the peer parser tests fail with the cause. With an empty HOME,
