@@ -21,8 +21,22 @@ ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
 ANALYSIS_MATCH = 1e-3
 
 FRACTIONS = (0.2, 0.5, 0.8)
-BOUND_SHARE = 0.075
+
+# The bound is the specification's 5 % of the pad's delay or 2 ps, whichever is larger. Falling crossings of a
+# mode whose falling edge the strong pull-down drives get 7.5 % instead: in the unlike load that pull-down's gate
+# lags, which K(t) I(V) cannot show (doc/method.rst, Playback). No other crossing has that cause.
+SPEC_SHARE = 0.05
+GATE_LAG_SHARE = 0.075
 BOUND_FLOOR = 2e-12
+
+# Output modes of the pad by DM[2], DM[1], DM[0], as the pad deck ties those pins (tables.BIAS), and the modes
+# whose falling edge is the strong pull-down's. DM 000 and 001 drive nothing, so they have no playback bound.
+DM_PINS = ("DM[2]", "DM[1]", "DM[0]")
+DM_LEVELS = {"0": "0", "vccd": "1"}
+MODES = {"010": "pd_strong", "011": "pu_strong", "100": "open_drain", "101": "open_source", "110": "strong",
+         "111": "weak"}
+STRONG_PULLDOWN = ("010", "100", "110")
+
 PENALTY = 1000.0
 FIGURES = (("playback", "typ"), ("bracket_min", "min"), ("bracket_max", "max"))
 NAMES = tuple(f"{prefix}_{edge}_ratio" for prefix, _ in FIGURES for edge in EDGES)
@@ -270,8 +284,33 @@ def unsolved(reason):
 
 # Comparison
 
-def bound(delay):
-    return max(BOUND_SHARE * delay, BOUND_FLOOR)
+def drive_mode(bias):
+    """DM[2], DM[1] and DM[0] of the pad deck as a string of bits, from the nodes that bias ties the pins to."""
+    bits = ""
+    for pin in DM_PINS:
+        node = bias.get(pin)
+        if node not in DM_LEVELS:
+            raise BenchError(f"the pad deck ties {pin} to {node!r}, neither 0 nor vccd, so its drive mode is unknown")
+        bits += DM_LEVELS[node]
+    check_mode(bits)
+    return bits
+
+
+def check_mode(mode):
+    if mode not in MODES:
+        raise BenchError(f"DM {mode} is no output mode of the pad, so the playback bound has no class for it")
+
+
+def share(mode, edge):
+    """Share of the pad's delay that a crossing of this edge may miss by, for a pad driven in this mode."""
+    check_mode(mode)
+    if edge not in EDGES:
+        raise BenchError(f"no edge {edge!r}")
+    return GATE_LAG_SHARE if edge == "falling" and mode in STRONG_PULLDOWN else SPEC_SHARE
+
+
+def bound(delay, delay_share):
+    return max(delay_share * delay, BOUND_FLOOR)
 
 
 # The typ column may miss the pad on either side, the min column only late and the max column only early
@@ -282,13 +321,15 @@ ERRORS = {
 }
 
 
-def compare(edge, column, zero, pad, driver, place):
+def compare(edge, column, zero, pad, driver, place, mode):
     entries = []
+    edge_share = share(mode, edge)
     for fraction in FRACTIONS:
         pad_moment = pad[fraction][0]
         moment, reason = driver[fraction]
         entry = {"edge": edge, "column": column, "fraction": fraction, "place": place, "pad": pad_moment - zero,
-                 "bound": bound(pad_moment - zero), "driver": None, "error": None, "ratio": PENALTY, "note": None}
+                 "share": edge_share, "bound": bound(pad_moment - zero, edge_share), "driver": None, "error": None,
+                 "ratio": PENALTY, "note": None}
         if moment is None:
             entry["note"] = f"{edge} edge, {column} column against the pad at {place}: the driver {reason}"
         else:
@@ -309,14 +350,15 @@ def worst(entries):
     return chosen
 
 
-def figures(pads, places, drivers, chosen, zeros):
+def figures(pads, places, drivers, chosen, zeros, mode):
     """Worst entry of each figure, and every entry for the log."""
     results, entries = {}, []
     for prefix, column in FIGURES:
         for edge in EDGES:
             found = []
             for index in chosen[column]:
-                found += compare(edge, column, zeros[edge], pads[index][edge], drivers[column][edge], places[index])
+                found += compare(edge, column, zeros[edge], pads[index][edge], drivers[column][edge], places[index],
+                                 mode)
             results[f"{prefix}_{edge}_ratio"] = worst(found)
             entries += found
     return results, entries
@@ -325,7 +367,8 @@ def figures(pads, places, drivers, chosen, zeros):
 def entry_line(entry):
     head = (f"playback: {entry['edge']} {entry['fraction'] * 100:g} % {entry['column']} "
             f"against the pad at {entry['place']}, pad {entry['pad'] * 1e12:.1f} ps")
-    tail = f"bound {entry['bound'] * 1e12:.1f} ps, ratio {entry['ratio']:.4g}"
+    tail = (f"bound {entry['bound'] * 1e12:.1f} ps ({entry['share'] * 100:g} % or {BOUND_FLOOR * 1e12:g} ps), "
+            f"ratio {entry['ratio']:.4g}")
     if entry["driver"] is None:
         return f"{head}, no driver crossing, {tail}"
     return f"{head}, driver {entry['driver'] * 1e12:.1f} ps, error {entry['error'] * 1e12:+.1f} ps, {tail}"
@@ -346,6 +389,8 @@ def read_models(envelope, corner, settings):
 
 
 def run(envelope, corner, settings, command):
+    # The pad deck's DM pins set the mode of the pad that the model is judged against, and so the bound's class
+    mode = drive_mode(tables.BIAS)
     sources = read_models(envelope, corner, settings)
     edge_time = sources["typ"][1]["edge"]
     zeros = {edge: tables.edge_zero(edge, edge_time, HALF) for edge in EDGES}
@@ -394,8 +439,8 @@ def run(envelope, corner, settings, command):
                                             HALF)
         else:
             played[column] = unsolved(drivers[column]["reason"])
-    results, entries = figures(pads, places, played, chosen, zeros)
-    return results, entries, len(points), len(solved)
+    results, entries = figures(pads, places, played, chosen, zeros, mode)
+    return results, entries, mode, len(points), len(solved)
 
 
 def main(argv, command=None):
@@ -405,8 +450,8 @@ def main(argv, command=None):
     start = time.monotonic()
     try:
         settings = tables.environment()
-        results, entries, pad_runs, driver_runs = run(argv[2], os.environ.get("SIGNOFF_CORNER", ""), settings,
-                                                      command or [os.path.abspath(BINARY)])
+        results, entries, mode, pad_runs, driver_runs = run(argv[2], os.environ.get("SIGNOFF_CORNER", ""),
+                                                            settings, command or [os.path.abspath(BINARY)])
     except BenchError as error:
         print(f"playback: {error}", file=sys.stderr)
         return 1
@@ -414,6 +459,9 @@ def main(argv, command=None):
     for name in NAMES:
         print(f"{name} = {results[name]['ratio']:.4g}")
     sys.stdout.flush()
+    bounds = ", ".join(f"{edge} {share(mode, edge) * 100:g} %" for edge in EDGES)
+    print(f"playback: the pad runs in DM {mode} ({MODES[mode]}), so the bound is {bounds} of the pad's delay "
+          f"or {BOUND_FLOOR * 1e12:g} ps", file=sys.stderr)
     notes = []
     for entry in entries:
         print(entry_line(entry), file=sys.stderr)

@@ -86,54 +86,169 @@ class Crossings(unittest.TestCase):
             playback.pad_crossings(far_end, 3.0, "3 V 25 C", {"rising": 0.0, "falling": 2.0}, 2.0)
 
 
+STRONG = "110"
+WITHOUT_PULLDOWN = ("011", "101", "111")
+
+
+class Mode(unittest.TestCase):
+    def bias(self, **pins):
+        return dict(tables.BIAS, **{f"DM[{bit}]": node for bit, node in pins.items()})
+
+    def test_the_pad_deck_drives_dm_110(self):
+        self.assertEqual(playback.drive_mode(tables.BIAS), "110")
+
+    def test_every_output_mode_from_the_pins(self):
+        levels = {"0": "0", "1": "vccd"}
+        for mode in playback.MODES:
+            with self.subTest(mode=mode):
+                pins = {f"DM[{2 - index}]": levels[bit] for index, bit in enumerate(mode)}
+                self.assertEqual(playback.drive_mode(dict(tables.BIAS, **pins)), mode)
+
+    def test_unknown_mode(self):
+        for pins, message in (({"2": "0", "1": "0", "0": "0"}, "DM 000 is no output mode"),
+                              ({"2": "0", "1": "0", "0": "vccd"}, "DM 001 is no output mode"),
+                              ({"1": "vddio"}, "ties DM.1. to 'vddio', neither 0 nor vccd"),
+                              ({"0": "dm0"}, "ties DM.0. to 'dm0'")):
+            with self.subTest(pins=pins):
+                with self.assertRaisesRegex(BenchError, message):
+                    playback.drive_mode(self.bias(**pins))
+        without = dict(tables.BIAS)
+        del without["DM[2]"]
+        with self.assertRaisesRegex(BenchError, "ties DM.2. to None"):
+            playback.drive_mode(without)
+        for mode in ("000", "001", "11", "1100", "", "strong"):
+            with self.subTest(mode=mode):
+                for edge in tables.EDGES:
+                    with self.assertRaisesRegex(BenchError, "no output mode"):
+                        playback.share(mode, edge)
+                with self.assertRaisesRegex(BenchError, "no output mode"):
+                    playback.compare("rising", "typ", 0.0, crossings([1e-9] * 3), crossings([1e-9] * 3),
+                                     "3.3 V 25 C", mode)
+
+    def test_classes(self):
+        for mode in ("010", "100", "110"):
+            with self.subTest(mode=mode):
+                self.assertEqual(playback.share(mode, "falling"), 0.075)
+                self.assertEqual(playback.share(mode, "rising"), 0.05)
+        for mode in WITHOUT_PULLDOWN:
+            with self.subTest(mode=mode):
+                self.assertEqual(playback.share(mode, "falling"), 0.05)
+                self.assertEqual(playback.share(mode, "rising"), 0.05)
+        self.assertEqual(set(playback.MODES), {"010", "011", "100", "101", "110", "111"})
+
+
 class Bound(unittest.TestCase):
-    def ratio(self, delay, error, column="typ"):
+    def ratio(self, edge, mode, delay, error, column="typ"):
         pad = crossings([delay] * 3)
         driver = crossings([delay + error] * 3)
-        return playback.worst(playback.compare("rising", column, 0.0, pad, driver, "3.3 V 25 C"))["ratio"]
+        return playback.worst(playback.compare(edge, column, 0.0, pad, driver, "3.3 V 25 C", mode))["ratio"]
 
     def test_floor_against_share(self):
-        self.assertEqual(playback.bound(10e-12), 2e-12)
-        self.assertAlmostEqual(playback.bound(1e-9), 75e-12)
-        switch = playback.BOUND_FLOOR / playback.BOUND_SHARE
-        self.assertEqual(playback.bound(0.99 * switch), playback.BOUND_FLOOR)
-        self.assertGreater(playback.bound(1.01 * switch), playback.BOUND_FLOOR)
+        for share in (0.05, 0.075):
+            with self.subTest(share=share):
+                self.assertEqual(playback.bound(10e-12, share), 2e-12)
+                self.assertAlmostEqual(playback.bound(1e-9, share), share * 1e-9)
+                switch = playback.BOUND_FLOOR / share
+                self.assertEqual(playback.bound(0.99 * switch, share), playback.BOUND_FLOOR)
+                self.assertGreater(playback.bound(1.01 * switch, share), playback.BOUND_FLOOR)
 
-    def test_just_inside_and_past_the_floor(self):
-        self.assertLess(self.ratio(10e-12, 1.99e-12), 1)
-        self.assertGreater(self.ratio(10e-12, 2.01e-12), 1)
-        self.assertGreater(self.ratio(10e-12, -2.01e-12), 1)
+    def test_rising_at_five_percent(self):
+        for mode in playback.MODES:
+            with self.subTest(mode=mode):
+                self.assertLess(self.ratio("rising", mode, 1e-9, 49.9e-12), 1)
+                self.assertLess(self.ratio("rising", mode, 1e-9, -49.9e-12), 1)
+                self.assertGreater(self.ratio("rising", mode, 1e-9, 50.1e-12), 1)
+                self.assertGreater(self.ratio("rising", mode, 1e-9, -50.1e-12), 1)
+                self.assertAlmostEqual(self.ratio("rising", mode, 1e-9, 60e-12), 1.2)
 
-    def test_just_inside_and_past_the_share(self):
-        self.assertLess(self.ratio(1e-9, 74.9e-12), 1)
-        self.assertGreater(self.ratio(1e-9, 75.1e-12), 1)
-        self.assertGreater(self.ratio(1e-9, -75.1e-12), 1)
+    def test_falling_of_the_strong_pulldown_at_seven_and_a_half_percent(self):
+        for mode in ("110", "010", "100"):
+            with self.subTest(mode=mode):
+                self.assertLess(self.ratio("falling", mode, 1e-9, 74.9e-12), 1)
+                self.assertLess(self.ratio("falling", mode, 1e-9, -74.9e-12), 1)
+                self.assertGreater(self.ratio("falling", mode, 1e-9, 75.1e-12), 1)
+                self.assertGreater(self.ratio("falling", mode, 1e-9, -75.1e-12), 1)
+
+    def test_falling_without_the_strong_pulldown_at_five_percent(self):
+        for mode in WITHOUT_PULLDOWN:
+            with self.subTest(mode=mode):
+                self.assertLess(self.ratio("falling", mode, 1e-9, 49.9e-12), 1)
+                self.assertGreater(self.ratio("falling", mode, 1e-9, 50.1e-12), 1)
+                self.assertGreater(self.ratio("falling", mode, 1e-9, -50.1e-12), 1)
+                self.assertGreater(self.ratio("falling", mode, 1e-9, 60e-12), 1)
+
+    def test_just_inside_and_past_the_floor_in_both_classes(self):
+        for edge, mode in (("rising", STRONG), ("falling", STRONG), ("falling", "011"), ("falling", "111")):
+            with self.subTest(edge=edge, mode=mode):
+                self.assertLess(self.ratio(edge, mode, 10e-12, 1.99e-12), 1)
+                self.assertGreater(self.ratio(edge, mode, 10e-12, 2.01e-12), 1)
+                self.assertGreater(self.ratio(edge, mode, 10e-12, -2.01e-12), 1)
+        # Just below where each share overtakes the floor, 2 ps still holds
+        for edge, share in (("rising", 0.05), ("falling", 0.075)):
+            with self.subTest(edge=edge, share=share):
+                delay = 0.99 * playback.BOUND_FLOOR / share
+                self.assertLess(self.ratio(edge, STRONG, delay, 1.99e-12), 1)
+                self.assertGreater(self.ratio(edge, STRONG, delay, 2.01e-12), 1)
+
+    def test_bracket_columns_in_both_classes(self):
+        # The min column fails only early and the max column only late, each at its edge's share
+        cases = [("rising", STRONG, "min", -50.1e-12, True), ("rising", STRONG, "min", -49.9e-12, False),
+                 ("rising", STRONG, "max", 50.1e-12, True), ("rising", STRONG, "max", 49.9e-12, False),
+                 ("falling", STRONG, "min", -75.1e-12, True), ("falling", STRONG, "min", -74.9e-12, False),
+                 ("falling", STRONG, "max", 75.1e-12, True), ("falling", STRONG, "max", 74.9e-12, False),
+                 ("falling", "011", "min", -50.1e-12, True), ("falling", "111", "max", 50.1e-12, True),
+                 ("rising", STRONG, "min", 90e-12, False), ("falling", STRONG, "max", -90e-12, False)]
+        for edge, mode, column, error, fails in cases:
+            with self.subTest(edge=edge, mode=mode, column=column, error=error):
+                self.assertEqual(self.ratio(edge, mode, 1e-9, error, column) > 1, fails)
+
+    def test_the_share_in_the_log(self):
+        pad, driver = crossings([1e-9] * 3), crossings([1.03e-9] * 3)
+        for edge, text in (("rising", "bound 50.0 ps (5 % or 2 ps), ratio 0.6"),
+                           ("falling", "bound 75.0 ps (7.5 % or 2 ps), ratio 0.4")):
+            with self.subTest(edge=edge):
+                entry = playback.compare(edge, "typ", 0.0, pad, driver, "3.3 V 25 C", STRONG)[0]
+                self.assertTrue(playback.entry_line(entry).endswith(text), playback.entry_line(entry))
 
 
 class Compare(unittest.TestCase):
     def test_worst_in_both_orders(self):
         pad = crossings([1e-9, 1e-9, 1e-9])
-        for errors, fraction in (([10e-12, 0.0, 30e-12], 0.8), ([30e-12, 0.0, 10e-12], 0.2)):
-            with self.subTest(errors=errors):
-                driver = crossings([1e-9 + error for error in errors])
-                chosen = playback.worst(playback.compare("rising", "typ", 0.0, pad, driver, "3.3 V 25 C"))
-                self.assertEqual(chosen["fraction"], fraction)
-                self.assertAlmostEqual(chosen["ratio"], 30 / 75)
+        for edge, mode, share in (("rising", STRONG, 0.05), ("falling", STRONG, 0.075), ("falling", "011", 0.05)):
+            for errors, fraction in (([10e-12, 0.0, 30e-12], 0.8), ([30e-12, 0.0, 10e-12], 0.2)):
+                with self.subTest(edge=edge, mode=mode, errors=errors):
+                    driver = crossings([1e-9 + error for error in errors])
+                    chosen = playback.worst(playback.compare(edge, "typ", 0.0, pad, driver, "3.3 V 25 C", mode))
+                    self.assertEqual(chosen["fraction"], fraction)
+                    self.assertAlmostEqual(chosen["ratio"], 30e-12 / (share * 1e-9))
+
+    def test_worst_by_ratio_not_by_error(self):
+        # 40 ps of 2 ns is within less of its bound than 30 ps of 1 ns, in either order and either class
+        for edge, mode in (("rising", STRONG), ("falling", STRONG), ("falling", "111")):
+            for delays, errors, fraction in (([1e-9, 1.5e-9, 2e-9], [30e-12, 0.0, 40e-12], 0.2),
+                                             ([2e-9, 1.5e-9, 1e-9], [40e-12, 0.0, 30e-12], 0.8)):
+                with self.subTest(edge=edge, mode=mode, delays=delays):
+                    pad = crossings(delays)
+                    driver = crossings([delay + error for delay, error in zip(delays, errors)])
+                    chosen = playback.worst(playback.compare(edge, "typ", 0.0, pad, driver, "3.3 V 25 C", mode))
+                    self.assertEqual(chosen["fraction"], fraction)
+                    self.assertAlmostEqual(chosen["ratio"], 30e-12 / (playback.share(mode, edge) * 1e-9))
 
     def test_bracket_sides(self):
         pad = crossings([1e-9] * 3)
         early, late = crossings([0.97e-9] * 3), crossings([1.03e-9] * 3)
-        cases = [("min", early, 30 / 75), ("min", late, 0.0), ("max", late, 30 / 75), ("max", early, 0.0),
-                 ("typ", early, 30 / 75), ("typ", late, 30 / 75)]
-        for column, driver, expected in cases:
-            with self.subTest(column=column, driver=driver[0.2][0]):
-                chosen = playback.worst(playback.compare("falling", column, 0.0, pad, driver, "3.3 V 25 C"))
-                self.assertAlmostEqual(chosen["ratio"], expected)
+        for edge, share in (("rising", 0.05), ("falling", 0.075)):
+            cases = [("min", early, 30e-12 / share / 1e-9), ("min", late, 0.0), ("max", late, 30e-12 / share / 1e-9),
+                     ("max", early, 0.0), ("typ", early, 30e-12 / share / 1e-9), ("typ", late, 30e-12 / share / 1e-9)]
+            for column, driver, expected in cases:
+                with self.subTest(edge=edge, column=column, driver=driver[0.2][0]):
+                    chosen = playback.worst(playback.compare(edge, column, 0.0, pad, driver, "3.3 V 25 C", STRONG))
+                    self.assertAlmostEqual(chosen["ratio"], expected)
 
     def test_failing_driver_crossing(self):
         pad = crossings([1e-9] * 3)
         driver = {**crossings([1e-9] * 3), 0.8: (None, "crosses 2.64 V upward first, at 1.3e-08 s")}
-        entries = playback.compare("falling", "max", 0.0, pad, driver, "3.6 V -40 C")
+        entries = playback.compare("falling", "max", 0.0, pad, driver, "3.6 V -40 C", STRONG)
         chosen = playback.worst(entries)
         self.assertEqual((chosen["ratio"], chosen["fraction"]), (playback.PENALTY, 0.8))
         self.assertEqual(chosen["note"], "falling edge, max column against the pad at 3.6 V -40 C: "
@@ -142,7 +257,7 @@ class Compare(unittest.TestCase):
 
     def test_unsolved_column(self):
         driver = playback.unsolved("singular switching matrix at 1.2 ns")
-        entries = playback.compare("rising", "min", 0.0, crossings([1e-9] * 3), driver["rising"], "3 V 25 C")
+        entries = playback.compare("rising", "min", 0.0, crossings([1e-9] * 3), driver["rising"], "3 V 25 C", STRONG)
         self.assertEqual([entry["ratio"] for entry in entries], [playback.PENALTY] * 3)
         self.assertIn("min column", entries[0]["note"])
         self.assertIn("could not be solved by pad-tables (singular switching matrix at 1.2 ns)", entries[0]["note"])
@@ -154,16 +269,26 @@ class Compare(unittest.TestCase):
         driver = {edge: crossings([1e-9] * 3) for edge in tables.EDGES}
         drivers = {column: driver for column in playback.COLUMNS}
         zeros = dict.fromkeys(tables.EDGES, 0.0)
-        for pads, places in (([near, far], ["3 V 125 C", "3 V -40 C"]), ([far, near], ["3 V -40 C", "3 V 125 C"])):
-            with self.subTest(first=places[0]):
-                chosen = {"typ": [0], "min": [0, 1], "max": [0, 1]}
-                results, entries = playback.figures(pads, places, drivers, chosen, zeros)
-                worst = results["bracket_min_falling_ratio"]
-                self.assertEqual(worst["place"], "3 V -40 C")
-                self.assertAlmostEqual(worst["ratio"], 50e-12 / (0.075 * 1.05e-9))
-                self.assertEqual(results["bracket_max_rising_ratio"]["ratio"], 0.0)
-                self.assertEqual(len(entries), 3 * 2 * (1 + 2 + 2))
+        for mode, falling_share in ((STRONG, 0.075), ("011", 0.05)):
+            for pads, places in (([near, far], ["3 V 125 C", "3 V -40 C"]),
+                                 ([far, near], ["3 V -40 C", "3 V 125 C"])):
+                with self.subTest(mode=mode, first=places[0]):
+                    chosen = {"typ": [0], "min": [0, 1], "max": [0, 1]}
+                    results, entries = playback.figures(pads, places, drivers, chosen, zeros, mode)
+                    for edge, edge_share in (("rising", 0.05), ("falling", falling_share)):
+                        worst = results[f"bracket_min_{edge}_ratio"]
+                        self.assertEqual(worst["place"], "3 V -40 C")
+                        self.assertAlmostEqual(worst["ratio"], 50e-12 / (edge_share * 1.05e-9))
+                        self.assertEqual(results[f"bracket_max_{edge}_ratio"]["ratio"], 0.0)
+                    self.assertEqual(len(entries), 3 * 2 * (1 + 2 + 2))
         self.assertEqual(list(results), list(playback.NAMES))
+
+    def test_figures_need_a_known_mode(self):
+        pads = [{edge: crossings([1e-9] * 3) for edge in tables.EDGES}]
+        drivers = {column: pads[0] for column in playback.COLUMNS}
+        with self.assertRaisesRegex(BenchError, "DM 001 is no output mode"):
+            playback.figures(pads, ["3.3 V 25 C"], drivers, {"typ": [0], "min": [0], "max": [0]},
+                             dict.fromkeys(tables.EDGES, 0.0), "001")
 
 
 class PadPoints(unittest.TestCase):
@@ -405,21 +530,48 @@ class Bench(Files):
     def figures(self, output):
         return dict((name, float(value)) for name, value in (line.split(" = ") for line in output.splitlines()))
 
+    LATE = {"playback_typ": [1.03e-9, 1.03e-9], "playback_min": [1.03e-9, 1.03e-9],
+            "playback_max": [1.03e-9, 1.03e-9]}
+
     def test_hand_calculation(self):
         # The pad's far end ramps from 0 to 3.3 V between 1 and 2 ns after each edge's zero, so it crosses 20 %
-        # at 1.2 ns and the bound there is 7.5 % of that, 90 ps. A driver 30 ps late gives 30 / 90 = 0.3333,
-        # more than at 50 % (30 / 112.5) and 80 % (30 / 135). Late is within the min column and past the max one.
-        late = [1.03e-9, 1.03e-9]
-        delays = {"playback_typ": late, "playback_min": late, "playback_max": late}
-        code, output = self.bench(FAKE_DELAYS=json.dumps(delays))
+        # at 1.2 ns rising and 80 % at 1.2 ns falling. The pad deck drives DM 110, so the bound there is 5 % of
+        # 1.2 ns rising, 60 ps, and 7.5 % falling, 90 ps. A driver 30 ps late gives 30 / 60 = 0.5 rising, more
+        # than at 50 % (30 / 75) and 80 % (30 / 90), and 30 / 90 = 0.3333 falling. Late is within the min column
+        # and past the max one.
+        code, output = self.bench(FAKE_DELAYS=json.dumps(self.LATE))
         self.assertEqual(code, 0, self.messages)
-        self.assertEqual(output, "playback_rising_ratio = 0.3333\nplayback_falling_ratio = 0.3333\n"
+        self.assertEqual(output, "playback_rising_ratio = 0.5\nplayback_falling_ratio = 0.3333\n"
                                  "bracket_min_rising_ratio = 0\nbracket_min_falling_ratio = 0\n"
-                                 "bracket_max_rising_ratio = 0.3333\nbracket_max_falling_ratio = 0.3333\n")
+                                 "bracket_max_rising_ratio = 0.5\nbracket_max_falling_ratio = 0.3333\n")
         self.assertIn("playback: rising 20 % typ against the pad at 3.3 V 25 C, pad 1200.0 ps, driver 1230.0 ps, "
-                      "error +30.0 ps, bound 90.0 ps, ratio 0.3333\n", self.messages)
-        self.assertEqual(len([line for line in self.messages.splitlines() if " ps, ratio " in line]), 18)
+                      "error +30.0 ps, bound 60.0 ps (5 % or 2 ps), ratio 0.5\n", self.messages)
+        self.assertIn("playback: falling 80 % typ against the pad at 3.3 V 25 C, pad 1200.0 ps, driver 1230.0 ps, "
+                      "error +30.0 ps, bound 90.0 ps (7.5 % or 2 ps), ratio 0.3333\n", self.messages)
+        self.assertIn("playback: the pad runs in DM 110 (strong), so the bound is rising 5 %, falling 7.5 % of the "
+                      "pad's delay or 2 ps\n", self.messages)
+        self.assertEqual(len([line for line in self.messages.splitlines() if " ps), ratio " in line]), 18)
         self.assertIn("playback: 1 transistor and 3 driver transients in", self.messages)
+
+    def test_mode_without_the_strong_pulldown(self):
+        # The same runs against a pad deck in DM 011 hold the falling edge to 5 % as well, 30 / 60
+        with mock.patch.dict(tables.BIAS, {"DM[2]": "0", "DM[1]": "vccd", "DM[0]": "vccd"}):
+            code, output = self.bench(FAKE_DELAYS=json.dumps(self.LATE))
+        self.assertEqual(code, 0, self.messages)
+        self.assertEqual(output, "playback_rising_ratio = 0.5\nplayback_falling_ratio = 0.5\n"
+                                 "bracket_min_rising_ratio = 0\nbracket_min_falling_ratio = 0\n"
+                                 "bracket_max_rising_ratio = 0.5\nbracket_max_falling_ratio = 0.5\n")
+        self.assertIn("DM 011 (pu_strong), so the bound is rising 5 %, falling 5 %", self.messages)
+
+    def test_unknown_mode_stops_the_bench(self):
+        for pins, message in (({"DM[2]": "0", "DM[1]": "0"}, "DM 000 is no output mode"),
+                              ({"DM[1]": "vddio"}, "ties DM.1. to 'vddio'")):
+            with self.subTest(pins=pins):
+                with mock.patch.dict(tables.BIAS, pins):
+                    code, output = self.bench()
+                self.assertEqual((code, output), (1, ""))
+                self.assertRegex(self.messages, "^playback: .*" + message)
+                self.assertFalse(os.path.exists(self.runs))
 
     def test_ci_request_simulates_the_pad_once(self):
         code, _ = self.bench()
@@ -459,7 +611,8 @@ class Bench(Files):
         code, output = self.bench(FAKE_DELAYS=json.dumps(delays))
         self.assertEqual(code, 0, self.messages)
         figures = self.figures(output)
-        self.assertAlmostEqual(figures["bracket_min_rising_ratio"], round(50 / (0.075 * 1300), 4))
+        self.assertAlmostEqual(figures["bracket_min_rising_ratio"], round(50 / (0.05 * 1300), 4))
+        self.assertAlmostEqual(figures["bracket_min_falling_ratio"], round(50 / (0.075 * 1300), 4))
         self.assertEqual(figures["bracket_max_rising_ratio"], 0.0)
 
     def test_vectors_of_an_earlier_run_are_not_read(self):
