@@ -340,8 +340,12 @@ largest value.
 
 The report also gives, for each min and max column and fixture, how far the
 column crosses 20, 50 and 80 % of its swing before (min) or after (max) any run
-of its column, as a ratio to the playback bound below. This is the bracketing
-of the fixtures, taken from the build's own runs. Beside it stands how far the
+of its column, as a ratio to 7.5 % of the run's delay or 2 ps on both edges
+(``BRACKET_SHARE`` in ``src/tables/mod.rs``). The playback bench keeps that
+wider share for the falling edges of the strong pull-down alone (Playback,
+below), so a rising ratio of the report is two thirds of what it would be at
+the bench's 5 %. This is the bracketing of the fixtures, taken from the
+build's own runs. Beside it stands how far the
 column crosses beyond the farthest run, because the composite pairs the
 slowest switching with the weakest tables and can lie well outside every run
 (finding P2).
@@ -385,25 +389,43 @@ envelope's min column crosses before the pad and its max column after it
 temperature of that column. A driver that never crosses, crosses the wrong way
 first, or whose coefficients cannot be solved prints 1000 and a note.
 
-The bound is 7.5 % of the pad's delay or 2 ps, whichever is larger, where the
-specification asks 5 %. The typ drivers of all seven signoff corners miss the
-falling edge's 20 % crossing by 5.1 to 6.2 % of its 6.0 to 6.5 ns delay, early
-every time, while every other crossing is within 2.6 % (prototype runs at
-half window 20 ns, TMAX 50 ps, reltol 1e-5, from the CI build of 4b82f8a). The
-same drivers played into their own fixtures reproduce their tables within
-0.5 %, so the solve is not the cause. A probe of the pad at tt found it: while
-the pad falls at 1.19 V/ns in the playback load against 0.22 V/ns in 50 ohm to
-VDDIO, the gate of the strong pull-down (PD_H[3], 19 of its 24 units) lags by
-0.05 to 0.29 V, held back through the drivers' gate-drain capacitance. A
-K(t) I(V) driver cannot show a gate that depends on the load. A
-single-unit I(Vg, Vd) table accounts for 6.3 pC of the driver's 7.1 pC
-excess charge up to the crossing, though at 6 ns the table's estimate of the
-lag's current exceeds the excess, so the account is not complete. The same
-error carries into bracketing. Against the ss pad the composite min column
-crossed the falling 20 % level 5.5 % of the delay early (0.73 of the wider
-bound) in the review of the design below. The wider bound is one
-figure for every playback and bracketing crossing and is 1.5 times the
-specification's.
+The bound has two classes, set by the pad's drive mode and the edge. The
+specification's bound is 5 % of the pad's delay or 2 ps, whichever is larger,
+and it holds every rising crossing of every mode, and the falling crossings of
+the modes without the strong pull-down (DM 011 pu_strong, 101 open_source and
+111 weak). The falling crossings of the modes whose falling edge the strong
+pull-down drives (DM 110, 010 and 100) are held to 7.5 % of the delay or
+2 ps, 1.5 times the specification's, for the measured reason below, which no
+other crossing has. The bracketing figures of the min and max columns take
+the same classes by edge. The bench takes the mode from the pad deck it runs,
+which is the only place it learns one: the nodes that its bias table
+(``BIAS`` in ``benches/tables.py``) ties DM[2], DM[1] and DM[0] to, VCCD for
+1 and ground for 0 (VCCD, VCCD and ground today, so DM 110). A DM pin tied to
+any other node, or a mode that drives nothing (DM 000 and 001), stops the
+bench before any run, so no crossing is judged by a default class. The
+model's name plays no part. Each crossing's line in the bench's log gives its
+share, and the bench names the mode and both edges' shares.
+
+The typ drivers of all seven signoff corners miss the falling edge's 20 %
+crossing by 5.1 to 6.2 % of its 6.0 to 6.5 ns delay, early every time, while
+every other crossing is within 2.6 % (prototype runs at half window 20 ns,
+TMAX 50 ps, reltol 1e-5, from the CI build of 4b82f8a). The same drivers
+played into their own fixtures reproduce their tables within 0.5 %, so the
+solve is not the cause. A probe of the pad at tt found it: while the pad
+falls at 1.19 V/ns in the playback load against 0.22 V/ns in 50 ohm to VDDIO,
+the gate of the strong pull-down (PD_H[3], 19 of its 24 units) lags by 0.05
+to 0.29 V, held back through the drivers' gate-drain capacitance. A K(t) I(V)
+driver cannot show a gate that depends on the load. A single-unit
+I(Vg, Vd) table accounts for 6.3 pC of the driver's 7.1 pC excess charge up
+to the crossing, though at 6 ns the table's estimate of the lag's current
+exceeds the excess, so the account is not complete. The same error carries
+into bracketing. Against the ss pad the composite min column crossed the
+falling 20 % level 5.5 % of the delay early (0.73 of the wider bound) in the
+review of the design below. Until the bench took the class from the mode,
+7.5 % held every playback and bracketing crossing, so a rising column 6 to 7 %
+off the pad would have passed. In the run of ``doc/results.rst`` (Playback)
+every rising crossing met 5 %, the farthest 2.02 % of the delay (the sf typ
+driver at 80 %).
 
 Surrogate of the I-V tables
 ---------------------------

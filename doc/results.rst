@@ -94,8 +94,9 @@ away, and every end of every min and max column within 0.058 %, so both rows
 have left ``signoff/pending``.
 
 In the fixtures each min column crosses 20, 50 and 80 % of its swing no
-earlier than any of its 27 runs by more than 0.027 of the playback bound
-(falling into VDDIO, fs at 125 C, 50 %), and each max column no later by
+earlier than any of its 27 runs by more than 0.027 of the report's bound,
+7.5 % of the run's delay or 2 ps on both edges (falling into VDDIO, fs at
+125 C, 50 %), and each max column no later by
 more than 0.000. The composite also lies beyond its farthest run, at most
 2.23 bounds later than the latest run for the min column's falling edge into
 VDDIO, because it pairs the slowest switching with the weakest tables
@@ -287,49 +288,72 @@ Playback
 
 The ``playback`` bench plays each corner's typ column and the envelope's min
 and max columns into 25 ohm, a 50 ohm line of 0.5 ns and 10 pF, against the
-transistor pad (``doc/method.rst``, Playback). In the clean-clone CI run of
-commit 7efef0e its figures were these, worst over the 20, 50 and 80 %
-crossings, as ratios to 7.5 % of the pad's delay or 2 ps. The hl and lh rows
-come from ``benches/own_corners.py`` in the same run.
+transistor pad (``doc/method.rst``, Playback). The pad deck drives DM 110, so
+the falling crossings are held to 7.5 % of the pad's delay or 2 ps and the
+rising ones to the specification's 5 % or 2 ps. The figures below are the
+worst over the 20, 50 and 80 % crossings, as ratios to those bounds. They
+come from the CI build of commit 897cbf1 (``pad-tables build configs/ci.toml``)
+judged by the bench of commit 89640a9: ``signoff sim signoff/gpiov2.toml
+playback --corner tt,ss,ff,sf,fs,ll,hh`` with ``ibis`` set to that build's
+envelope file, and ``benches/own_corners.py`` on the same file for hl and lh.
 
-======  ==============  ==============  ===============  ===============  ===============  ===============  =========
-Corner  typ rising      typ falling     min rising       min falling      max rising       max falling      bench
-======  ==============  ==============  ===============  ===============  ===============  ===============  =========
-tt      0.087           0.743           0                0                0                0                57 s
-ss      0.091           0.826           0                0.723            0                0                31 s
-ff      0.164           0.669           0                0                0                0                25 s
-sf      0.269           0.715           0.084            0                0                0                26 s
-fs      0.069           0.778           0                0.060            0                0                24 s
-ll      0.090           0.729           0                0                0                0                24 s
-hh      0.094           0.742           0                0                0                0                27 s
-hl      0.094           0.742           0                0                0                0
-lh      0.090           0.729           0                0                0                0
-======  ==============  ==============  ===============  ===============  ===============  ===============  =========
+======  ==============  ==============  ==============  ==============  ==============  ==============
+Corner  typ             typ             min             min             max             max
+        rising 5 %      falling 7.5 %   rising 5 %      falling 7.5 %   rising 5 %      falling 7.5 %
+======  ==============  ==============  ==============  ==============  ==============  ==============
+tt      0.131           0.743           0               0               0               0
+ss      0.137           0.826           0               0.723           0               0
+ff      0.245           0.669           0               0               0               0
+sf      0.404           0.715           0.127           0               0               0
+fs      0.104           0.778           0               0.060           0               0
+ll      0.136           0.729           0               0               0               0
+hh      0.141           0.742           0               0               0               0
+hl      0.141           0.742           0               0               0               0
+lh      0.136           0.729           0               0               0               0
+======  ==============  ==============  ==============  ==============  ==============  ==============
 
-Every typ figure is set by the falling edge's 20 % crossing, where the driver
-is 5.2 to 6.2 % of the pad's delay early (at tt the pad crosses at 6.056 ns
-and the driver at 5.719 ns). That is the gate lag of the strong pull-down
-that the wider bound was measured for. The next worst crossing is the rising
-80 % at sf, 2.0 % of its delay. The hl and lh rows equal hh and ll to four
-digits, because the pad's netlist has no capacitor device that the cap
-corners move. The min column's closest approach is ss on the falling 20 %
-crossing (0.723), which is the same gate lag in the ss pad. In each bench
-run one transistor transient and three driver transients ran, the transistor
-one about 25 to 30 s on one core (57 s at tt, where signoff ran it beside
-the ``tables`` bench).
+Every rising crossing meets 5 %. The worst is sf's typ driver at 80 %,
+118.9 ps early on the pad's 5890.3 ps (2.02 % of the delay). Elsewhere the
+typ rising figure is set by the 50 % crossing (80 % at ff), 0.52 to 1.23 % of
+the delay early. The min column crosses the rising 80 % level 37.3 ps
+(0.63 %) before the sf pad, and comes closest elsewhere at ss, 8.4 ps after
+the pad at 20 %. No max column crosses after any pad on either edge; the
+closest are ff's rising 20 % and falling 80 % crossings, 35.4 and 37.5 ps
+before the ff pad.
 
-The planted faults on these rows were caught in the same run. With rising
-and falling swapped in the writer (``swapped_edges_playback``) no driver
-crossed in its own direction, and every figure read 1000. With the min and
+Every typ falling figure is set by the falling 20 % crossing, where the driver
+is 5.0 to 6.2 % of the pad's delay early (at tt the pad crosses at 6.011 ns
+and the driver at 5.676 ns). That is the gate lag of the strong pull-down
+that the 7.5 % class was measured for; at 5 % these figures would read 1.00
+(ff) to 1.24 (ss). The min column's closest approach is ss on the falling
+20 % crossing (0.723, 349.9 ps or 5.43 % early), the same gate lag in the ss
+pad. The falling figures equal those of the clean-clone CI run of commit
+7efef0e, and the rising ones are 1.5 times that run's (then read against
+7.5 %) within the rounding of its three digits. The hl and lh rows equal hh
+and ll to four digits, because the pad's netlist has no capacitor device that
+the cap corners move. In each bench run one transistor transient and three
+driver transients ran, 33 to 44 s a corner two corners at a time (49 and
+52 s for hl and lh), while both builds of 897cbf1 kept every core busy, so
+these times are no cost figures.
+
+The planted faults on these rows were caught in the 7efef0e run, under the
+one 7.5 % bound of the bench then. With rising and falling swapped in the
+writer (``swapped_edges_playback``) no driver crossed in its own direction,
+and every figure read 1000, as it would under either class. With the min and
 max columns exchanged (``min_max_exchanged_bracketing``) the min column
-crossed the falling 20 % level 1.512 bounds before the tt pad.
+crossed the falling 20 % level 1.512 bounds before the tt pad, a falling
+crossing of DM 110, which keeps 7.5 %.
 
 For the default request each corner's bench also ran the transistor pad at
 the min and max columns' own supplies and temperatures (3.0 V and 3.6 V, at
 125, 25 and -40 C), seven transients a corner. It ran on the default build
 made with the code of commit 73a9c9b, whose envelope file equals
 ``samples/gpiov2_strong_fast.ibs`` and the one the README's build of 18471fa
-wrote.
+wrote. That bench held every crossing to 7.5 %, and it has not been run again
+with the classes. Its falling figures keep their class. Its rising figures at
+5 % are 1.5 times those below, since every delay is far above the 40 ps where
+2 ps would take over: typ rising about 0.12 (fs) to 0.41 (sf), min rising
+about 0.31 at sf, all within 1.
 
 ======  ==============  ==============  ===============  ===============  ===============  ===============
 Corner  typ rising      typ falling     min rising       min falling      max rising       max falling
