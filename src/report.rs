@@ -4,7 +4,7 @@ use crate::config::Mode;
 use crate::ibis::model::{Rate, Rates};
 use crate::plot;
 use crate::tables::{
-    BRACKET_FLOOR, BRACKET_SHARE, COLUMNS, CONSISTENCY_LIMIT, ModelTables, PointRun,
+    BRACKET_FLOOR, COLUMNS, CONSISTENCY_LIMIT, GATE_LAG_SHARE, ModelTables, PointRun, SPEC_SHARE,
 };
 use anyhow::Result;
 use std::fmt::Write as _;
@@ -390,9 +390,10 @@ pub fn report(models: &[&ModelTables], all_runs: &[(Mode, Vec<PointRun>)]) -> St
 
     let _ = writeln!(
         text,
-        "\n# Min and max columns against their runs\n\nIn each fixture, the min column must cross 20, 50 and 80 % of its swing no earlier than any run of its column, and the max column no later. Each row gives the worst ratio of the early (min) or late (max) time to the bound of {} % of the run's delay or {} ps, with the run and crossing behind it. Zero means the column brackets every run. The last column gives, over the same bound, how far the column crosses beyond the farthest run (later than the latest for min, earlier than the earliest for max): the composite takes the slowest coefficients and the weakest tables together, so it can lie well outside every run.\n\n| model | table | fixture | column | worst ratio | run | crossing | beyond the farthest run |\n|---|---|---|---|---|---|---|---|",
-        BRACKET_SHARE * 100.0,
-        BRACKET_FLOOR * 1e12
+        "\n# Min and max columns against their runs\n\nIn each fixture, the min column must cross 20, 50 and 80 % of its swing no earlier than any run of its column, and the max column no later. Each row gives the worst ratio of the early (min) or late (max) time to the bound of {} % of the run's delay or {} ps ({} % on the falling edges that the strong pull-down drives), with the run and crossing behind it. Zero means the column brackets every run. The last column gives, over the same bound, how far the column crosses beyond the farthest run (later than the latest for min, earlier than the earliest for max): the composite takes the slowest coefficients and the weakest tables together, so it can lie well outside every run.\n\n| model | table | fixture | column | worst ratio | run | crossing | beyond the farthest run |\n|---|---|---|---|---|---|---|---|",
+        SPEC_SHARE * 100.0,
+        BRACKET_FLOOR * 1e12,
+        GATE_LAG_SHARE * 100.0
     );
     for model in models {
         let runs = runs_of(model);

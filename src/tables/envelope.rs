@@ -6,8 +6,8 @@ use super::waveform::{
     Edge, FixtureRun, crossings, edge_of, edges, iv_level, reduce_edges, settle_residual,
 };
 use super::{
-    BRACKET_FLOOR, BRACKET_FRACTIONS, BRACKET_SHARE, Bracket, COLUMNS, ENVELOPE_SCOPE,
-    FixtureTables, ModelTables, PointRun, Sources, model_name, ramp_of,
+    BRACKET_FLOOR, BRACKET_FRACTIONS, Bracket, COLUMNS, ENVELOPE_SCOPE, FixtureTables, ModelTables,
+    PointRun, Sources, bracket_share, model_name, ramp_of,
 };
 use crate::config::{Mode, Point, Request};
 use crate::ibis::model::{Ramp, Rate, Rates};
@@ -566,7 +566,8 @@ fn assemble(
                         .with_context(|| runs[run].label())?;
                     run_times.push((run, times));
                 }
-                let worst = bracket(&played_times, &run_times, column == 1);
+                let share = bracket_share(mode, rising);
+                let worst = bracket(&played_times, &run_times, column == 1, share);
                 brackets[which][slot] = worst;
             }
         }
@@ -632,10 +633,10 @@ fn assemble(
 
 /// How far a min (`slowest`) column crosses before any run, or a max column
 /// after any, at each of `BRACKET_FRACTIONS`, and how far it lies beyond the
-/// farthest run, each over the bracket bound. `runs` hold each run's index
-/// and crossing times; the first run named wins a tie.
-pub fn bracket(column: &[f64], runs: &[(usize, Vec<f64>)], slowest: bool) -> Bracket {
-    let bound = |time: f64| (BRACKET_SHARE * time).max(BRACKET_FLOOR);
+/// farthest run, each over the bound of `share` of the run's delay. `runs`
+/// hold each run's index and crossing times; the first run named wins a tie.
+pub fn bracket(column: &[f64], runs: &[(usize, Vec<f64>)], slowest: bool, share: f64) -> Bracket {
+    let bound = |time: f64| (share * time).max(BRACKET_FLOOR);
     let mut worst: Option<Bracket> = None;
     let mut farthest = vec![f64::NAN; column.len()];
     for (run, times) in runs {
@@ -685,6 +686,7 @@ mod tests {
     use crate::run::deck::Fixture;
     use crate::tables::iv::table_span;
     use crate::tables::waveform::FixtureRun;
+    use crate::tables::{GATE_LAG_SHARE, SPEC_SHARE};
 
     fn curve(points: &[(f64, f64)]) -> Curve {
         Curve {
@@ -774,24 +776,50 @@ mod tests {
         let a = (7, vec![2e-9]);
         let b = (9, vec![4e-9]);
         for runs in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
-            let early = bracket(&[3.7e-9], &runs, true);
+            let early = bracket(&[3.7e-9], &runs, true, GATE_LAG_SHARE);
             assert!((early.ratio - 1.0).abs() < 1e-9, "{early:?}");
             assert_eq!(early.run, 9);
             assert_eq!(early.beyond, 0.0);
-            let late = bracket(&[4.5e-9], &runs, true);
+            let late = bracket(&[4.5e-9], &runs, true, GATE_LAG_SHARE);
             assert_eq!(late.ratio, 0.0);
             assert!((late.beyond - 0.5 / 0.3).abs() < 1e-9, "{late:?}");
 
             // the max column against the earliest run
-            let fast = bracket(&[2.2e-9], &runs, false);
+            let fast = bracket(&[2.2e-9], &runs, false, GATE_LAG_SHARE);
             assert!((fast.ratio - 0.2 / 0.15).abs() < 1e-9);
             assert_eq!(fast.run, 7);
         }
 
         // just inside and past the bound, and the 2 ps floor
         let run = vec![(0, vec![20e-12])];
-        assert!(bracket(&[18.01e-12], &run, true).ratio < 1.0);
-        assert!(bracket(&[17.99e-12], &run, true).ratio > 1.0);
+        assert!(bracket(&[18.01e-12], &run, true, GATE_LAG_SHARE).ratio < 1.0);
+        assert!(bracket(&[17.99e-12], &run, true, GATE_LAG_SHARE).ratio > 1.0);
+        assert!(bracket(&[18.01e-12], &run, true, SPEC_SHARE).ratio < 1.0);
+        assert!(bracket(&[17.99e-12], &run, true, SPEC_SHARE).ratio > 1.0);
+
+        // 5 ps at 5 % of a 100 ps delay, which 7.5 % lets pass
+        let run = vec![(0, vec![100e-12])];
+        assert!(bracket(&[95.01e-12], &run, true, SPEC_SHARE).ratio < 1.0);
+        assert!(bracket(&[94.99e-12], &run, true, SPEC_SHARE).ratio > 1.0);
+        assert!(bracket(&[94.99e-12], &run, true, GATE_LAG_SHARE).ratio < 1.0);
+    }
+
+    #[test]
+    fn bracket_share_by_mode_and_edge() {
+        let strong = mode("strong_fast").unwrap();
+        assert_eq!(bracket_share(&strong, false), GATE_LAG_SHARE);
+        assert_eq!(bracket_share(&strong, true), SPEC_SHARE);
+        for (dm, falling) in [
+            ([0, 1, 0], GATE_LAG_SHARE),
+            ([1, 0, 0], GATE_LAG_SHARE),
+            ([0, 1, 1], SPEC_SHARE),
+            ([1, 0, 1], SPEC_SHARE),
+            ([1, 1, 1], SPEC_SHARE),
+        ] {
+            let mode = Mode { dm, ..strong };
+            assert_eq!(bracket_share(&mode, false), falling, "{dm:?}");
+            assert_eq!(bracket_share(&mode, true), SPEC_SHARE, "{dm:?}");
+        }
     }
 
     #[test]

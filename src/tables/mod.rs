@@ -136,8 +136,20 @@ pub struct Bracket {
 }
 
 /// Share of the pad's delay that a played-back crossing may miss by, with
-/// the floor of `BRACKET_FLOOR`. The playback bench holds the same bound.
-pub const BRACKET_SHARE: f64 = 0.075;
+/// the floor of `BRACKET_FLOOR`, as the playback bench holds it: 7.5 % on a
+/// falling edge that the strong pull-down drives (DM 110, 010, 100), whose
+/// gate lags in the unlike load, and 5 % on every other edge.
+pub fn bracket_share(mode: &Mode, rising: bool) -> f64 {
+    let strong_pulldown = matches!(mode.dm, [1, 1, 0] | [0, 1, 0] | [1, 0, 0]);
+    if !rising && strong_pulldown {
+        GATE_LAG_SHARE
+    } else {
+        SPEC_SHARE
+    }
+}
+
+pub const SPEC_SHARE: f64 = 0.05;
+pub const GATE_LAG_SHARE: f64 = 0.075;
 pub const BRACKET_FLOOR: f64 = 2e-12;
 pub const BRACKET_FRACTIONS: [f64; 3] = [0.2, 0.5, 0.8];
 
