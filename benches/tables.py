@@ -133,12 +133,13 @@ def read_ibis(path, waveforms=True):
             if name == "notes":
                 notes.append(argument)
             elif name == "model":
-                models.append({"name": argument, "tables": {}, "waves": [], "line": number})
+                models.append({"name": argument, "tables": {}, "columns": {}, "waves": [], "line": number})
             elif models and name in KEYWORDS:
                 table = KEYWORDS[name]
                 if table in models[-1]["tables"]:
                     raise BenchError(f"{path}:{number}: second {TITLES[table]} in model {models[-1]['name']}")
                 models[-1]["tables"][table] = []
+                models[-1]["columns"][table] = []
             elif models and name in ("voltage range", "temperature range"):
                 typ, low, high = read_range(path, number, name, argument)
                 models[-1].update({name: typ, f"{name} min": low, f"{name} max": high})
@@ -148,13 +149,15 @@ def read_ibis(path, waveforms=True):
                 models[-1]["ramp"] = {"line": number}
             elif models and name in ("rising waveform", "falling waveform"):
                 edge = name.split()[0]
-                models[-1]["waves"].append({"edge": edge, "line": number, "rows": []})
+                models[-1]["waves"].append({"edge": edge, "line": number, "rows": [], "columns": []})
             continue
 
         if section == "notes":
             notes.append(line)
         elif table is not None:
-            models[-1]["tables"][table].append(read_row(path, number, line))
+            row = read_columns(path, number, line)
+            models[-1]["tables"][table].append((row[0], row[1][0]))
+            models[-1]["columns"][table].append(row)
         elif models and section == "model":
             read_model_line(path, number, line, models[-1])
         elif models and section == "ramp":
@@ -196,17 +199,20 @@ def subparameter(path, number, line):
     return match.group(1).lower(), match.group(2).split()
 
 
-def read_value(path, number, name, fields, typ_only=False):
+def read_values(path, number, name, fields, typ_only=False):
+    """Typ, min and max of a subparameter, None where min or max is NA or not given."""
     try:
         value = parse_number(fields[0])
         if typ_only and len(fields) != 1 or len(fields) not in (1, 3):
             raise ValueError(f"expected {'one value' if typ_only else 'typ, min and max'}")
-        for extra in fields[1:]:
-            if extra.upper() != "NA":
-                parse_number(extra)
+        extremes = [None if extra.upper() == "NA" else parse_number(extra) for extra in fields[1:]]
     except ValueError as error:
         raise BenchError(f"{path}:{number}: {name}: {error} in {' '.join(fields)!r}")
-    return value
+    return (value, *(extremes or [None, None]))
+
+
+def read_value(path, number, name, fields, typ_only=False):
+    return read_values(path, number, name, fields, typ_only)[0]
 
 
 def read_model_line(path, number, line, model):
@@ -214,7 +220,8 @@ def read_model_line(path, number, line, model):
     if name == "model_type":
         model["model_type"] = fields[0]
     elif name == "c_comp":
-        model["c_comp"] = read_value(path, number, "C_comp", fields)
+        model["c_comp columns"] = read_values(path, number, "C_comp", fields)
+        model["c_comp"] = model["c_comp columns"][0]
 
 
 def read_rate(path, number, name, text):
@@ -235,10 +242,11 @@ def read_ramp_line(path, number, line, ramp):
     if name in ("dv/dt_r", "dv/dt_f"):
         if len(fields) not in (1, 3):
             raise BenchError(f"{path}:{number}: expected typ, min and max in {line!r}")
-        for extra in fields[1:]:
-            if extra.upper() != "NA":
-                read_rate(path, number, name, extra)
-        ramp["rising" if name.endswith("r") else "falling"] = read_rate(path, number, name, fields[0])
+        rates = [None if field.upper() == "NA" and index else read_rate(path, number, name, field)
+                 for index, field in enumerate(fields)]
+        edge = "rising" if name.endswith("r") else "falling"
+        ramp[edge] = rates[0]
+        ramp[f"{edge} columns"] = tuple(rates) if len(rates) == 3 else (rates[0], None, None)
     elif name == "r_load":
         ramp["r_load"] = read_value(path, number, "R_load", fields, typ_only=True)
     else:
@@ -257,7 +265,9 @@ def read_wave_line(path, number, line, wave):
         return
     if len(wave["rows"]) == MAX_WAVE_ROWS:
         raise BenchError(f"{path}:{wave['line']}: [{wave['edge'].title()} Waveform] has over {MAX_WAVE_ROWS} rows")
-    wave["rows"].append(read_row(path, number, line, "time"))
+    row = read_columns(path, number, line, "time")
+    wave["rows"].append((row[0], row[1][0]))
+    wave["columns"].append(row)
 
 
 def check_ramp(path, model):
@@ -328,19 +338,18 @@ def read_range(path, number, name, argument):
     return typ, *extremes
 
 
-def read_row(path, number, line, axis="voltage"):
+def read_columns(path, number, line, axis="voltage"):
+    """A table row as (axis value, (typ, min, max), text), None where min or max is NA."""
     fields = line.split()
     if len(fields) != 4:
         raise BenchError(f"{path}:{number}: expected {axis}, typ, min and max in {line!r}")
     try:
-        voltage = parse_number(fields[0])
-        current = parse_number(fields[1])
-        for extra in fields[2:]:
-            if extra.upper() != "NA":
-                parse_number(extra)
+        value = parse_number(fields[0])
+        columns = (parse_number(fields[1]),
+                   *(None if extra.upper() == "NA" else parse_number(extra) for extra in fields[2:]))
     except ValueError as error:
         raise BenchError(f"{path}:{number}: {error} in {line!r}")
-    return voltage, current
+    return value, columns, line
 
 
 def check_corner(path, model, vddio, temp):

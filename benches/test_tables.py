@@ -131,6 +131,20 @@ class Reading(Files):
         with self.assertRaisesRegex(BenchError, "model.ibs:1"):
             tables.read_ibis(self.write("[Comment Char] #\n" + ibis_text()))
 
+    def test_min_and_max_columns(self):
+        text = ibis_text({"pulldown": "1.5 70m 60m NA"}).replace("C_comp 1.5p NA NA", "C_comp 1.5p 1p 2p")
+        text = text.replace("dV/dt_r 1.2/600p NA NA", "dV/dt_r 1.2/600p 1/1n NA")
+        text = text.replace("1n 1.5 NA NA", "1n 1.5 1.4 1.6")
+        model = tables.read_ibis(self.write(text))
+        self.assertEqual(model["tables"]["pulldown"][-1], (1.5, 70e-3))
+        self.assertEqual(model["columns"]["pulldown"][-1], (1.5, (70e-3, 60e-3, None), "1.5 70m 60m NA"))
+        self.assertEqual(model["c_comp columns"], (1.5e-12, 1e-12, 2e-12))
+        self.assertEqual(model["ramp"]["rising columns"], (1.2 / 600e-12, 1 / 1e-9, None))
+        self.assertEqual(model["ramp"]["falling columns"], (1.8 / 900e-12, None, None))
+        wave = model["waves"][0]
+        self.assertEqual(wave["rows"][1], (1e-9, 1.5))
+        self.assertEqual(wave["columns"][1][1], (1.5, 1.4, 1.6))
+
     def test_garbled_rows(self):
         for row in ("1.5 2m NA", "1.5 x NA NA", "1.5 NA NA NA", "1.5 2m NA NA 4", "1.5 nan NA NA", "1.5 2m bad NA"):
             with self.subTest(row=row):
