@@ -64,6 +64,16 @@ pad, vcc and gnd), with its edges' input 50 % points at T seconds. The
 a ladder of time steps and reports which setting holds the crossing times
 (`doc/results.rst` has the run behind today's setting).
 
+`python3 benches/compare.py BEFORE AFTER` measures how far the models of one
+build lie from another's, given as two folders of `.ibs` files (`build/ibis`
+of each build) or as two files. For each file and table kind it prints the
+largest difference as a fraction of its bound, and where it lies. I-V tables
+are compared at the rows of both builds against 5 % of the earlier value or 1 %
+of the table's full scale, V-T crossings at 20, 50 and 80 % against 5 % of the
+earlier delay or 2 ps, V-T rows at equal times against 1 % of the swing, and
+`[Ramp]` and C_comp against 5 %. It exits 0 whatever the ratios, and fails
+when a file, table or column is missing in one build or cannot be read.
+
 `bash .ci/run` installs what the project needs, runs `scripts/test`, builds
 `configs/ci.toml` (every corner at the one point 3.3 V and 25 C, so CI's min
 and max columns span the corners alone), runs the peer parser, runs the
