@@ -670,7 +670,8 @@ class Bench(Files):
         self.models(WIDE_RANGES)
         code, _ = self.bench(FAKE_IGNORE_TEMP="1")
         self.assertEqual(code, 1)
-        self.assertIn("an analysis ran at 25 C, not at 125 C", self.messages)
+        # The hot and cold runs go in parallel, and the first to end names its own temperature
+        self.assertRegex(self.messages, r"an analysis ran at 25 C, not at (125|-40) C")
 
     def test_missing_settings(self):
         for name in ("SIGNOFF_VDDIO", "SIGNOFF_HEADER", "SIGNOFF_CORNER"):
