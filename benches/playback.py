@@ -373,7 +373,7 @@ def run(envelope, corner, settings, command):
         remove(os.path.join(folder, "playback.raw"))
         runs.append(tables.Run("pad", folder, pad_deck(settings, line, supply, temperature, edge_time), timeout,
                                lambda log, folder=folder, temperature=temperature:
-                               read_far_end(folder, log, stop, temperature)))
+                               read_far_end(folder, log, stop, temperature), keep=("playback.raw",)))
     solved = [column for column in COLUMNS if drivers[column]["name"] is not None]
     for column in solved:
         driver = drivers[column]

@@ -1,13 +1,18 @@
 """Reference check of the gpiov2 IBIS model against ngspice runs of the kit netlist."""
 
 import bisect
+import gzip
+import hashlib
+import json
 import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
+import zlib
 
 CELL = "sky130_fd_io__top_gpiov2"
 STATES = ("off", "low", "high")
@@ -74,6 +79,13 @@ AC_FREQUENCY = 10e6
 POLL_SECONDS = 0.2
 TIMEOUT_BASE = 300
 TIMEOUT_PER_STEP = 0.5
+
+# Kept transistor runs
+KEPT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "bench-runs")
+KEPT_FORMAT = "pad-tables kept run 1"
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+VERSION_TIMEOUT = 60
+INCLUDE = re.compile(r"""(\s*(?:\.inc\w*|\.lib)\s+)("[^"]*"|'[^']*'|\S+)(.*)""", re.IGNORECASE | re.DOTALL)
 
 
 class BenchError(Exception):
@@ -1013,23 +1025,42 @@ def read_capacitance(log):
 
 
 class Run:
-    def __init__(self, name, folder, text, timeout, read):
+    """One ngspice deck. A run with keep (the files it writes beside its log) is a transistor reference run,
+    kept under KEPT once it has been read."""
+
+    def __init__(self, name, folder, text, timeout, read, keep=None):
         self.name = name
         self.folder = folder
         self.text = text
         self.timeout = timeout
         self.read = read
+        self.keep = keep
         self.log = os.path.join(folder, f"{name}.log")
+
+    @property
+    def outputs(self):
+        return [os.path.basename(self.log), *(self.keep or ())]
 
     def start(self, ngspice):
         os.makedirs(self.folder, exist_ok=True)
+        for name in self.keep or ():
+            remove_output(os.path.join(self.folder, name))
         with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+            handle.write(SPICEINIT)
         with open(os.path.join(self.folder, f"{self.name}.spice"), "w") as handle:
             handle.write(self.text)
         with open(self.log, "w") as output:
             return subprocess.Popen([ngspice, "-b", f"{self.name}.spice"], cwd=self.folder, stdout=output,
                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+
+def remove_output(path):
+    try:
+        os.remove(path)
+    except FileNotFoundError:
+        pass
+    except OSError as error:
+        raise BenchError(f"{path}: cannot remove the output of an earlier run ({error.strerror})")
 
 
 def clamp_fix():
@@ -1044,7 +1075,7 @@ def iv_runs(settings, line, points):
         text = deck(settings["header"], clamp_fix(), settings["netlist"], line,
                     settings["vddio"], settings["vccd"], part)
         runs.append(Run("iv", os.path.join(settings["dir"], f"run{index}"), text, 60 + 5 * len(part),
-                        lambda log, part=part: read_log(log, part)))
+                        lambda log, part=part: read_log(log, part), keep=()))
     return runs
 
 
@@ -1057,30 +1088,156 @@ def wave_runs(settings, line, found, fixtures, edge_time, half):
                          settings["vccd"], found[("rising", fixture)]["r_fixture"],
                          fixture_voltage(fixture, settings["vddio"]), edge_time, half)
         runs.append(Run("wave", folder, text, TIMEOUT_BASE + TIMEOUT_PER_STEP * stop / TMAX,
-                        lambda log, folder=folder: read_transient(folder, log, stop)))
+                        lambda log, folder=folder: read_transient(folder, log, stop), keep=("wave.raw",)))
     return runs
 
 
 def ac_run(settings, line):
     text = ac_deck(settings["header"], clamp_fix(), settings["netlist"], line, settings["vddio"], settings["vccd"])
-    return Run("ac", os.path.join(settings["dir"], "c_comp"), text, TIMEOUT_BASE, read_capacitance)
+    return Run("ac", os.path.join(settings["dir"], "c_comp"), text, TIMEOUT_BASE, read_capacitance, keep=())
+
+
+# Kept runs
+
+def ngspice_version(ngspice):
+    try:
+        result = subprocess.run([ngspice, "-v"], stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                errors="replace", timeout=VERSION_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"cannot ask {ngspice} for its version ({error})")
+    banner = [line.strip() for line in result.stdout.splitlines() if line.strip()]
+    if result.returncode != 0 or not any("ngspice-" in line for line in banner):
+        raise BenchError(f"{ngspice} -v gives no version line")
+    return "\n".join(banner)
+
+
+class Kept:
+    """Transistor runs kept under folder, one gzipped JSON file each, named by the hash of what they simulated.
+
+    Every path that a deck or an included file names is replaced by the SHA-256 of that file's own keyed text,
+    so a copy of the project and its kit at another path finds the same entries, and a change of one byte in
+    any file that ngspice reads gives a new key."""
+
+    def __init__(self, folder, version):
+        self.folder = folder
+        self.version = version
+        self.digests = {}
+
+    def file_digest(self, path, open_files=()):
+        real = os.path.realpath(path)
+        if real in self.digests:
+            return self.digests[real]
+        try:
+            with open(path, "rb") as handle:
+                data = handle.read()
+        except OSError as error:
+            raise BenchError(f"{path}: cannot read an included file ({error.strerror})")
+
+        # An include loop is cut at the file that opens it again, which is then keyed by its bytes alone
+        if real in open_files:
+            return "loop " + hashlib.sha256(data).hexdigest()
+        keyed = self.keyed_text(data.decode("latin-1"), os.path.dirname(path), (*open_files, real))
+        self.digests[real] = hashlib.sha256(keyed.encode("latin-1")).hexdigest()
+        return self.digests[real]
+
+    def keyed_text(self, text, folder, open_files=(), run_folder=None):
+        lines = []
+        for line in text.splitlines(keepends=True):
+            match = INCLUDE.fullmatch(line)
+            # .lib NAME opens a section and names no file, .lib FILE SECTION reads one
+            if match and (match.group(1).strip().lower() != ".lib" or match.group(3).strip()):
+                written = match.group(2).strip("\"'")
+                places = [written] if os.path.isabs(written) else [os.path.join(place, written)
+                                                                   for place in (folder, run_folder) if place]
+                found = next((place for place in places if os.path.isfile(place)), None)
+                digest = "missing " + written if found is None else "sha256 " + self.file_digest(found, open_files)
+                line = match.group(1) + digest + match.group(3)
+            lines.append(line)
+        return "".join(lines)
+
+    def key(self, run):
+        hasher = hashlib.sha256()
+        deck = self.keyed_text(run.text, run.folder, run_folder=run.folder)
+        for part in (KEPT_FORMAT, self.version, SPICEINIT, run.name, "\n".join(run.outputs), deck):
+            data = part.encode("utf-8")
+            hasher.update(len(data).to_bytes(8, "little"))
+            hasher.update(data)
+        return hasher.hexdigest()
+
+    def entry(self, run):
+        return os.path.join(self.folder, f"{self.key(run)}.json.gz")
+
+    def load(self, run, entry):
+        """The run's result, read from its kept files. A damaged entry stops the bench and is never replaced."""
+        key = os.path.basename(entry).split(".")[0]
+        try:
+            with gzip.open(entry, "rb") as handle:
+                kept = json.loads(handle.read().decode("utf-8"))
+            if not isinstance(kept, dict) or kept.get("format") != KEPT_FORMAT or kept.get("key") != key:
+                raise ValueError("not a kept run of this key")
+            files = kept.get("files")
+            if not isinstance(files, dict) or sorted(files) != sorted(run.outputs):
+                raise ValueError(f"expected the files {' '.join(run.outputs)}")
+            contents = {name: files[name].encode("latin-1") for name in run.outputs}
+        except (OSError, EOFError, zlib.error, ValueError, AttributeError) as error:
+            raise BenchError(f"{entry}: kept run of {run.log} is damaged ({error}); delete it to simulate again")
+
+        os.makedirs(run.folder, exist_ok=True)
+        with open(os.path.join(run.folder, f"{run.name}.spice"), "w") as handle:
+            handle.write(run.text)
+        for name, content in contents.items():
+            with open(os.path.join(run.folder, name), "wb") as handle:
+                handle.write(content)
+        try:
+            return run.read(run.log)
+        except BenchError as error:
+            raise BenchError(f"{entry}: kept run of {run.log} cannot be read, delete it to simulate again: {error}")
+
+    def store(self, run, entry):
+        """Keeps a run that was read without fault. A temporary name and a rename leave no half entry."""
+        files = {}
+        for name in run.outputs:
+            with open(os.path.join(run.folder, name), "rb") as handle:
+                files[name] = handle.read().decode("latin-1")
+        data = json.dumps({"format": KEPT_FORMAT, "key": os.path.basename(entry).split(".")[0], "run": run.name,
+                           "files": files}).encode("utf-8")
+        os.makedirs(self.folder, exist_ok=True)
+        handle, partial = tempfile.mkstemp(prefix=os.path.basename(entry) + ".", suffix=".partial", dir=self.folder)
+        try:
+            with os.fdopen(handle, "wb") as output:
+                output.write(gzip.compress(data, mtime=0))
+            os.chmod(partial, 0o644)
+            os.replace(partial, entry)
+        finally:
+            if os.path.exists(partial):
+                os.remove(partial)
 
 
 def run_all(runs):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise BenchError("ngspice is not on PATH")
-    waiting = list(runs)
-    active = []
     results = [None] * len(runs)
+    entries, reused, kept = {}, [], None
+    if KEPT and any(run.keep is not None for run in runs):
+        kept = Kept(KEPT, ngspice_version(ngspice))
+        entries = {index: kept.entry(run) for index, run in enumerate(runs) if run.keep is not None}
+        for index, entry in entries.items():
+            if os.path.exists(entry):
+                results[index] = kept.load(runs[index], entry)
+                reused.append(index)
+    waiting = [index for index in range(len(runs)) if index not in reused]
+
+    active = []
     try:
         while waiting or active:
             while waiting and len(active) < MAX_PROCESSES:
-                run = waiting.pop(0)
-                active.append((run, run.start(ngspice), time.monotonic()))
+                index = waiting.pop(0)
+                active.append((index, runs[index].start(ngspice), time.monotonic()))
             time.sleep(POLL_SECONDS)
             for entry in list(active):
-                run, process, started = entry
+                index, process, started = entry
+                run = runs[index]
                 code = process.poll()
                 if code is None:
                     if time.monotonic() - started > run.timeout:
@@ -1089,12 +1246,19 @@ def run_all(runs):
                 active.remove(entry)
                 if code != 0:
                     raise BenchError(f"{run.log}: ngspice exited with {code}")
-                results[runs.index(run)] = run.read(run.log)
+                results[index] = run.read(run.log)
+                if index in entries:
+                    try:
+                        kept.store(run, entries[index])
+                    except OSError as error:
+                        print(f"kept runs: cannot keep {run.log} in {KEPT} ({error})", file=sys.stderr)
     finally:
         for _, process, _ in active:
             if process.poll() is None:
                 process.kill()
                 process.wait()
+    if entries:
+        print(f"kept runs: {len(reused)} of {len(entries)} transistor runs taken from {KEPT}", file=sys.stderr)
     return results
 
 

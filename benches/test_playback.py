@@ -368,6 +368,9 @@ with open("playback.raw", "w") as handle:
 class Bench(Files):
     def setUp(self):
         super().setUp()
+        kept = mock.patch.object(tables, "KEPT", None)
+        kept.start()
+        self.addCleanup(kept.stop)
         folder = os.path.join(self.folder.name, "bin")
         fake = self.write(f"#!{sys.executable}\n" + FAKE_NGSPICE, os.path.join("bin", "ngspice"))
         os.chmod(fake, 0o755)

@@ -1222,6 +1222,9 @@ for line in open(sys.argv[-1]):
 class Corners(Files):
     def setUp(self):
         super().setUp()
+        kept = mock.patch.object(tables, "KEPT", None)
+        kept.start()
+        self.addCleanup(kept.stop)
         folder = os.path.join(self.folder.name, "bin")
         os.makedirs(folder)
         fake = self.write(f"#!{sys.executable}\n" + FAKE_SPICE, os.path.join("bin", "ngspice"))

@@ -1097,6 +1097,8 @@ class Main(Files):
         self.assertEqual([os.path.basename(run.folder) for run in ramp_runs], ["point0", "point2"])
         self.assertTrue(all(run.folder.startswith(self.environment["SIGNOFF_DIR"]) for run in runs))
         self.assertIn("option temp = 60", ramp_runs[1].text)
+        self.assertEqual({run.name: run.keep for run in runs},
+                         {"ramps": ("off.raw", "low.raw", "high.raw"), "wave": ("wave.raw",), "ac": ()})
 
         # Transients first, then the ramps and C_comp, each at its point's own temperature
         self.assertEqual([run.name for run in runs], ["wave"] * 4 + ["ramps"] * 2 + ["ac"] * 2)

@@ -732,7 +732,8 @@ def ramp_run(settings, line, point, model_tables):
                      point["temperature"], start, stop)
     timeout = tables.TIMEOUT_BASE + tables.TIMEOUT_PER_STEP * ramp_steps(start, stop)
     return tables.Run("ramps", folder, text, timeout,
-                      lambda log: read_ramps(folder, log, start, stop, point["temperature"]))
+                      lambda log: read_ramps(folder, log, start, stop, point["temperature"]),
+                      keep=tuple(f"{state}.raw" for state in STATES))
 
 
 def point_runs(settings, line, point, model):
@@ -747,10 +748,11 @@ def point_runs(settings, line, point, model):
                                temperature, model["found"][("rising", fixture)]["r_fixture"], fixture,
                                model["edge"], model["half"])
         waves[fixture] = tables.Run("wave", place, text, timeout,
-                                    lambda log, place=place: read_wave(place, log, stop, temperature))
+                                    lambda log, place=place: read_wave(place, log, stop, temperature),
+                                    keep=("wave.raw",))
     text = point_ac_deck(settings["header"], settings["netlist"], line, point["vddio"], settings["vccd"], temperature)
     ac = tables.Run("ac", os.path.join(folder, "c_comp"), text, tables.TIMEOUT_BASE,
-                    lambda log: read_ac(log, temperature))
+                    lambda log: read_ac(log, temperature), keep=())
     return {"waves": waves, "ramps": ramp_run(settings, line, point, model["tables"]), "ac": ac}
 
 

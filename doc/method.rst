@@ -625,6 +625,31 @@ planted fault simulates only the part that its row names. The CI request
 trains its first round alone and judges one unseen point (3.15 V, 10 C),
 which is what fits its time (``doc/results.rst``, CI time).
 
+Kept reference runs
+-------------------
+
+The reference, ``unseen`` and ``playback`` benches keep every transistor run
+that they have read in ``build/bench-runs/``, one gzipped file per run with
+ngspice's log and the vectors it wrote. The file is named by a SHA-256 key of
+the deck text, the banner of ``ngspice -v``, the ``.spiceinit`` that the bench
+writes, and every file that the deck includes: the signoff header, the kit
+netlist, ``benches/clamp_fix.spice`` and the kit's model files, down to the
+files that those include in turn. In the key, each path in the deck or in an
+included file is replaced by the SHA-256 of that file's own keyed text. The
+key therefore does not change when the project, signoff's run folder and the
+header move to another path, but it does change with a single byte of any
+file that ngspice reads. A run whose key is already kept is not simulated,
+and its files are written back and read as a fresh run's would be. signoff
+plants each fault in a copy of the project that includes ``build/``, so a
+fault whose patch leaves the reference decks alone runs only the model side
+of its row (for ``playback``, the drivers), while a fault that changes a
+deck, for example through the model's rows or edge time, simulates it again.
+The behavioural driver runs are never kept, and neither is a run that fails.
+An entry is written under a temporary name and then renamed, so an
+interrupted run leaves no partial entry. A damaged entry stops the bench with
+an error that names the file, and the run is simulated again only after the
+file has been deleted.
+
 Reading other files
 -------------------
 
