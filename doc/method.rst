@@ -372,12 +372,11 @@ largest value.
 
 The report also gives, for each min and max column and fixture, how far the
 column crosses 20, 50 and 80 % of its swing before (min) or after (max) any run
-of its column, as a ratio to 7.5 % of the run's delay or 2 ps on both edges
-(``BRACKET_SHARE`` in ``src/tables/mod.rs``). The playback bench keeps that
-wider share for the falling edges of the strong pull-down alone (Playback,
-below), so a rising ratio of the report is two thirds of what it would be at
-the bench's 5 %. This is the bracketing of the fixtures, taken from the
-build's own runs. Beside it stands how far the
+of its column, as a ratio to the playback bench's bound (Playback, below):
+5 % of the run's delay or 2 ps, and 7.5 % on the falling edges that the
+strong pull-down drives (``bracket_share`` in ``src/tables/mod.rs``). This is
+the bracketing of the fixtures, taken from the build's own runs. Beside it
+stands how far the
 column crosses beyond the farthest run, because the composite pairs the
 slowest switching with the weakest tables and can lie well outside every run
 (finding P2).
