@@ -484,3 +484,51 @@ bench's own deck. Its five cases:
      -
      -
      - the reviewer's runs
+
+CI recut
+--------
+
+The recut of CI (one deck for every analysis of a corner, kept reference runs
+of the benches, the I-V tables alone for the netlist fault, the CI request's
+2 x 2 grid with the mean's terms set by one rule, and the playback bound by
+class) went to a reviewer who had no part in it, with the plan, the code
+before the change and the measured deck costs. It ran two whole-pad decks at
+tt, 3.3 V and 25 C (the old waveform deck and the new deck of every
+analysis), small ngspice decks of each new construct, a bench under signoff
+that printed its header, and the term rule in Python. The new deck's
+crossings agreed with the old deck's within 0.0001 ps, its voltages within
+0.6 uV, and ``option reltol`` in the control block, ``alter @vout[pwl]`` and
+the B-source fixture each gave the same output as the construct they replace.
+Its six cases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1. The caps leave out decks and assume that two cores split work evenly. The CI centre needs a deck of its own ramps (about 61 core-s), since the build's ramp (-3.3 to 6.6 V) does not cover the training span (-3.96 to 7.26 V). Nine corner decks of 160 core-s on two workers take five rounds, 800 s against a cap of 12 min, and four training decks and the centre's ramps take 381 s against 5.5 min.
+     - high
+     - The training's first round runs in the same batch as the corners' decks, so the 14 decks pack onto both workers. The caps stay as the plan gives them, and the CI time table gives each step as measured; ``budget:ci-time`` holds the figure where the run misses 41 min.
+     - the CI time table in ``doc/results.rst``
+   * - V2. Items still to come grow the spec rows past their cap: unseen rows at ss and sf add about 383 core-s, and the tests step already measured 364 s against 6 min.
+     - medium
+     - None in this change, which holds what CI holds today. The issue that builds the corner surrogate sizes its unseen rows in what CI samples.
+     - the CI time table of that issue
+   * - V3. A named cargo profile writes to ``target/NAME/``, so the fault commands that run ``target/release/pad-tables check`` would run the clean binary and the two round-trip faults would no longer print "changes it"; every dependency would also build again in each copy.
+     - medium
+     - No named profile is used. Of the settings tried, incremental release builds made a fault's rebuild no faster (54.9 s against 48.4 s after the swapped-edges patch, on two cores), so the release profile stays as it is and every fault runs ``target/release/pad-tables``.
+     - the rebuild times in ``doc/results.rst`` (CI time)
+   * - V4. The bench key hashed the header and one library file, but the header signoff writes has 13 ``.include`` lines of model files and no ``.lib`` line, so a kit changed in place would reuse old reference runs.
+     - medium
+     - The key replaces every path of an ``.include``, ``.inc`` or ``.lib`` line by the hash of that file's own keyed text, down through every file it includes.
+     - ``benches/test_kept.py``: one byte changed in the header, the netlist, the clamp file, the library, a model file and a file it includes is a miss
+   * - V5. The 7.5 % class is wider than its measured reason: the typ drivers were early by 5.1 to 6.2 % on the falling 20 % crossing alone, and every other crossing was within 2.6 %. A falling 50 % crossing 6 % late would pass.
+     - low
+     - None in this change: the class follows the plan's own review (F4 of its fourth reading), which sets it by edge and drive mode. The bench logs each crossing's ratio and share, so a falling 50 or 80 % crossing that passes only on 7.5 % can be read off, and narrowing the class to the falling 20 % crossing is left open.
+     - the playback rows; the bench logs each crossing's ratio and share
+   * - V6. The default request's training file cannot stay byte-equal across the new deck: its ninth digits move (a start level of 0.726860125 against 0.726860126).
+     - low
+     - The training file is compared for the term rule alone: the rule's branch on the old deck code, with the old build's cache, rebuilt the default request's training file byte for byte. The new deck is judged by ``benches/compare.py`` against the old build.
+     - the comparisons in ``doc/results.rst`` (CI time and the one-deck build)

@@ -84,7 +84,11 @@ and max columns span the corners alone), runs the peer parser, runs the
 reference and playback benches at the kit corners that signoff cannot express
 (hl and lh, `benches/own_corners.py`) and signs off. `samples/gpiov2_strong_fast.ibs` is
 the default request's model and `samples/ci/gpiov2_strong_fast.ibs` the CI
-request's, which signoff compares with the one CI builds.
+request's, which signoff compares with the one CI builds. The benches keep
+their transistor runs in `build/bench-runs/`, keyed by the deck and every file
+it reads, so a planted fault whose patch leaves the reference decks alone
+simulates only the model side of its row (`doc/method.rst`, Kept reference
+runs).
 
 ## Tools the project needs
 
