@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Cost of an 11-point .dc sweep and of the 397-point ramp on the tt pad deck, kit settings.
+# Cost of an 11-point .dc sweep and of the 397-point ramp on a pad deck of the build, kit settings.
 # Usage: scripts/sweep_cost.sh BUILD_DIR (after pad-tables build wrote BUILD_DIR/runs)
 set -euo pipefail
 build=${1:-build}
@@ -27,6 +27,8 @@ head=$(sed -n '/^\.control/q;p' "$deck" | sed "s|\.\./\.\./netlist|$(cd "$build"
 {
     echo "$head"
     echo ".control"
+    grep -m 1 '^alter vpad_base ' "$deck"
+    grep -m 1 '^alter vpad_span ' "$deck"
     echo "alter voe_n dc = 0"
     echo "op"
     echo "rusage totiter"
