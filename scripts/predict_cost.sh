@@ -24,6 +24,6 @@ middle=$(date +%s.%N)
 end=$(date +%s.%N)
 awk -v start="$start" -v middle="$middle" -v end="$end" 'BEGIN {
     printf "predict: %.2f s\n", middle - start
-    printf "direct build at tt (I-V, waveform and C_comp decks, one worker): %.1f s\n", end - middle
+    printf "direct build at tt (ramps, transients and C_comp in one deck, one worker): %.1f s\n", end - middle
 }'
 echo "work folder: $work"
