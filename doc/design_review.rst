@@ -27,8 +27,8 @@ or run that covers it. A row whose part is not built yet says so.
      - the step study and the CI time table on 2 cores in ``doc/results.rst``. The study chose reltol 1e-5 with TMAX 800 ps; the CI request stays at one point
    * - R4. The corner correction {1, v, v², t} is singular at round one: with the four range corners v² = v.
      - high
-     - Seven first-round points per corner; a rank-deficient leave-one-out scores as infinite.
-     - not built yet (surrogate)
+     - One rule picks the terms from the points (``fit::mean_terms``): the most of {1, v, t, v·t, v², t²}, in that order, whose design stays full rank with any one point left out, each such fit keeping a degree of freedom for the variance. The tt mean takes its terms by it; a rank-deficient leave-one-out scores as infinite.
+     - ``surrogate::fit`` unit tests of the rule: point counts at and below each step, nine points that lose t² without one of them, the corners and centre (1, v, t) and the 3 x 3 grid (all six), and a leave-one-out with too many terms that scores as infinite. The corner correction is not built yet (surrogate)
    * - R5. Open_sink into 50 ohm to VSSIO has no swing, so settling, full scale and playback crossings all fail.
      - high
      - Fixtures and playback loads by Model_type; V-T full scale is the fixture's DC swing.

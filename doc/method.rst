@@ -481,9 +481,23 @@ For each table kind the training tables, and for a clamp its level
 voltages, are reduced by SVD to the fewest components that rebuild every one
 of them within a tenth of its tolerance (a level voltage through the
 table's own slope there). Each component's coefficient is fitted over VDDIO
-and temperature, both normalised to the range, by a Gaussian process with a
-quadratic mean and a squared-exponential kernel with one length scale per
-input, picked from a fixed grid by the restricted marginal likelihood.
+and temperature, both normalised to the range (v and t, each from 0 to 1),
+by a Gaussian process with a polynomial mean and a squared-exponential kernel
+with one length scale per input, picked from a fixed grid by the restricted
+marginal likelihood.
+
+The mean's terms follow from the training points by one rule
+(``fit::mean_terms``): the most terms of 1, v, t, v·t, v² and t², taken in
+that order, whose design stays full rank with any one point left out, where
+each such leave-one-out fit keeps at least one degree of freedom for the
+process variance (n - 1 points for at least one more than the terms). A
+design counts as rank-deficient when its smallest singular value is below
+1e-6 of its largest. The 3 x 3 grid and any set that holds it take all six,
+the full quadratic. The corners of the range and its centre (five points)
+take 1, v and t. Generic points take two fewer terms than points, up to six.
+A set needs at least three points, each finite and none within 1e-9 of
+another. Nine points of which eight lie on two temperatures take five, as t²
+equals t on those eight, so the fit without the ninth would be singular.
 
 The variance of each process includes the uncertainty of its mean
 coefficients and is scaled by the mean squared standardised leave-one-out
@@ -494,13 +508,18 @@ of sinh, the levels take the grid's spread at their voltages, and a point's
 score is the largest ratio of that standard deviation to the table
 tolerance over its tables.
 
-The first round simulates a 3 x 3 grid over the range. Each later round
-scores a fixed set of Halton points (bases 2 and 3), less those within a
+The first round simulates the points that the request's ``first_round``
+setting of ``[surrogate]`` names: ``"3 x 3 grid"`` (each input at both ends
+of the range and its middle, nine points; the default request) or
+``"corners and centre"`` (the range's four corners and its centre, five
+points; the CI request). ``max_points`` must hold at least the first round,
+and an unseen point must keep a tenth of the range from each of its points.
+Each later round scores a fixed set of Halton points (bases 2 and 3), less those within a
 tenth of the range of an unseen point, simulates the worst few (each a tenth
 of the range from the others) and refits. It stops when every candidate
 scores below 0.3, or at the request's round or point count.
 ``build/report/surrogate.md`` lists every round with the points it added and
-their scores before and after, and ``build/surrogate/training.csv`` holds the
+their scores before and after, and the mean's terms, and ``build/surrogate/training.csv`` holds the
 kit, mode, corner, VCCD, trained range and ramp step with the training
 tables, from which ``predict`` fits again. ``predict`` refuses a request
 that differs from the training file in any of these.
@@ -514,7 +533,7 @@ netlist at each point of the request's fixed list, for which the build wrote
 models, and compares every written row with 5 % of the point or 1 % of the
 table's full scale. A point closer than a tenth of the range to a training
 point is a failing figure. The request is refused when an unseen point lies
-that close to a point of the first grid, and the candidates keep that
+that close to a point of the first round, and the candidates keep that
 distance from every unseen point.
 
 Surrogate of the V-T tables, [Ramp] and C_comp
@@ -523,7 +542,7 @@ Surrogate of the V-T tables, [Ramp] and C_comp
 Every training point runs the waveform and C_comp decks as well as its I-V
 ramps, in the same round. Each point gets its own waveform and C_comp deck,
 the same deck that a build of that point alone writes, so the CI request's
-envelope point (3.3 V, 25 C, the centre of its first grid) shares them with
+envelope point (3.3 V, 25 C, the centre of its first round) shares them with
 the build. A waveform deck that has not settled runs again with a doubled
 window, as in the build, and the point keeps its half window.
 
@@ -622,8 +641,9 @@ and C_comp within 5 %. The spec rows hold every figure at tt; the corners
 come with the corner surrogate. signoff runs the bench in two parts,
 ``unseen`` for the I-V tables and ``unseen_waveforms`` for the rest, so a
 planted fault simulates only the part that its row names. The CI request
-trains its first round alone and judges one unseen point (3.15 V, 10 C),
-which is what fits its time (``doc/results.rst``, CI time).
+trains its first round alone, the corners and centre of 3.0 to 3.6 V and
+-5 to 55 C with the mean's terms 1, v and t, and judges one unseen point
+(3.15 V, 10 C), which is what fits its time (``doc/results.rst``, CI time).
 
 Reading other files
 -------------------

@@ -527,9 +527,12 @@ The CI request first trained the grid and one round of two points, and
 judged two unseen points. On two cores with the corner decks in the cache
 its surrogate then took 933 s, and a clean-clone run of that request at
 commit 0a0539c (the grid alone, two unseen points) took 50 min 28 s with
-the default build running on the other six cores. The request now trains
-the grid alone and judges one point, which is as far as its sample can
-narrow: the Gaussian process with a quadratic mean needs the 3 x 3 grid.
+the default build running on the other six cores. The request then trained
+the grid alone and judged one point, which was as far as its sample could
+narrow while the Gaussian process's mean was quadratic and needed the 3 x 3
+grid. It now trains the range's corners and centre (``first_round =
+"corners and centre"``), on which the mean takes the terms 1, v and t by the
+rule of ``doc/method.rst``; the times above are those of the nine points.
 The same steps also vary from run to run on this machine. The tests step
 took 255 s in the loaded run and 313 s in the quiet one.
 

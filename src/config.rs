@@ -44,6 +44,8 @@ pub struct SurrogateSettings {
     /// Lowest and highest VDDIO and temperature of the trained range
     pub vddio: [f64; 2],
     pub temperature: [f64; 2],
+    /// Points of the first round
+    pub first_round: FirstRound,
     /// Size of the fixed Halton set of candidate points
     pub candidates: usize,
     /// Points added in each round after the first
@@ -58,6 +60,34 @@ pub struct SurrogateSettings {
     pub unseen: Vec<[f64; 2]>,
 }
 
+/// The first round's points over the surrogate's range.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+pub enum FirstRound {
+    /// Each input at its two ends and its middle: nine points, on which the
+    /// mean takes all six terms
+    #[serde(rename = "3 x 3 grid")]
+    Grid,
+    /// The range's four corners and its centre: five points, on which the
+    /// mean takes 1, v and t
+    #[serde(rename = "corners and centre")]
+    CornersAndCentre,
+}
+
+impl FirstRound {
+    /// The round's points, normalised, temperature by temperature.
+    pub fn points(self) -> Vec<[f64; 2]> {
+        match self {
+            FirstRound::Grid => [0.0, 0.5, 1.0]
+                .iter()
+                .flat_map(|&t| [0.0, 0.5, 1.0].map(|v| [v, t]))
+                .collect(),
+            FirstRound::CornersAndCentre => {
+                vec![[0.0, 0.0], [1.0, 0.0], [0.5, 0.5], [0.0, 1.0], [1.0, 1.0]]
+            }
+        }
+    }
+}
+
 impl SurrogateSettings {
     /// A point in the range's own units, each axis from 0 to 1.
     pub fn normalise(&self, vddio: f64, temp: f64) -> [f64; 2] {
@@ -67,12 +97,9 @@ impl SurrogateSettings {
         ]
     }
 
-    /// The first round's 3 x 3 grid, normalised, temperature by temperature.
-    pub fn first_grid() -> Vec<[f64; 2]> {
-        [0.0, 0.5, 1.0]
-            .iter()
-            .flat_map(|&t| [0.0, 0.5, 1.0].map(|v| [v, t]))
-            .collect()
+    /// The first round's points, normalised.
+    pub fn first_points(&self) -> Vec<[f64; 2]> {
+        self.first_round.points()
     }
 
     pub fn point(&self, x: [f64; 2]) -> Point {
@@ -321,8 +348,15 @@ impl Request {
         if !(low > 0.0 && high > low) || !(surrogate.temperature[1] > surrogate.temperature[0]) {
             bail!("the surrogate's ranges must rise, and its VDDIO be positive");
         }
-        if surrogate.candidates == 0 || surrogate.max_points < 9 || !(surrogate.stop_score > 0.0) {
-            bail!("the surrogate needs candidates, at least 9 points and a positive stop score");
+        let first = surrogate.first_points();
+        if surrogate.candidates == 0
+            || surrogate.max_points < first.len()
+            || !(surrogate.stop_score > 0.0)
+        {
+            bail!(
+                "the surrogate needs candidates, at least the first round's {} points and a positive stop score",
+                first.len()
+            );
         }
         if !(surrogate.ramp_step > 0.0) {
             bail!(
@@ -335,8 +369,9 @@ impl Request {
             if !x.iter().all(|value| (0.0..=1.0).contains(value)) {
                 bail!("unseen point {vddio} V, {temp} C lies outside the trained range");
             }
-            if let Some(grid) = SurrogateSettings::first_grid()
-                .into_iter()
+            if let Some(grid) = first
+                .iter()
+                .copied()
                 .find(|grid| (grid[0] - x[0]).hypot(grid[1] - x[1]) < NEIGHBOURHOOD)
             {
                 let near = surrogate.point(grid);
@@ -467,6 +502,63 @@ mod tests {
             request.surrogate.ramp_step = step;
             assert!(request.check().is_err(), "{step}");
         }
+    }
+
+    #[test]
+    fn first_round_of_each_request_and_its_point_count() {
+        let request = Request::parse(DEFAULT_REQUEST).unwrap();
+        assert_eq!(request.surrogate.first_round, FirstRound::Grid);
+        assert_eq!(request.surrogate.first_points().len(), 9);
+        let ci = include_str!("../configs/ci.toml");
+        let ci_request = Request::parse(ci).unwrap();
+        assert_eq!(
+            ci_request.surrogate.first_round,
+            FirstRound::CornersAndCentre
+        );
+        let points = ci_request.surrogate.first_points();
+        assert_eq!(points.len(), 5);
+        assert!(points.contains(&[0.5, 0.5]));
+        for corner in [[0.0, 0.0], [1.0, 0.0], [0.0, 1.0], [1.0, 1.0]] {
+            assert!(points.contains(&corner), "{corner:?}");
+        }
+        // the CI request's centre is its envelope point
+        let centre = ci_request.surrogate.point([0.5, 0.5]);
+        assert_eq!((centre.vddio, centre.temp), (3.3, 25.0));
+        assert_eq!(ci_request.points()[0], centre);
+
+        // the point count holds at least the first round
+        let at = |text: &str, from: &str, to: &str| {
+            assert!(text.contains(from), "{from}");
+            Request::parse(&text.replace(from, to))
+        };
+        assert!(at(ci, "max_points = 5\n", "max_points = 4\n").is_err());
+        assert!(at(DEFAULT_REQUEST, "max_points = 51\n", "max_points = 9\n").is_ok());
+        assert!(at(DEFAULT_REQUEST, "max_points = 51\n", "max_points = 8\n").is_err());
+        let grid = "first_round = \"3 x 3 grid\"";
+        assert!(at(DEFAULT_REQUEST, grid, "first_round = \"2 x 2\"").is_err());
+        assert!(at(DEFAULT_REQUEST, &format!("{grid}\n"), "").is_err());
+        let corners = at(
+            DEFAULT_REQUEST,
+            grid,
+            "first_round = \"corners and centre\"",
+        )
+        .unwrap();
+        assert_eq!(corners.surrogate.first_points().len(), 5);
+    }
+
+    #[test]
+    fn unseen_points_keep_clear_of_their_own_first_round() {
+        // just above the middle of the lowest temperature: a point of the
+        // grid, but not of the corners and centre
+        let mut request = Request::parse(DEFAULT_REQUEST).unwrap();
+        let point = request.surrogate.point([0.5, 0.05]);
+        request.surrogate.unseen = vec![[point.vddio, point.temp]];
+        assert!(request.check().is_err());
+        request.surrogate.first_round = FirstRound::CornersAndCentre;
+        assert!(request.check().is_ok());
+        let corner = request.surrogate.point([0.95, 0.0]);
+        request.surrogate.unseen = vec![[corner.vddio, corner.temp]];
+        assert!(request.check().is_err());
     }
 
     #[test]

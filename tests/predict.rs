@@ -1,7 +1,7 @@
 // pad-tables predict from a training file, with no ngspice on the path
 
 use pad_tables::checks::levels::levels;
-use pad_tables::config::{Point, Request, SurrogateSettings};
+use pad_tables::config::{FirstRound, Point, Request};
 use pad_tables::ibis::parse;
 use pad_tables::surrogate::represent::{Axis, encode};
 use pad_tables::surrogate::shape::Shape;
@@ -78,7 +78,8 @@ fn edges(point: Point) -> Vec<Vec<f64>> {
 fn samples(request: &Request) -> Vec<Sample> {
     let settings = &request.surrogate;
     let axis = Axis::for_range(settings.vddio[1]).unwrap();
-    SurrogateSettings::first_grid()
+    FirstRound::Grid
+        .points()
         .into_iter()
         .chain([[0.25, 0.75], [0.75, 0.25]])
         .map(|x| {

@@ -12,12 +12,57 @@ pub const NUGGET: f64 = 1e-10;
 /// Two inputs nearer than this are the same point.
 pub const MIN_SEPARATION: f64 = 1e-9;
 
-/// Terms of the quadratic mean: 1, v, t, v^2, v t, t^2.
-pub const MEAN_TERMS: usize = 6;
+/// A term of the mean's trend, a function of the normalised (v, t).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Term {
+    One,
+    V,
+    T,
+    VT,
+    V2,
+    T2,
+}
 
-/// Fewest training points: one more than the mean terms, so s2 has a degree
-/// of freedom.
-pub const MIN_POINTS: usize = MEAN_TERMS + 1;
+impl Term {
+    fn value(self, x: [f64; 2]) -> f64 {
+        let [v, t] = x;
+        match self {
+            Term::One => 1.0,
+            Term::V => v,
+            Term::T => t,
+            Term::VT => v * t,
+            Term::V2 => v * v,
+            Term::T2 => t * t,
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Term::One => "1",
+            Term::V => "v",
+            Term::T => "t",
+            Term::VT => "v t",
+            Term::V2 => "v^2",
+            Term::T2 => "t^2",
+        }
+    }
+}
+
+/// The terms in the order that `mean_terms` takes them.
+pub const TERM_ORDER: [Term; 6] = [Term::One, Term::V, Term::T, Term::VT, Term::V2, Term::T2];
+
+/// The trend's columns: a fit holds its terms in this order, so a fit with
+/// all six has the quadratic mean [1, v, t, v^2, v t, t^2].
+pub const COLUMN_ORDER: [Term; 6] = [Term::One, Term::V, Term::T, Term::V2, Term::VT, Term::T2];
+
+/// Fewest points of a fit: the mean's one term {1} with one point left out
+/// still leaves s2 a degree of freedom.
+pub const MIN_POINTS: usize = 3;
+
+/// A design whose smallest singular value is below this fraction of its
+/// largest is rank-deficient: the square root of the pivot floor, which the
+/// fit applies to the design's square.
+const RANK_FLOOR: f64 = 1e-6;
 
 /// Rounding can carry an exactly singular matrix through Cholesky with a tiny
 /// positive pivot, so a factor whose smallest squared pivot is below this
@@ -186,6 +231,8 @@ pub fn basis(tables: &[Vec<f64>], accept: impl Fn(usize, &[f64]) -> bool) -> Res
 #[derive(Debug, Clone)]
 pub struct Gp {
     inputs: Vec<[f64; 2]>,
+    // the mean's terms, in COLUMN_ORDER
+    terms: Vec<Term>,
     lengths: [f64; 2],
     s2: f64,
     beta: DVector<f64>,
@@ -203,9 +250,87 @@ pub struct Gp {
     calibration: f64,
 }
 
-fn trend(x: [f64; 2]) -> [f64; MEAN_TERMS] {
-    let [v, t] = x;
-    [1.0, v, t, v * v, v * t, t * t]
+/// The trend of `terms` at each of `inputs`, a row each.
+fn design(inputs: &[[f64; 2]], terms: &[Term]) -> DMatrix<f64> {
+    DMatrix::from_fn(inputs.len(), terms.len(), |i, term| {
+        terms[term].value(inputs[i])
+    })
+}
+
+/// Inputs that a fit can take: at least `MIN_POINTS`, each finite and none
+/// within `MIN_SEPARATION` of another.
+fn check_inputs(inputs: &[[f64; 2]]) -> Result<()> {
+    ensure!(
+        inputs.len() >= MIN_POINTS,
+        "a fit needs at least {MIN_POINTS} points, got {}",
+        inputs.len()
+    );
+    for (index, input) in inputs.iter().enumerate() {
+        ensure!(
+            input.iter().all(|value| value.is_finite()),
+            "input {index} is not finite: {input:?}"
+        );
+    }
+    for (second, b) in inputs.iter().enumerate() {
+        for (first, a) in inputs[..second].iter().enumerate() {
+            let distance = (a[0] - b[0]).hypot(a[1] - b[1]);
+            ensure!(
+                distance >= MIN_SEPARATION,
+                "inputs {first} and {second} are {distance:e} apart, closer than {MIN_SEPARATION:e}"
+            );
+        }
+    }
+    Ok(())
+}
+
+/// Whether `matrix` has full column rank, its smallest singular value at
+/// least `RANK_FLOOR` of its largest.
+fn full_rank(matrix: DMatrix<f64>) -> bool {
+    let columns = matrix.ncols();
+    if matrix.nrows() < columns {
+        return false;
+    }
+    let sweeps = SVD_SWEEPS * columns.max(1);
+    let Some(svd) = matrix.try_svd(false, false, f64::EPSILON, sweeps) else {
+        return false;
+    };
+    let values = &svd.singular_values;
+    let largest = values.max();
+    largest > 0.0 && values.min() >= RANK_FLOOR * largest
+}
+
+/// The mean's terms for a fit at `points`: the most terms of `TERM_ORDER`
+/// (1, v, t, v t, v^2, t^2) whose design stays full rank with any one point
+/// left out, each such fit keeping a degree of freedom for s2 (n - 1 >=
+/// terms + 1). They are returned in `COLUMN_ORDER`. Five points, the corners
+/// and the centre of a range, give {1, v, t}; a 3 x 3 grid gives all six.
+/// Fewer than `MIN_POINTS` points, a point that is not finite or two points
+/// closer than `MIN_SEPARATION` fail, as does a set on which even {1} fails.
+pub fn mean_terms(points: &[[f64; 2]]) -> Result<Vec<Term>> {
+    check_inputs(points)?;
+    let n = points.len();
+    let most = TERM_ORDER.len().min(n - 2);
+    let mut count = 0;
+    while count < most {
+        let terms = &TERM_ORDER[..count + 1];
+        let every_left_out = (0..n).all(|left| {
+            let rest: Vec<[f64; 2]> = (0..n).filter(|&k| k != left).map(|k| points[k]).collect();
+            full_rank(design(&rest, terms))
+        });
+        if !every_left_out {
+            break;
+        }
+        count += 1;
+    }
+    ensure!(
+        count > 0,
+        "no mean term stays full rank on {n} points with one left out"
+    );
+    let chosen = &TERM_ORDER[..count];
+    Ok(COLUMN_ORDER
+        .into_iter()
+        .filter(|term| chosen.contains(term))
+        .collect())
 }
 
 fn correlation(a: [f64; 2], b: [f64; 2], lengths: [f64; 2]) -> f64 {
@@ -236,9 +361,17 @@ fn best_index(scores: &[Option<f64>]) -> Option<usize> {
     best.map(|(index, _)| index)
 }
 
-fn fit_at(inputs: &[[f64; 2]], outputs: &DVector<f64>, lengths: [f64; 2]) -> Option<Gp> {
+fn fit_at(
+    inputs: &[[f64; 2]],
+    outputs: &DVector<f64>,
+    terms: &[Term],
+    lengths: [f64; 2],
+) -> Option<Gp> {
     let n = inputs.len();
-    let freedom = (n - MEAN_TERMS) as f64;
+    if n <= terms.len() {
+        return None;
+    }
+    let freedom = (n - terms.len()) as f64;
 
     // Correlation and its factor
     let r = DMatrix::from_fn(n, n, |i, j| {
@@ -248,7 +381,7 @@ fn fit_at(inputs: &[[f64; 2]], outputs: &DVector<f64>, lengths: [f64; 2]) -> Opt
     let correlation_factor = factor(r)?;
 
     // Generalised least squares for the mean
-    let h = DMatrix::from_fn(n, MEAN_TERMS, |i, term| trend(inputs[i])[term]);
+    let h = design(inputs, terms);
     let whitened_trend = correlation_factor.solve_lower_triangular(&h)?;
     let whitened_outputs = correlation_factor.solve_lower_triangular(outputs)?;
     let information_factor = factor(whitened_trend.transpose() * &whitened_trend)?;
@@ -279,6 +412,7 @@ fn fit_at(inputs: &[[f64; 2]], outputs: &DVector<f64>, lengths: [f64; 2]) -> Opt
 
     Some(Gp {
         inputs: inputs.to_vec(),
+        terms: terms.to_vec(),
         lengths,
         s2,
         beta,
@@ -291,8 +425,9 @@ fn fit_at(inputs: &[[f64; 2]], outputs: &DVector<f64>, lengths: [f64; 2]) -> Opt
     })
 }
 
-/// Fits a process to `outputs` at `inputs`, choosing the length scales from
-/// `LENGTH_SCALES` by restricted likelihood.
+/// Fits a process to `outputs` at `inputs`, with the mean's terms from
+/// `mean_terms`, choosing the length scales from `LENGTH_SCALES` by
+/// restricted likelihood.
 pub fn fit_gp(inputs: &[[f64; 2]], outputs: &[f64]) -> Result<Gp> {
     ensure!(
         inputs.len() == outputs.len(),
@@ -300,34 +435,17 @@ pub fn fit_gp(inputs: &[[f64; 2]], outputs: &[f64]) -> Result<Gp> {
         inputs.len(),
         outputs.len()
     );
-    ensure!(
-        inputs.len() >= MIN_POINTS,
-        "a fit needs at least {MIN_POINTS} points, got {}",
-        inputs.len()
-    );
-    for (index, (input, output)) in inputs.iter().zip(outputs).enumerate() {
-        ensure!(
-            input.iter().all(|value| value.is_finite()),
-            "input {index} is not finite: {input:?}"
-        );
+    for (index, output) in outputs.iter().enumerate() {
         ensure!(output.is_finite(), "output {index} is not finite: {output}");
     }
-    for (second, b) in inputs.iter().enumerate() {
-        for (first, a) in inputs[..second].iter().enumerate() {
-            let distance = (a[0] - b[0]).hypot(a[1] - b[1]);
-            ensure!(
-                distance >= MIN_SEPARATION,
-                "inputs {first} and {second} are {distance:e} apart, closer than {MIN_SEPARATION:e}"
-            );
-        }
-    }
+    let terms = mean_terms(inputs)?;
 
     // Search the length-scale grid
     let outputs = DVector::from_column_slice(outputs);
     let mut candidates: Vec<Option<Gp>> = Vec::with_capacity(LENGTH_SCALES.len().pow(2));
     for &lv in &LENGTH_SCALES {
         for &lt in &LENGTH_SCALES {
-            candidates.push(fit_at(inputs, &outputs, [lv, lt]));
+            candidates.push(fit_at(inputs, &outputs, &terms, [lv, lt]));
         }
     }
     let scores: Vec<Option<f64>> = candidates
@@ -340,17 +458,24 @@ pub fn fit_gp(inputs: &[[f64; 2]], outputs: &[f64]) -> Result<Gp> {
     let mut gp = candidates
         .swap_remove(best)
         .expect("best_index picks a fitted grid point");
-    gp.calibration = leave_one_out(inputs, &outputs, gp.lengths);
+    gp.calibration = leave_one_out(inputs, &outputs, &terms, gp.lengths);
     Ok(gp)
 }
 
 /// Mean squared standardised error of leave-one-out predictions at the
-/// chosen length scales: each point predicted by the process refitted
-/// without it, its error squared over that fit's variance. A fit that cannot
-/// be made without some point gives infinity.
-fn leave_one_out(inputs: &[[f64; 2]], outputs: &DVector<f64>, lengths: [f64; 2]) -> f64 {
+/// chosen terms and length scales: each point predicted by the process
+/// refitted without it, its error squared over that fit's variance. A fit
+/// that cannot be made without some point, or leaves s2 no degree of
+/// freedom, gives infinity; `mean_terms` chooses terms for which each can
+/// be made.
+fn leave_one_out(
+    inputs: &[[f64; 2]],
+    outputs: &DVector<f64>,
+    terms: &[Term],
+    lengths: [f64; 2],
+) -> f64 {
     let n = inputs.len();
-    if n <= MIN_POINTS {
+    if n < terms.len() + 2 {
         return f64::INFINITY;
     }
     let mut total = 0.0;
@@ -358,7 +483,7 @@ fn leave_one_out(inputs: &[[f64; 2]], outputs: &DVector<f64>, lengths: [f64; 2])
         let kept: Vec<usize> = (0..n).filter(|&k| k != left).collect();
         let rest: Vec<[f64; 2]> = kept.iter().map(|&k| inputs[k]).collect();
         let values = DVector::from_iterator(n - 1, kept.iter().map(|&k| outputs[k]));
-        let Some(gp) = fit_at(&rest, &values, lengths) else {
+        let Some(gp) = fit_at(&rest, &values, terms, lengths) else {
             return f64::INFINITY;
         };
         let (mean, variance) = gp.predict_uncalibrated(inputs[left]);
@@ -399,7 +524,10 @@ impl Gp {
                 .map(|&input| correlation(x, input, self.lengths)),
         );
         let w = self.correlation_factor.solve_lower_triangular_unchecked(&r);
-        let h = DVector::from_column_slice(&trend(x));
+        let h = DVector::from_iterator(
+            self.terms.len(),
+            self.terms.iter().map(|term| term.value(x)),
+        );
         let mean = h.dot(&self.beta) + w.dot(&self.whitened_residual);
 
         let u = h - self.whitened_trend.transpose() * &w;
@@ -412,11 +540,17 @@ impl Gp {
     pub fn length_scales(&self) -> [f64; 2] {
         self.lengths
     }
+
+    /// The mean's terms, in `COLUMN_ORDER`.
+    pub fn terms(&self) -> &[Term] {
+        &self.terms
+    }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::surrogate::halton;
 
     fn grid(steps: usize) -> Vec<[f64; 2]> {
         let spacing = 1.0 / (steps - 1) as f64;
@@ -566,15 +700,127 @@ mod tests {
 
     #[test]
     fn leave_one_out_that_cannot_be_made_is_infinite() {
-        // With seven points, one left out leaves six for six mean terms
-        let inputs = &grid(3)[..MIN_POINTS];
-        let outputs = sample(inputs, quadratic);
-        let gp = fit_gp(inputs, &outputs).unwrap();
-        assert!(gp.calibration().is_infinite());
-        assert_eq!(gp.predict([0.5, 0.5]).1, f64::INFINITY);
-        let eight = &grid(3)[..MIN_POINTS + 1];
-        let gp = fit_gp(eight, &sample(eight, quadratic)).unwrap();
+        // All six terms on seven points leave s2 no freedom with one left out
+        let inputs = &grid(3)[..7];
+        let outputs = DVector::from_vec(sample(inputs, quadratic));
+        let lengths = [0.4, 0.4];
+        assert!(leave_one_out(inputs, &outputs, &COLUMN_ORDER, lengths).is_infinite());
+        // the rule takes four there, as v^2 is lost without the one point
+        // at v = 1, and with them each can be made
+        let gp = fit_gp(inputs, outputs.as_slice()).unwrap();
+        assert_eq!(gp.terms(), [Term::One, Term::V, Term::T, Term::VT]);
         assert!(gp.calibration().is_finite());
+
+        // All six on a set that loses t^2 without its one point off two
+        // temperatures: that fit is singular
+        let inputs = two_temperatures_and_one();
+        let outputs = DVector::from_vec(sample(&inputs, quadratic));
+        assert!(leave_one_out(&inputs, &outputs, &COLUMN_ORDER, lengths).is_infinite());
+        let gp = fit_gp(&inputs, outputs.as_slice()).unwrap();
+        assert_eq!(gp.terms().len(), 5);
+        assert!(gp.calibration().is_finite());
+        assert!(gp.predict([0.3, 0.7]).1.is_finite());
+    }
+
+    fn halton_points(count: usize) -> Vec<[f64; 2]> {
+        (1..=count)
+            .map(|index| [halton(index, 2), halton(index, 3)])
+            .collect()
+    }
+
+    /// Nine points: four supplies at each of two temperatures and the
+    /// centre, so without the centre t^2 equals t on every point.
+    fn two_temperatures_and_one() -> Vec<[f64; 2]> {
+        let mut points: Vec<[f64; 2]> = [0.0, 1.0]
+            .iter()
+            .flat_map(|&t| [0.0, 1.0 / 3.0, 2.0 / 3.0, 1.0].map(|v| [v, t]))
+            .collect();
+        points.push([0.5, 0.5]);
+        points
+    }
+
+    #[test]
+    fn terms_at_and_below_each_step_of_the_rule() {
+        // Generic points: k + 2 of them give k terms, k + 1 give k - 1
+        for k in 1..=TERM_ORDER.len() {
+            let at = mean_terms(&halton_points(k + 2)).unwrap();
+            let chosen = &TERM_ORDER[..k];
+            assert_eq!(at.len(), k, "{} points: {at:?}", k + 2);
+            assert!(at.iter().all(|term| chosen.contains(term)), "{at:?}");
+            let below = mean_terms(&halton_points(k + 1));
+            if k == 1 {
+                assert!(below.is_err(), "{below:?}");
+            } else {
+                let below = below.unwrap();
+                assert_eq!(below.len(), k - 1, "{} points: {below:?}", k + 1);
+                assert!(below.iter().all(|term| chosen[..k - 1].contains(term)));
+            }
+        }
+        // No more than six, however many points
+        assert_eq!(mean_terms(&halton_points(30)).unwrap(), COLUMN_ORDER);
+
+        // The chosen subset keeps the trend's column order
+        use Term::*;
+        assert_eq!(mean_terms(&halton_points(6)).unwrap(), [One, V, T, VT]);
+        assert_eq!(mean_terms(&halton_points(7)).unwrap(), [One, V, T, V2, VT]);
+    }
+
+    #[test]
+    fn terms_of_the_first_rounds() {
+        use Term::*;
+        let corners_and_centre = [[0.0, 0.0], [1.0, 0.0], [0.0, 1.0], [1.0, 1.0], [0.5, 0.5]];
+        assert_eq!(mean_terms(&corners_and_centre).unwrap(), [One, V, T]);
+        // the four corners alone lose t with a corner left out
+        assert_eq!(mean_terms(&corners_and_centre[..4]).unwrap(), [One, V]);
+        assert_eq!(mean_terms(&grid(3)).unwrap(), [One, V, T, V2, VT, T2]);
+        assert_eq!(mean_terms(&grid(3)).unwrap(), COLUMN_ORDER);
+    }
+
+    #[test]
+    fn terms_lost_with_one_point_left_out() {
+        let points = two_temperatures_and_one();
+        // the whole set holds all six
+        assert!(full_rank(design(&points, &COLUMN_ORDER)));
+        assert!(!full_rank(design(&points[..8], &COLUMN_ORDER)));
+        assert_eq!(
+            mean_terms(&points).unwrap(),
+            [Term::One, Term::V, Term::T, Term::V2, Term::VT]
+        );
+    }
+
+    #[test]
+    fn garbled_points_fail_the_rule() {
+        let points = halton_points(9);
+        assert!(mean_terms(&points).is_ok());
+        for garble in 0..5 {
+            let mut bad = points.clone();
+            match garble {
+                0 => bad[4][0] = f64::NAN,
+                1 => bad[2][1] = f64::INFINITY,
+                2 => bad[7] = bad[3],
+                3 => bad[5] = [bad[1][0] + 0.5 * MIN_SEPARATION, bad[1][1]],
+                _ => bad.truncate(2),
+            }
+            assert!(mean_terms(&bad).is_err(), "{garble}: {bad:?}");
+        }
+    }
+
+    #[test]
+    fn plane_on_corners_and_centre_is_exact() {
+        let inputs = [[0.0, 0.0], [1.0, 0.0], [0.0, 1.0], [1.0, 1.0], [0.5, 0.5]];
+        let plane = |v: f64, t: f64| 3.0 - 1.5 * v + 0.7 * t;
+        let gp = fit_gp(&inputs, &sample(&inputs, plane)).unwrap();
+        assert_eq!(gp.terms(), [Term::One, Term::V, Term::T]);
+        assert!(gp.calibration().is_finite(), "{}", gp.calibration());
+        for x in [[0.13, 0.71], [0.52, 0.38], [0.91, 0.07], [0.25, 0.75]] {
+            let (mean, variance) = gp.predict(x);
+            let expected = plane(x[0], x[1]);
+            assert!(
+                ((mean - expected) / expected).abs() < 1e-12,
+                "{x:?}: {mean} vs {expected}"
+            );
+            assert!(variance < 1e-20, "{x:?}: variance {variance}");
+        }
     }
 
     #[test]
@@ -617,8 +863,8 @@ mod tests {
         assert!(fit_gp(&inputs, &outputs[1..]).is_err());
         assert!(fit_gp(&inputs[1..], &outputs).is_err());
 
-        assert!(fit_gp(&inputs[..6], &outputs[..6]).is_err());
-        assert!(fit_gp(&inputs[..7], &outputs[..7]).is_ok());
+        assert!(fit_gp(&inputs[..2], &outputs[..2]).is_err());
+        assert!(fit_gp(&inputs[..3], &outputs[..3]).is_ok());
 
         let mut bad = inputs.clone();
         bad[10] = bad[2];
@@ -639,11 +885,15 @@ mod tests {
     }
 
     #[test]
-    fn collinear_inputs_fail() {
-        let inputs: Vec<[f64; 2]> = (0..9).map(|i| [i as f64 / 8.0, 0.3]).collect();
-        let outputs = sample(&inputs, smooth);
-        let error = fit_gp(&inputs, &outputs).unwrap_err();
-        assert!(error.to_string().contains("singular"), "{error}");
+    fn collinear_inputs_keep_the_terms_they_hold() {
+        // At one temperature t is lost, and at one supply v, and with it
+        // every later term
+        let along_v: Vec<[f64; 2]> = (0..9).map(|i| [i as f64 / 8.0, 0.3]).collect();
+        assert_eq!(mean_terms(&along_v).unwrap(), [Term::One, Term::V]);
+        let gp = fit_gp(&along_v, &sample(&along_v, smooth)).unwrap();
+        assert_eq!(gp.terms(), [Term::One, Term::V]);
+        let along_t: Vec<[f64; 2]> = along_v.iter().map(|&[v, t]| [t, v]).collect();
+        assert_eq!(mean_terms(&along_t).unwrap(), [Term::One]);
     }
 
     fn shapes(points: usize) -> [Vec<f64>; 3] {

@@ -720,7 +720,7 @@ fn simulate(
     Ok(samples)
 }
 
-/// The first round's 3 x 3 grid over the range, then rounds that add the
+/// The request's first round over the range, then rounds that add the
 /// worst-scoring candidates until every candidate scores below the stop
 /// score or the round or point count is spent.
 pub fn train(request: &Request, kit: &Kit, build: &Path, workers: usize) -> Result<Trained> {
@@ -730,7 +730,8 @@ pub fn train(request: &Request, kit: &Kit, build: &Path, workers: usize) -> Resu
     let netlist = kit.write_prepared(build)?;
     let pool = pool(request, build, workers)?;
 
-    let first: Vec<Point> = SurrogateSettings::first_grid()
+    let first: Vec<Point> = settings
+        .first_points()
         .into_iter()
         .map(|x| settings.point(x))
         .collect();
@@ -1291,7 +1292,7 @@ fn report(request: &Request, trained: &Trained) -> Result<String> {
                 point.vddio,
                 point.temp,
                 if score.is_nan() {
-                    "first grid".to_string()
+                    "first round".to_string()
                 } else {
                     format!("{score:.3}")
                 },
@@ -1369,6 +1370,19 @@ fn report(request: &Request, trained: &Trained) -> Result<String> {
         text,
         "| C_comp | value | 1 | {} |",
         scales(&trained.surrogate.c_comp)
+    );
+    let terms: Vec<&str> = trained
+        .surrogate
+        .c_comp
+        .terms()
+        .iter()
+        .map(|term| term.name())
+        .collect();
+    let _ = writeln!(
+        text,
+        "\nEvery process's mean holds the terms {} of the normalised v and t, the most that stay full rank with any one of the {} training points left out.",
+        terms.join(", "),
+        trained.surrogate.samples.len()
     );
     let _ = writeln!(
         text,
@@ -1588,7 +1602,7 @@ mod tests {
 
     #[test]
     fn prediction_off_the_grid_and_in_the_last_intervals() {
-        let grid = SurrogateSettings::first_grid();
+        let grid = request().surrogate.first_points();
         let vectors: Vec<Vec<f64>> = grid.iter().map(|&x| synthetic(x)).collect();
         let exact = |table: usize, rebuilt: &[f64]| {
             vectors[table]

@@ -47,7 +47,12 @@ any other file the command says that the file was read and where writing it
 again first differs.
 
 The build also trains a surrogate of the model at tt over the request's
-`[surrogate]` range. `pad-tables predict [REQUEST] --vddio V --temperature T`
+`[surrogate]` range. Its first round is that table's `first_round` setting:
+`"3 x 3 grid"` (nine points, the default request) or `"corners and centre"`
+(the range's four corners and its centre, the CI request), and
+`max_points` must hold at least that round. The fit's mean takes as many of
+the terms 1, v, t, v·t, v² and t² as the points carry (`doc/method.rst`,
+Surrogate of the I-V tables). `pad-tables predict [REQUEST] --vddio V --temperature T`
 writes a whole model at any point from it, with no ngspice run: the I-V
 tables, both edges into both fixtures, `[Ramp]` and C_comp. Without a point
 it writes the request's typ, min and max columns at tt. A point outside the
