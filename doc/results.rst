@@ -536,6 +536,51 @@ rule of ``doc/method.rst``; the times above are those of the nine points.
 The same steps also vary from run to run on this machine. The tests step
 took 255 s in the loaded run and 313 s in the quiet one.
 
+The five points were first trained at commit 25e23e6, in a copy of a CI
+build of commit 897cbf1 (``taskset -c 0,1 pad-tables build configs/ci.toml``,
+the default build on the other six cores). Their waveform and C_comp decks
+came from that build's cache, as they are the same decks, and their two I-V
+decks ran anew; the surrogate took 337 s. ``signoff sim signoff/gpiov2.toml
+unseen --corner tt`` and ``unseen_waveforms`` then judged the model at
+3.15 V and 10 C, and the same two benches judged the nine-point model of
+897cbf1 from its own build. Each figure is the worst ratio to its bound;
+the unseen point lies 0.354 from the nearest training point in both.
+
+=====================================  ===============  ===============
+Figure                                 nine points      five points
+=====================================  ===============  ===============
+``[Pulldown]`` rows                    0.134            0.430
+``[Pullup]`` rows                      0.356            0.846
+``[GND Clamp]`` rows                   0.038            0.060
+``[POWER Clamp]`` rows                 0.089            0.064
+rising into VSSIO, crossings           0.262            0.213
+rising into VSSIO, rows                0.112            0.601
+rising into VDDIO, crossings           0.009            0.038
+rising into VDDIO, rows                0.017            0.032
+falling into VSSIO, crossings          0.008            0.062
+falling into VSSIO, rows               0.080            0.106
+falling into VDDIO, crossings          0.156            0.088
+falling into VDDIO, rows               0.058            0.457
+``[Ramp]`` dV/dt_r                     0.703            0.493
+``[Ramp]`` dV/dt_f                     0.242            0.098
+C_comp                                 0.011            0.001
+=====================================  ===============  ===============
+
+Every figure holds, and the pull-up rows come closest, at 0.846 (at
+-0.789 V). The surrogate's own score at the point rose from 4.74 to 1540,
+set by the ``[GND Clamp]`` grid. Its two components leave large residuals
+about the plane in v and t, and their leave-one-out calibrations (1525 and
+3480, against at most 4.4 on nine points) widen that variance again, far
+beyond the error that the bench measures. The model's ``[Notes]`` therefore
+name a spread of 1540 times its bound.
+
+The default request keeps the 3 x 3 grid, on which the rule gives all six
+terms in the quadratic's own order. In a copy of a default build of
+897cbf1, ``taskset -c 0,1 pad-tables build --workers 6`` at 25e23e6 took
+every deck from the cache (six workers, as that build had, group the I-V
+points into the same decks), picked the same 51 points and wrote a
+``training.csv`` and eight unseen models byte-equal to that build's.
+
 
 Two clean clones ran ``bash .ci/run`` side by side with an empty HOME, each
 under ``taskset`` on two cores of its own (cores 0 and 1 for commit 2494b13,
