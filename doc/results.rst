@@ -449,6 +449,83 @@ did. That run chose reltol 1e-4 with TMAX 100 ps under the rule without the
 finer settings, and costs 2.5 times the present choice over the production
 window.
 
+One deck a corner
+-----------------
+
+The I-V ramps, the transients and the C_comp step of a corner now run in one
+deck (``doc/method.rst``, One deck for every analysis). ``pad-tables build
+configs/ci.toml`` ran from an empty cache with the code before the change
+(commit 897cbf1, three decks a corner) and after it (commit d2a834b), each on
+cores 0 and 1, and ``benches/compare.py`` compared the written files. The
+figures are the largest difference over the ten ``.ibs`` files (the envelope
+and nine corners), as a fraction of each table's bound: 5 % of the value or
+1 % of the full scale for I-V rows, 5 % of the delay or 2 ps for the 20, 50
+and 80 % crossings, 1 % of the swing for V-T rows at equal times (no time
+shift, stricter than the benches) and 5 % for ``[Ramp]`` and C_comp.
+
+===============  ==========  ===============================================
+Table kind       Largest     Where
+===============  ==========  ===============================================
+[Pulldown]       3.2e-5      ff typ, 0.94 V
+[Pullup]         2.3e-4      sf typ, -0.82 V
+[GND Clamp]      1.3e-6      envelope typ, 1.02 V (14.3 nA against 18.8 nA)
+[POWER Clamp]    0.176       envelope min, -0.715 V
+V-T crossings    0.018       envelope max, falling into VDDIO, 80 %
+V-T rows         0.240       lh typ, falling into VDDIO, 4.42 ns
+[Ramp]           2.2e-4      lh typ, falling
+C_comp           0           equal in every file
+===============  ==========  ===============================================
+
+Two of these are not changes of the pad's currents. Both builds hold the same
+curves, but ngspice's solved points of the ramps moved by up to 0.9 mV, so
+the rows picked from them moved too. At -0.715 V the after build has a row in
+the steep knee of the power clamp's min column (695.6 uA), where the before
+build has none and its line between -741.7 and -690.4 mV reads 842.4 uA. At
+the rows the two builds share, the currents agree to the sixth digit. The V-T
+row figure is a time shift on a steep part of the edge: the worst crossing of
+that file moved by 0.7 ps of 8.1 ns (0.0016 of its bound), and the largest
+crossing move of any file was 7 ps of 7.7 ns. 2923 of the 4438 table rows are byte-equal, and the
+report's CSV tables hold the same rows as the ``.ibs`` files. The tables of
+the transient deck differ where the solver's time steps differ, and a
+reviewer's runs of the old and new deck at tt, 3.3 V and 25 C gave crossings
+within 0.0001 ps and voltages within 0.6 uV of each other. The I-V tables of
+``pad-tables build configs/ci.toml --corners tt --tables iv`` equal those of
+the one deck at tt byte for byte.
+
+The CI build took 2843 s before and 2513 s after (the after build still on
+the 3 x 3 training grid, so nine training points in both). Each ran beside
+the other's work and a default build on the other six cores, so these times
+compare the two only roughly. The CI time below is the measure.
+
+The default request's build (``pad-tables build``, 6 workers on cores 2 to
+7) took 6267 s at commit 897cbf1, beside that CI build and other work on
+cores 0 and 1, and DEFAULT_AFTER.
+
+Kept reference runs
+-------------------
+
+The benches keep their transistor runs in ``build/bench-runs/``
+(``doc/method.rst``, Kept reference runs). One row of each bench ran three
+times with ``signoff run signoff/gpiov2.toml --only spec --items ROW`` on
+cores 0 and 1, on the CI build of commit 897cbf1 with the bench code of
+commit a2724cc: a first run with no kept runs, a second in the same project,
+and a third in a copy of the project at another path, as signoff makes for a
+planted fault. Every figure of the second and third runs equalled the
+first's. Other builds ran on the other cores at the time, so the first runs
+are slower than on a quiet machine.
+
+==============================================  ===========  ===========  ==============
+Row (bench)                                     first run    second run   copy elsewhere
+==============================================  ===========  ===========  ==============
+``playback_rising_ratio`` (playback)            46.1 s       4.5 s        4.6 s
+``unseen_rising_vssio_crossing_ratio``          241.7 s      4.3 s        4.0 s
+(unseen_waveforms)
+``unseen_pullup_ratio`` (unseen)                159.2 s      3.8 s        not run
+==============================================  ===========  ===========  ==============
+
+In the playback bench the three driver transients still run, as the model
+side of the row, while the seven pad runs come from the kept files.
+
 Simulation cost
 ---------------
 
@@ -662,10 +739,10 @@ the netlist fault's own build, which characterises tt again with the faulted
 netlist. Its waveform deck doubles its window there, because the faulted
 pull-down is slower, so the entry is listed first and runs beside the others.
 
-The CI request runs every corner at one point, 27 decks of one point each,
-and trains the surrogate on 11 points. At tt the I-V bench compares every row,
-and at the other six signoff corners a fixed subset of at most 40 operating
-points (``doc/method.rst``, I-V sweeps).
+At that commit the CI request ran every corner at one point, 27 decks of one
+point each, and trained the surrogate on 11 points. At tt the I-V bench
+compared every row, and at the other six signoff corners a fixed subset of at
+most 40 operating points (``doc/method.rst``, I-V sweeps).
 
 The surrogate's share was measured on its own at commit 7b79bac, on two
 cores with the corner decks in the cache. ``time pad-tables build
