@@ -55,20 +55,20 @@ The report names the runs below as the ones that set each column over most of
 its span. The I-V spans are in the table's own voltage convention, and
 ``build/report/sources.csv`` lists every span.
 
-======================  =================================================  =================================================
-Table                   min column (VDDIO 3.0 V)                           max column (VDDIO 3.6 V)
-======================  =================================================  =================================================
-``[Pulldown]``          fs 125 C from 0.014 to 6.68 V, ss 125 C below 0 V  sf -40 C from 0.21 to 6.68 V, ff -40 C below -0.7 V
-``[Pullup]``            sf 125 C from 0.94 to 7.2 V, ss below -0.99 V      fs -40 C from 1.27 to 7.2 V, ff below -0.67 V
-``[GND Clamp]``         hh 125 C below -1.45 V, fs 125 and 25 C to -0.23 V  ll -40 C below -0.95 V, sf -40 C to -0.78 V
-``[POWER Clamp]``       hh 125 C below -1.31 V, sf 125 and 25 C to -0.28 V  ll -40 C below -0.69 V, fs 125 C to -0.03 V
-``[Rising Waveform]``   composite: pull-up Ku from ss 125 C over 1.2 to    composite: Ku from ff -40 C to 2 ns, fs -40 C
-                        3 ns, ff 125 C near 5 ns, sf 125 C on the tail     at 3 ns
-``[Falling Waveform]``  composite: pull-down Kd from ss 125 C to 5 ns,     composite: Kd from ff -40 C over 1.2 to 5 ns
+======================  ===================================================  =================================================
+Table                   min column (VDDIO 3.0 V)                             max column (VDDIO 3.6 V)
+======================  ===================================================  =================================================
+``[Pulldown]``          fs 125 C from 0.014 to 6.68 V, ss 125 C below 0 V    sf -40 C from 0.21 to 6.68 V, ff -40 C below -0.7 V
+``[Pullup]``            sf 125 C from 0.94 to 7.2 V, ss below -0.99 V        fs -40 C from 1.27 to 7.2 V, ff below -0.67 V
+``[GND Clamp]``         hh 125 C below -1.45 V, fs 125 and 25 C to -0.23 V    ll -40 C below -0.95 V, sf -40 C to -0.78 V
+``[POWER Clamp]``       hh 125 C below -1.31 V, sf 125 and 25 C to -0.28 V    ll -40 C below -0.69 V, fs 125 C to -0.03 V
+``[Rising Waveform]``   composite: pull-up Ku from ss 125 C over 1.2 to      composite: Ku from ff -40 C to 2 ns, fs -40 C
+                        3 ns, ff 125 C near 5 ns, sf 125 C on the tail       at 3 ns
+``[Falling Waveform]``  composite: pull-down Kd from ss 125 C to 5 ns,       composite: Kd from ff -40 C over 1.2 to 5 ns
                         fs 125 C on the tail
-``[Ramp]``              from the min column's own edges                    from the max column's own edges
-C_comp                  ss 3.6 V 125 C (567.3 fF)                          ff 3.0 V -40 C (591.7 fF)
-======================  =================================================  =================================================
+``[Ramp]``              from the min column's own edges                      from the max column's own edges
+C_comp                  ss 3.6 V 125 C (567.3 fF)                            ff 3.0 V -40 C (591.7 fF)
+======================  ===================================================  =================================================
 
 Over the working range of the drivers the skewed FET corners set both
 extremes, not ss and ff: the weakest pull-down is fs and the strongest sf,
@@ -138,14 +138,14 @@ kept 31 to 44 of 51 SVD components on the grid. The ground clamp's 222
 levels (100 uA to 6.2 A) kept 22 and the power clamp's 211 (100 uA to
 3.5 A) kept 27.
 
-================  =====  ======  ===========  ==========================
-Table             Rows   Misses  Worst ratio  Worst at
-================  =====  ======  ===========  ==========================
-``[Pulldown]``    360    0       0.257        4.5 V, 116.75 C, 6.8 V
-``[Pullup]``      346    0       0.695        5.3075 V, 0 C, -0.722 V
-``[GND Clamp]``   357    0       0.085        4.0 V, 30 C, -0.700 V
-``[POWER Clamp]`` 392    0       0.157        5.3075 V, 65 C, -0.920 V
-================  =====  ======  ===========  ==========================
+=================  =====  ======  ===========  ==========================
+Table              Rows   Misses  Worst ratio  Worst at
+=================  =====  ======  ===========  ==========================
+``[Pulldown]``     360    0       0.257        4.5 V, 116.75 C, 6.8 V
+``[Pullup]``       346    0       0.695        5.3075 V, 0 C, -0.722 V
+``[GND Clamp]``    357    0       0.085        4.0 V, 30 C, -0.700 V
+``[POWER Clamp]``  392    0       0.157        5.3075 V, 65 C, -0.920 V
+=================  =====  ======  ===========  ==========================
 
 At 7b79bac, with the levels ending at 0.5 A, the clamps' worst ratios were
 0.073 and 0.154, and the drivers' the same as above.
@@ -514,14 +514,13 @@ planted fault. Every figure of the second and third runs equalled the
 first's. Other builds ran on the other cores at the time, so the first runs
 are slower than on a quiet machine.
 
-==============================================  ===========  ===========  ==============
-Row (bench)                                     first run    second run   copy elsewhere
-==============================================  ===========  ===========  ==============
-``playback_rising_ratio`` (playback)            46.1 s       4.5 s        4.6 s
-``unseen_rising_vssio_crossing_ratio``          241.7 s      4.3 s        4.0 s
-(unseen_waveforms)
-``unseen_pullup_ratio`` (unseen)                159.2 s      3.8 s        not run
-==============================================  ===========  ===========  ==============
+=========================================================  ===========  ===========  ==============
+Row (bench)                                                first run    second run   copy elsewhere
+=========================================================  ===========  ===========  ==============
+``playback_rising_ratio`` (playback)                       46.1 s       4.5 s        4.6 s
+``unseen_rising_vssio_crossing_ratio`` (unseen_waveforms)  241.7 s      4.3 s        4.0 s
+``unseen_pullup_ratio`` (unseen)                           159.2 s      3.8 s        not run
+=========================================================  ===========  ===========  ==============
 
 In the playback bench the three driver transients still run, as the model
 side of the row, while the seven pad runs come from the kept files.
@@ -703,7 +702,7 @@ peer parser and pending list                                     1 s       1 s
 signoff: ``tables`` at seven corners, ``tables_subset``,
 ``waveforms`` and ``unseen`` at tt                               405 s     444 s
 signoff: nine planted faults                                     887 s     550 s
-whole run                                                        40 min   35 min
+whole run                                                        40 min    35 min
                                                                  24 s      24 s
 ===============================================================  ========  ========
 
