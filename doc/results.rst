@@ -497,9 +497,26 @@ the 3 x 3 training grid, so nine training points in both). Each ran beside
 the other's work and a default build on the other six cores, so these times
 compare the two only roughly. The CI time below is the measure.
 
-The default request's build (``pad-tables build``, 6 workers on cores 2 to
-7) took 6267 s at commit 897cbf1, beside that CI build and other work on
-cores 0 and 1, and DEFAULT_AFTER.
+The default request's build (``pad-tables build``, six workers on cores 2
+to 7, from an empty cache) took 6267 s at commit 897cbf1, of which the
+surrogate took 3027 s after the corners, and 5298 s at commit d4baef1, of
+which 1489 s after the corners, since its first round of nine decks now runs
+beside the corners' decks. Both ran while other builds and benches used
+cores 0 and 1. Both trained the same 51 points in eight rounds.
+``samples/gpiov2_strong_fast.ibs`` is the envelope of the run at d4baef1, and
+the run at 897cbf1 wrote the envelope committed before it byte for byte.
+
+``benches/compare.py`` on the two default builds gives larger moves than on
+the CI request, though all well inside the bounds: the worst crossing is
+0.123 of its bound (the ff max column's rising edge into VSSIO at 80 %, 44 ps
+of 7.2 ns), the worst I-V row 0.195 (the sf power clamp's min column at
+-0.93 V, 1.428 against 1.414 mA), ``[Ramp]`` 0.009 and C_comp 3.4e-5. V-T
+rows at equal times reach 0.714 (the fs typ falling edge into VDDIO at
+7.5 ns, 1.428 against 1.447 V), where the crossing of that edge moved by
+17 ps of 8.3 ns (0.042). The largest moves sit on the slow tails of the
+edges, where the 80 % crossings lie, and on the composite min and max
+columns. We did not trace their cause further than the deck change itself,
+as every point's window and doubling count are the same in both builds.
 
 Kept reference runs
 -------------------
