@@ -10,9 +10,7 @@ pub use crate::config::NEIGHBOURHOOD;
 use crate::config::{Mode, Point, Request, SurrogateSettings, Sweep, mode};
 use crate::ibis::model::{Ramp, Rates, Tmm};
 use crate::ibis::writer;
-use crate::run::deck::{
-    Analyses, Fixture, RampSpan, Window, capacitance_output, fixtures, pad_job, waveform_job,
-};
+use crate::run::deck::{Analyses, Fixture, RampSpan, Window, fixtures, pad_job, waveform_job};
 use crate::run::kit::Kit;
 use crate::run::pool::{Job, Pool, write_atomic};
 use crate::tables::envelope::column_of;
@@ -23,10 +21,10 @@ use crate::tables::iv::{
     table_span,
 };
 use crate::tables::waveform::{
-    Edge, WaveTable, capacitance, crossings, edge_of, iv_level, ramp_rate, reduce_edge,
-    reduce_edges, with_rows_at,
+    Edge, WaveTable, crossings, edge_of, iv_level, ramp_rate, reduce_edge, reduce_edges,
+    with_rows_at,
 };
-use crate::tables::{COLUMNS, CONSISTENCY_LIMIT};
+use crate::tables::{COLUMNS, CONSISTENCY_LIMIT, c_comp_at};
 use anyhow::{Context, Result, bail};
 use fit::{Basis, Gp, basis, fit_gp};
 use represent::{
@@ -741,15 +739,7 @@ fn simulate(
             match fresh.iter().position(|&other| other == index) {
                 Some(at) => {
                     let (doublings, runs) = &settled[at];
-                    let output = capacitance_output(0);
-                    let columns = results[at]
-                        .files
-                        .get(&output)
-                        .with_context(|| format!("run {} has no {output}", results[at].name))?;
-                    let c_comp = round_digits(
-                        capacitance(columns, request.capacitance.edge)
-                            .with_context(|| format!("C_comp of {}", context()))?,
-                    );
+                    let c_comp = c_comp_at(request, &results[at], 0).with_context(context)?;
                     (&results[at], 0, &runs[0], *doublings, c_comp)
                 }
                 None => {

@@ -222,15 +222,7 @@ pub fn runs_of(
                 )
             };
             let curves = curves_at(request, &results[index], at, *point).with_context(context)?;
-            let output = capacitance_output(at);
-            let columns = results[index]
-                .files
-                .get(&output)
-                .with_context(|| format!("run {} has no {output}", results[index].name))?;
-            let c_comp = round_digits(
-                capacitance(columns, request.capacitance.edge)
-                    .with_context(|| format!("C_comp of {}", context()))?,
-            );
+            let c_comp = c_comp_at(request, &results[index], at).with_context(context)?;
             runs.push(PointRun {
                 corner: corner.clone(),
                 point: *point,
@@ -273,6 +265,18 @@ pub fn ramp_runs_of(
         }
     }
     Ok(runs)
+}
+
+/// C_comp of point `at` of a deck that ran the C_comp step.
+pub fn c_comp_at(request: &Request, result: &RunResult, at: usize) -> Result<f64> {
+    let output = capacitance_output(at);
+    let columns = result
+        .files
+        .get(&output)
+        .with_context(|| format!("run {} has no {output}", result.name))?;
+    Ok(round_digits(
+        capacitance(columns, request.capacitance.edge).context("C_comp")?,
+    ))
 }
 
 /// I-V tables that miss their 4x denser ramp at the row limit.
