@@ -531,7 +531,8 @@ mod tests {
             assert!(text.contains(from), "{from}");
             Request::parse(&text.replace(from, to))
         };
-        assert!(at(ci, "max_points = 5\n", "max_points = 4\n").is_err());
+        assert!(at(ci, "max_points = 11\n", "max_points = 5\n").is_ok());
+        assert!(at(ci, "max_points = 11\n", "max_points = 4\n").is_err());
         assert!(at(DEFAULT_REQUEST, "max_points = 51\n", "max_points = 9\n").is_ok());
         assert!(at(DEFAULT_REQUEST, "max_points = 51\n", "max_points = 8\n").is_err());
         let grid = "first_round = \"3 x 3 grid\"";
