@@ -532,3 +532,42 @@ Its six cases:
      - low
      - The training file is compared for the term rule alone: the rule's branch on the old deck code, with the old build's cache, rebuilt the default request's training file byte for byte. The new deck is judged by ``benches/compare.py`` against the old build.
      - the comparisons in ``doc/results.rst`` (CI time and the one-deck build)
+
+Sampler rounds in the CI request
+--------------------------------
+
+The CI request trained its corners and centre alone, and at (3.45 V, 40 C)
+its 80 % crossings on the slow tail missed by 2.21 and 1.96 bounds. The change
+adds three sampler rounds of two points from 128 candidates and that point to
+the unseen list. A first form also fitted the edges' voltages with a constant
+mean. One reviewer who had no part in it judged both against the direct runs
+of two 3 x 3 grids and the sampler's studies, with the bench and a Python copy
+of the fit. Its five cases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Y1. Both CI points pass, but probe points inside the range still miss: (3.3 V, 55 C) by 2.94 on the falling ``[Ramp]`` with the constant mean, and (3.6 V, 25 C) by 4.04 with the rule's mean.
+     - high
+     - None found in this change. The misses stand in ``signoff/pending`` as ``surrogate:slow-tail`` with each figure.
+     - the probe table in ``doc/results.rst`` (Surrogate on the slow tail)
+   * - Y2. Three rounds take the run to about 55 to 58 minutes, and with 32 candidates the ``pullup_ground_reference`` patch moves the third round's picks, so two faults simulate new decks and the run passes 60 minutes.
+     - high
+     - 128 candidates, with which that patch keeps every pick and its decks come from the copied cache. The run is timed and ``budget:ci-time`` holds the figure.
+     - the CI time table in ``doc/results.rst``
+   * - Y3. The constant mean is not better in general: on the CI range's 3 x 3 grid it turns a pass at (3.45 V, 40 C) into misses up to 1.72, and in leave-one-out on the default build's 51 points the rising edge into VSSIO misses at 6 points against 4.
+     - high
+     - Dropped. Every process keeps the mean of ``fit::mean_terms``.
+     - the reviewer's leave-one-out run; the default request's unseen rows, unchanged
+   * - Y4. No test would notice the constant mean reverted.
+     - medium
+     - Void with Y3, as the constant mean was dropped.
+     - none needed
+   * - Y5. The sampler stopped at its count with its worst candidate at 4.87, which the plan lists as a miss of the model, but the build lists nothing and ``predict`` writes such a point without refusing it.
+     - medium
+     - Not built in this change. ``plan:stopping`` in ``signoff/pending`` holds it.
+     - ``signoff/pending``

@@ -697,10 +697,16 @@ or 2 ps. It judges each row after the best shift within that bound, against
 and C_comp within 5 %. The spec rows hold every figure at tt; the corners
 come with the corner surrogate. signoff runs the bench in two parts,
 ``unseen`` for the I-V tables and ``unseen_waveforms`` for the rest, so a
-planted fault simulates only the part that its row names. The CI request
-trains its first round alone, the corners and centre of 3.0 to 3.6 V and
--5 to 55 C with the mean's terms 1, v and t, and judges one unseen point
-(3.15 V, 10 C), which is what fits its time (``doc/results.rst``, CI time).
+planted fault simulates only the part that its row names.
+
+The CI request trains the corners and centre of 3.0 to 3.6 V and -5 to
+55 C, then three rounds of two points from 128 candidates, and judges two
+unseen points. At (3.15 V, 10 C) every timed level lies on the main rise. At
+(3.45 V, 40 C) the knee of the rising edge into VSSIO and of the falling
+edge into VDDIO lies below 80 %, so their 80 % crossings and ``[Ramp]`` sit
+on the slow tail, where a knee level off by 1 % of the swing moves a
+crossing by about a nanosecond (``doc/results.rst``, Surrogate on the slow
+tail).
 
 Kept reference runs
 -------------------

@@ -283,6 +283,79 @@ for ``pad-tables predict`` to fit the 51 points and write the whole model at
 on one worker (its I-V, waveform and C_comp decks). The README's default
 build of a clean clone ran on the other seven cores at the time.
 
+Surrogate on the slow tail
+--------------------------
+
+The rising edge into 50 ohm to VSSIO and the falling edge into 50 ohm to
+VDDIO stop their fast part at a knee and then approach their end level on a
+tail with a time constant of about 20 ns. The knee's share of the swing
+falls with supply like a smoothed step, steepest near 3.3 V at 25 C, and
+once it lies below 80 % the 80 % crossing moves onto the tail. The training
+runs of two builds of commit 6a795b5 with ``first_round = "3 x 3 grid"``,
+over the CI range and over 3.15 to 3.45 V and 10 to 40 C, give for the
+rising edge into VSSIO at 25 C:
+
+=======================================  =======  =======  =======  =======  =======
+VDDIO                                    3.0 V    3.15 V   3.3 V    3.45 V   3.6 V
+=======================================  =======  =======  =======  =======  =======
+share of the swing 8 ns after OUT        0.937    0.897    0.836    0.785    0.752
+80 % crossing                            3.89 ns  3.80 ns  4.20 ns  9.73 ns  12.89 ns
+=======================================  =======  =======  =======  =======  =======
+
+On the tail a knee level off by 1 % of the swing moves the 80 % crossing by
+about a nanosecond, twice the bound of a 10 ns crossing. Five training
+points cannot place the knee that closely, so the CI request trains its
+corners and centre and then three rounds of two points where the sampler
+scores worst, from 128 candidates. The CI build of commit 579b70d chose
+(3.127 V, -4.0 C), (3.408 V, -1.8 C), (3.014 V, 10.8 C), (3.005 V, 18.7 C),
+(3.164 V, 50.8 C) and (3.291 V, 49.8 C), and the worst candidate scored
+4.87 after the last round. ``signoff sim signoff/gpiov2.toml unseen --corner
+tt`` and ``unseen_waveforms`` on that build give the worst ratio over its two
+unseen points, (3.15 V, 10 C) and (3.45 V, 40 C):
+
+=====================================  ============  ==========================
+Figure                                 Worst ratio   Worst at
+=====================================  ============  ==========================
+``[Pulldown]`` rows                    0.079         3.45 V, 40 C
+``[Pullup]`` rows                      0.324         3.45 V, 40 C
+``[GND Clamp]`` rows                   0.046         3.45 V, 40 C
+``[POWER Clamp]`` rows                 0.240         3.45 V, 40 C
+rising into VSSIO, crossings           0.335         3.45 V, 40 C, 80 %
+rising into VSSIO, rows                0.175         3.15 V, 10 C
+rising into VDDIO, crossings           0.003         3.45 V, 40 C
+rising into VDDIO, rows                0.035         3.45 V, 40 C
+falling into VSSIO, crossings          0.003         3.45 V, 40 C
+falling into VSSIO, rows               0.072         3.15 V, 10 C
+falling into VDDIO, crossings          0.049         3.45 V, 40 C, 80 %
+falling into VDDIO, rows               0.191         3.45 V, 40 C
+``[Ramp]`` dV/dt_r                     0.427         3.45 V, 40 C
+``[Ramp]`` dV/dt_f                     0.165         3.45 V, 40 C
+C_comp                                 0.005         3.15 V, 10 C
+=====================================  ============  ==========================
+
+The two points do not cover the range. The same model was also predicted
+(``pad-tables predict configs/ci.toml --vddio V --temperature T``) at twelve
+probe points, the points of both grids above that the CI request does not
+train, and ``unseen_waveforms`` judged them with ``build/surrogate/unseen.json``
+replaced by a manifest of those points. (3.3 V, 55 C) lies 0.088 of the
+range from the training point (3.291 V, 49.8 C), so the bench did not
+compare it. Of the other eleven, four miss, all on the tail of the falling
+edge into VDDIO or in ``[Ramp]``:
+
+===============  =========================================  ======
+Point            Figure                                     Ratio
+===============  =========================================  ======
+3.6 V, 25 C      falling into VDDIO, 80 % crossing          3.86
+3.6 V, 25 C      ``[Ramp]`` dV/dt_f                         4.04
+3.45 V, 25 C     falling into VDDIO, 80 % crossing          1.15
+3.45 V, 25 C     ``[Ramp]`` dV/dt_f                         1.84
+3.45 V, 10 C     ``[Ramp]`` dV/dt_r                         1.05
+3.3 V, 40 C      ``[Ramp]`` dV/dt_f                         1.04
+===============  =========================================  ======
+
+Every other figure of the eleven points holds. The misses stand in
+``signoff/pending`` as ``surrogate:slow-tail``.
+
 Playback
 --------
 
