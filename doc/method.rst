@@ -262,7 +262,8 @@ C_comp
 The C_comp step (``templates/pad_capacitance.sp``) holds the driver off
 (OE_N at VCCD) and steps PAD by 0.1 V across VDDIO / 2 in 100 ps. C_comp is the charge into PAD over
 the step and the 5 ns after it, less the DC current along the step (a line
-between the currents before and after), divided by the step. A test in
+between the currents before and after), divided by the step. It is the
+schematic netlist's C_comp and holds no bond-pad or wiring capacitance. A test in
 ``tests/pad.rs`` compares it at tt, 3.3 V and 25 C with a small-signal
 ``.ac`` run of a separately written deck at 10 MHz and allows 3 %, and the
 reference bench makes the same comparison at every corner it runs.

@@ -252,7 +252,8 @@ and -31.75 C two rows of the falling edge into VDDIO at 2.44 to 2.49 ns miss
 by 1.22 and 1.26, and at 4.5 V two rows of that edge by 1.07 and 1.05. The
 predicted spread marks both points, at 2.18 and 4.42 times its bound, and
 ``pad-tables predict`` names a point's score in the model's ``[Notes]``
-whenever it exceeds 1. The CI request's range holds no such knee.
+whenever it exceeds 1. The CI range holds such a knee as well (Surrogate on
+the slow tail).
 
 Histograms of the ratios, in bins of 0.1 of the bound, from
 ``doc/figures/unseen_default_*.svg``:

@@ -2,7 +2,10 @@
 
 `pad-tables` characterises the sky130 GPIO pad (`sky130_fd_io__top_gpiov2`) in
 ngspice and writes IBIS models of it. It runs the kit's transistor netlist with
-the kit's own device models, turns the results into IBIS tables and writes an
+the kit's own device models. That netlist carries no layout parasitics (its
+devices have no drain and source areas, and the bond-pad subcircuit is
+empty), so the models leave out the capacitance of the bond pad and its
+wiring. The tool turns the results into IBIS tables and writes an
 `.ibs` file that board simulators and IBIS parsers read. Every number in a
 written model comes from our own ngspice runs.
 
