@@ -639,41 +639,43 @@ processor time (``time signoff sim signoff/gpiov2.toml tables --corner tt``).
 CI time
 -------
 
-The CI recut runs every analysis of a corner in one deck, runs the
-training's first round beside the corners, trains the CI request's tt
-surrogate on its corners and centre (four new points), keeps the benches'
-transistor runs for the planted faults, and builds only the I-V tables of tt
-for the netlist fault. A clean clone of commit 8e5e150 ran ``bash .ci/run`` on
-cores 0 and 1 (``taskset -c 0,1``) with an empty HOME and nothing else on the
-machine, in 44 min 56 s, and ended SIGNOFF PASS with 44 of 44 spec rows and
-12 of 12 planted faults. Before is the quiet clean-clone run at commit
-7efef0e below, where two faults stopped early, so a passing run of that code
-took about 55 to 56 minutes. The caps are those of the plan for what CI holds
-today. The steps took these times, read from the step marks of the logs:
+CI runs every analysis of a corner in one deck, runs the training's first
+round beside the corners, trains the CI request's tt surrogate on its
+corners and centre and three sampler rounds of two points, keeps the
+benches' transistor runs for the planted faults, and builds only the I-V
+tables of tt for the netlist fault. A clean clone of commit 6a88d24 ran
+``bash .ci/run`` on cores 0 and 1 (``taskset -c 0,1``) with an empty HOME
+and nothing else on the machine, in 25 min 37 s, and ended SIGNOFF PASS
+with 44 of 44 spec rows and 12 of 12 planted faults. The earlier column is
+the same kind of run at commit 8e5e150, which trained the corners and centre
+alone and judged one unseen point. The caps are those of the plan for what
+CI holds today. The steps took these times, read from the step marks of the
+logs:
 
 ===============================================================  ========  ========  ==========
-Step                                                             7efef0e   8e5e150   cap
+Step                                                             8e5e150   6a88d24   cap
 ===============================================================  ========  ========  ==========
-release build, peer parser's virtualenv, ``scripts/test``        364 s     378 s     6 min
+release build, peer parser's virtualenv, ``scripts/test``        378 s     176 s     6 min
 ``pad-tables build configs/ci.toml`` (nine corners and the
-surrogate), ``check``, ``predict`` and ``parse``                 1509 s    1049 s    17.5 min
-``benches/own_corners.py`` at hl and lh                          114 s     114 s     2 min
-signoff: spec rows                                               522 s     639 s     10 min
-signoff: twelve planted faults                                   711 s     509 s     6 min
-whole run                                                        53 min    44 min    41 min
-                                                                 46 s      56 s
+surrogate), ``check``, ``predict`` and ``parse``                 1049 s    588 s     17.5 min
+peer parser, pending list and ``benches/own_corners.py``         114 s     67 s      2 min
+signoff: spec rows                                               639 s     326 s     10 min
+signoff: twelve planted faults                                   509 s     371 s     6 min
+whole run                                                        44 min    25 min    41 min
+                                                                 56 s      37 s
 ===============================================================  ========  ========  ==========
 
-The build step met its caps (9 corner decks, four training decks and the
-centre's ramps on two workers, 1049 s against 1050). The faults step fell by
-202 s but stays over its cap, and the spec rows took 117 s more than at
-7efef0e and are over theirs. The whole run is 3 min 56 s over the 41 minutes
-that the caps add up to, and ``budget:ci-time`` in ``signoff/pending`` holds
-the figure.
+The surrogate took 183 s of the build step, as ``pad-tables build``
+printed it, for its three rounds and the first round's decks that ran past
+the corners. Every step ran faster than at 8e5e150, most about twice as
+fast, which this change does not explain: it adds six training decks and a
+second unseen point, and the two runs may not have had the same machine.
+The faults step is 11 s over its cap, and ``budget:ci-time`` in
+``signoff/pending`` holds the figure.
 
 Each planted fault's time runs from its patch to its last log, read from the
-modification times of the logs in ``build/signoff/gpiov2/faults/`` of that
-run; signoff runs two at a time. The build is the crate's rebuild and, where
+modification times of the logs in ``build/signoff/gpiov2/faults/`` of the
+run at 8e5e150; signoff runs two at a time. The build is the crate's rebuild and, where
 the entry asks for it, ``pad-tables build`` from the copied cache; the check
 is the spec row or command that the fault names. Every check now takes at
 most 3 s, since the reference runs come from the kept files, but for three:
@@ -683,25 +685,24 @@ is left is mostly each copy's build, the crate's rebuild (48 s measured
 below) and ``pad-tables build`` from the copied cache, 43 to 77 s together.
 
 The margins are the figure of the row that each fault fails, as signoff
-reported it, before at commit 897cbf1 (``signoff run signoff/gpiov2.toml
---only faults`` on that commit's CI build, while other builds shared the
-machine) and after in the run above. A fault named by a command passes when
+reported it, in the runs at 8e5e150 and 6a88d24 above, and the build and
+check times are those of the run at 8e5e150. A fault named by a command passes when
 the command fails and prints its text, which both runs did.
 
 ========================================  ======================================  =======  =======  =============
-Fault                                     Row or command                          897cbf1  8e5e150  build + check
+Fault                                     Row or command                          8e5e150  6a88d24  build + check
 ========================================  ======================================  =======  =======  =============
 ``pulldown_length_doubled``               ``pulldown_ratio_subset``               8.73     8.73     156 + 23 s
 ``pulldown_length_doubled_netlist_diff``  test prints "assertion"                 caught   caught   0 + 63 s
 ``pullup_ground_reference``               ``pullup_ratio_subset``                 51.93    51.93    52 + 33 s
-``pullup_ground_reference_unseen``        ``unseen_pullup_ratio``                 117      116.8    65 + 3 s
+``pullup_ground_reference_unseen``        ``unseen_pullup_ratio``                 116.8    120      65 + 3 s
 ``amps_as_milliamps``                     ``pulldown_ratio_subset``               19980    19980    54 + 2 s
 ``amps_as_milliamps_round_trip``          check prints "changes it"               caught   caught   58 + 0 s
 ``swapped_edges``                         ``rising_vssio_ratio``                  103.4    103.4    57 + 2 s
-``swapped_edges_unseen``                  ``unseen_rising_vssio_crossing_ratio``  14.33    14.31    72 + 3 s
+``swapped_edges_unseen``                  ``unseen_rising_vssio_crossing_ratio``  14.31    18.44    72 + 3 s
 ``swapped_edges_round_trip``              check prints "changes it"               caught   caught   69 + 0 s
 ``swapped_edges_playback``                ``playback_rising_ratio``               1000     1000     71 + 3 s
-``min_max_exchanged_bracketing``          ``bracket_min_falling_ratio``           1.512    1.513    77 + 2 s
+``min_max_exchanged_bracketing``          ``bracket_min_falling_ratio``           1.513    1.513    77 + 2 s
 ``min_max_exchanged``                     check prints "envelope:"                caught   caught   43 + 0 s
 ========================================  ======================================  =======  =======  =============
 
