@@ -703,11 +703,9 @@ planted fault simulates only the part that its row names.
 The CI request trains the corners and centre of 3.0 to 3.6 V and -5 to
 55 C, then three rounds of two points from 128 candidates, and judges two
 unseen points. At (3.15 V, 10 C) every timed level lies on the main rise. At
-(3.45 V, 40 C) the knee of the rising edge into VSSIO and of the falling
-edge into VDDIO lies below 80 %, so their 80 % crossings and ``[Ramp]`` sit
-on the slow tail, where a knee level off by 1 % of the swing moves a
-crossing by about a nanosecond (``doc/results.rst``, Surrogate on the slow
-tail).
+(3.45 V, 40 C) the 80 % crossings and ``[Ramp]`` of the rising edge into
+VSSIO and of the falling edge into VDDIO sit on the slow tail
+(``doc/results.rst``, Surrogate on the slow tail).
 
 Kept reference runs
 -------------------

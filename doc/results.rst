@@ -334,10 +334,13 @@ falling into VDDIO, rows               0.191         3.45 V, 40 C
 C_comp                                 0.005         3.15 V, 10 C
 =====================================  ============  ==========================
 
-The two points do not cover the range. The same model was also predicted
-(``pad-tables predict configs/ci.toml --vddio V --temperature T``) at twelve
-probe points, the points of both grids above that the CI request does not
-train, and ``unseen_waveforms`` judged them with ``build/surrogate/unseen.json``
+The two points do not cover the range. A request with the settings of
+579b70d's ``configs/ci.toml``, built in a folder of its own by the binary of
+6a795b5 (579b70d changes only that file and a test), chose the same six
+points. ``pad-tables predict
+--vddio V --temperature T`` on that copy wrote models at twelve probe points,
+the points of both grids above that the CI request does not train, and
+``unseen_waveforms`` judged them with ``build/surrogate/unseen.json``
 replaced by a manifest of those points. (3.3 V, 55 C) lies 0.088 of the
 range from the training point (3.291 V, 49.8 C), so the bench did not
 compare it. Of the other eleven, four miss, all on the tail of the falling
